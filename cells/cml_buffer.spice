@@ -1,0 +1,28 @@
+.subckt cml_buffer in outp outn vb_buf vb_tail vdd vss
+
+* input coupling
+* The bottom plate (minus) faces the gate, so its substrate capacitance stays off the tank.
+xcin in gate_in cap_cmim w=6.5u l=6.5u             $ 64 ff, 0.7 of the swing reaches the gate
+xrin vb_buf gate_in vss rppd w=0.5u l=38u          $ 20 kohm, light damping of the tank
+
+* reference gate
+xrref vb_buf gate_ref vss rppd w=0.5u l=38u        $ same bias as the driven gate
+xcref gate_ref vss cap_cmim w=25u l=25u            $ about 1 pf, ac ground at 10 ghz
+
+* pair and tail
+xm1 outn gate_in tail vss sg13_lv_nmos w=12u l=0.13u ng=4      $ gain against input load
+xm2 outp gate_ref tail vss sg13_lv_nmos w=12u l=0.13u ng=4
+xmtail tail vb_tail vss vss sg13_lv_nmos w=120u l=0.5u ng=30  $ 3 ma, 4 um fingers as the reference
+
+* loads
+xrp vdd outp vss rppd w=4u l=2.6u                  $ about 185 ohm, 4 um wide for 1.5 ma
+xrn vdd outn vss rppd w=4u l=2.6u
+
+* wire loads
+xwin in vss cparasitic c=3f
+xwgate gate_in vss cparasitic c=1f
+xwoutp outp vss cparasitic c=3f
+xwoutn outn vss cparasitic c=3f
+xwtail tail vss cparasitic c=3f
+
+.ends cml_buffer

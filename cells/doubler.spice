@@ -1,0 +1,20 @@
+.subckt doubler inp inn out vb vtail vdd vss
+
+* input coupling and gate bias
+xcouplep inp gatep cap_cmim w=16u l=16u $ 0.39 pf, 89% of the drive reaches the gate
+xcouplen inn gaten cap_cmim w=16u l=16u $ 0.39 pf, 89% of the drive reaches the gate
+xbiasp vb gatep vss rppd w=0.5u l=40u $ 21 kohm, light load on the 50 ohm source
+xbiasn vb gaten vss rppd w=0.5u l=40u $ 21 kohm, light load on the 50 ohm source
+
+* push-push pair
+xpairp drain gatep source vss sg13_lv_nmos w=32u l=0.13u ng=8 $ low density, class c conduction
+xpairn drain gaten source vss sg13_lv_nmos w=32u l=0.13u ng=8 $ low density, class c conduction
+
+* tail and 2f bypass
+xtail source vtail vss vss sg13_lv_nmos w=32u l=0.5u ng=8 $ 25 ua/um, 0.8 ma
+xbypass source vss cap_cmim w=26u l=26u $ 1 pf, 16 ohm at 10 ghz
+
+* cascode to the ring node
+xcascode out vdd drain vss sg13_lv_nmos w=32u l=0.13u ng=8 $ low vgs for headroom, 22 ff at out
+
+.ends doubler

@@ -1,0 +1,36 @@
+* ilitra: core, tank inductors, bias, output buffers
+.include ilitra_core.spice
+.include bias.spice
+.include cml_buffer.spice
+
+.subckt ilitra ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n trim0 trim1 trim2
++ clk0_p clk0_n clk120_p clk120_n clk240_p clk240_n vdd vss
+xcore ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 trim0 trim1 trim2
++ vb_dbl vtail_ring vtail_dbl vmid vdd vss ilitra_core
+
+* tanks
+xl1 vdd n1 inductor_q10
+xl2 vdd n2 inductor_q10
+xl3 vdd n3 inductor_q10
+
+xbias vdd vss vb_dbl vtail_ring vtail_dbl vb_buf vb_tail vmid bias
+
+* outputs: n3 lags n1 by 120 degrees
+xbuf0 n1 clk0_p clk0_n vb_buf vb_tail vdd vss cml_buffer
+xbuf120 n3 clk120_p clk120_n vb_buf vb_tail vdd vss cml_buffer
+xbuf240 n2 clk240_p clk240_n vb_buf vb_tail vdd vss cml_buffer
+
+* output wiring
+xwire0p clk0_p vss cparasitic c=20f
+xwire0n clk0_n vss cparasitic c=20f
+xwire120p clk120_p vss cparasitic c=20f
+xwire120n clk120_n vss cparasitic c=20f
+xwire240p clk240_p vss cparasitic c=20f
+xwire240n clk240_n vss cparasitic c=20f
+
+* supply decoupling, 20 pf
+xdecap1 vdd vss cap_cmim w=58u l=58u
+xdecap2 vdd vss cap_cmim w=58u l=58u
+xdecap3 vdd vss cap_cmim w=58u l=58u
+xdecap4 vdd vss cap_cmim w=58u l=58u
+.ends ilitra

@@ -1,0 +1,57 @@
+"""Figures that the deck benches print after their run, from the files they wrote in SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import trim, waveform
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def parameter(name, default):
+    return float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def free_running(run_folder):
+    table = trim.read_table(run_folder / "trim_table.txt")
+    code = trim.chosen(table)
+    return code, table[code]
+
+
+def stress(columns):
+    """Largest drain-gate and drain-source voltages of the ring devices."""
+    source = columns["v(xdut.xcore.xring.src)"]
+    drain_gate = max(np.max(columns[f"v(xdut.n{k})"] - columns[f"v(xdut.xcore.xring.g{k})"]) for k in (1, 2, 3))
+    drain_source = max(np.max(columns[f"v(xdut.n{k})"] - source) for k in (1, 2, 3))
+    return float(drain_gate), float(drain_source)
+
+
+def lock(run_folder):
+    columns = waveform.read(run_folder / "lock_run.txt")
+    figures = waveform.lock_figures(columns, parameter("fin", 5e9))
+    code, f_free = free_running(run_folder)
+    figures["trim_code_chosen"] = code
+    figures["f_free_ghz"] = f_free / 1e9
+    figures["vdg_max_v"], figures["vds_max_v"] = stress(columns)
+    for name, value in figures.items():
+        say(name, value)
+
+
+def main(argv):
+    benches = {"lock": lock}
+    if len(argv) != 1 or argv[0] not in benches:
+        raise SystemExit(f"usage: python3 -m ilitra.post {'|'.join(benches)}")
+    benches[argv[0]](folder())
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

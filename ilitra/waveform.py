@@ -1,0 +1,176 @@
+"""Measurements on the clock waveforms that the benches write with wrdata."""
+
+import numpy as np
+
+SWING_MIN = 0.3          # V peak-to-peak differential, each clock
+FREQUENCY_TOLERANCE = 1e-4
+DRIFT_MAX_DEG = 2.0
+CLOCKS = ("clk0", "clk120", "clk240")
+
+
+class MeasureError(ValueError):
+    """The waveform cannot give the figure: missing columns, too few edges or a garbled file."""
+
+
+def read(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+    try:
+        with open(path) as stream:
+            names = stream.readline().split()
+            data = np.loadtxt(stream, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if not names or data.shape[1] != len(names) or len(data) < 2:
+        raise MeasureError(f"{path}: expected a header and {len(names)} columns of data")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time is not increasing or a value is not finite")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def differential(columns, clock):
+    try:
+        return columns[f"v({clock}_p)"] - columns[f"v({clock}_n)"]
+    except KeyError:
+        raise MeasureError(f"no columns for {clock}_p and {clock}_n") from None
+
+
+def crossings(time, signal, level=0.0):
+    """Times at which the signal rises through the level, by linear interpolation."""
+    above = signal - level
+    index = np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0]
+    fraction = -above[index] / (above[index + 1] - above[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(edges):
+    if len(edges) < 3:
+        raise MeasureError("fewer than three rising edges")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def phase_deg(edges, rate):
+    """Circular mean of the edge phases against a carrier at rate, in degrees from 0 to 360."""
+    return float(np.degrees(np.angle(np.mean(np.exp(2j * np.pi * rate * edges)))) % 360)
+
+
+def wrap(angle):
+    return (angle + 180) % 360 - 180
+
+
+def whole_periods(edges, count):
+    """The first edges, as many as fill a whole number of periods of count edges each."""
+    usable = (len(edges) - 1) // count * count
+    if usable < count:
+        raise MeasureError(f"fewer than {count + 1} edges")
+    return edges[: usable + 1]
+
+
+def lags(edges, rate, per):
+    """Lag of clk120 after clk0, clk240 after clk120 and clk0 after clk240, in degrees.
+
+    Edges are averaged over whole reference periods (per output edges each), so a 5 GHz
+    alternation from doubler mismatch cancels.
+    """
+    phases = [phase_deg(whole_periods(edges[clock], per)[:-1], rate) for clock in CLOCKS]
+    return [float((phases[(k + 1) % 3] - phases[k]) % 360) for k in range(3)]
+
+
+def phase_error(lag_list):
+    return max(abs(lag - 120.0) for lag in lag_list)
+
+
+def lock_figures(columns, fin, start=None):
+    """Figures of a lock window: the clocks from start to the end of the file."""
+    time = columns.get("time")
+    if time is None:
+        raise MeasureError("no time column")
+    keep = time >= (time[0] if start is None else start)
+    time = time[keep]
+    signals = {clock: differential(columns, clock)[keep] for clock in CLOCKS}
+    edges = {clock: crossings(time, signals[clock]) for clock in CLOCKS}
+    swing = min(float(np.ptp(signal)) for signal in signals.values())
+    f_out = frequency(edges["clk0"])
+    lag_list = lags(edges, f_out, 2)
+    middle = 0.5 * (time[0] + time[-1])
+    first = edges["clk0"][edges["clk0"] < middle]
+    second = edges["clk0"][edges["clk0"] >= middle]
+    drift = wrap(phase_deg(whole_periods(second, 2), 2 * fin) - phase_deg(whole_periods(first, 2), 2 * fin))
+    sequence = abs(lag_list[0] - 120) < 60
+    locked = (swing >= SWING_MIN and abs(f_out / (2 * fin) - 1) < FREQUENCY_TOLERANCE
+              and abs(drift) < DRIFT_MAX_DEG and sequence)
+    return {
+        "locked": int(locked),
+        "phase_error_deg": phase_error(lag_list),
+        "swing_mv": swing * 1e3,
+        "f_out_ghz": f_out / 1e9,
+        "drift_deg": drift,
+        "lag_120_deg": lag_list[0],
+    }
+
+
+def cycles_in_lock(columns, fin):
+    """For each clk0 output cycle: (start time, whether the cycle meets the lock criterion)."""
+    time = columns.get("time")
+    if time is None:
+        raise MeasureError("no time column")
+    signals = {clock: differential(columns, clock) for clock in CLOCKS}
+    edges = {clock: crossings(time, signals[clock]) for clock in CLOCKS}
+    period = 1 / (2 * fin)
+    result = []
+    for begin, end in zip(edges["clk0"][:-1], edges["clk0"][1:]):
+        inside = (time >= begin) & (time <= end)
+        swing = min(float(np.ptp(signal[inside])) for signal in signals.values()) if inside.sum() > 2 else 0.0
+        rate_ok = abs((end - begin) / period - 1) < 0.01
+        later = edges["clk120"][(edges["clk120"] > begin) & (edges["clk120"] <= end)]
+        sequence = len(later) == 1 and abs((later[0] - begin) / (end - begin) * 360 - 120) < 60
+        result.append((float(begin), bool(swing >= SWING_MIN and rate_ok and sequence)))
+    return result
+
+
+def startup_time(columns, fin, supply, vdd):
+    """Time from the supply reaching 90% until the clocks meet the lock criterion and stay in it."""
+    time = columns.get("time")
+    if time is None or supply not in columns:
+        raise MeasureError(f"no time or {supply} column")
+    reached = np.nonzero(columns[supply] >= 0.9 * vdd)[0]
+    if not len(reached):
+        raise MeasureError("the supply never reaches 90%")
+    cycles = cycles_in_lock(columns, fin)
+    if not cycles or not cycles[-1][1]:
+        raise MeasureError("the clocks are not in lock at the end of the run")
+    first = len(cycles) - 1
+    while first > 0 and cycles[first - 1][1]:
+        first -= 1
+    if len(cycles) - first < 20:
+        raise MeasureError("fewer than 20 cycles in lock at the end of the run")
+    return cycles[first][0] - time[reached[0]]
+
+
+def settle_time(columns, fin, step_time, tolerance_deg=2.0, final_periods=20):
+    """Last time after the step at which the clk0 phase lies more than the tolerance from its final value."""
+    time = columns.get("time")
+    if time is None:
+        raise MeasureError("no time column")
+    edges = crossings(time, differential(columns, "clk0"))
+    edges = edges[edges > step_time]
+    if len(edges) < 2 * final_periods + 2:
+        raise MeasureError("too few edges after the step")
+    pairs = edges[: len(edges) // 2 * 2].reshape(-1, 2)
+    phases = np.array([phase_deg(pair, 2 * fin) for pair in pairs])
+    final = phase_deg(pairs[-final_periods:].ravel(), 2 * fin)
+    away = np.nonzero(np.abs(wrap(phases - final)) > tolerance_deg)[0]
+    if not len(away):
+        return 0.0
+    if away[-1] >= len(pairs) - final_periods:
+        raise MeasureError("the phase has not settled within the final periods")
+    return float(pairs[away[-1], 1] - step_time)
+
+
+def trim_figures(frequencies):
+    """Span and largest step, in percent, of free-running frequencies listed by code."""
+    values = np.asarray(frequencies, dtype=float)
+    if len(values) != 8 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("trim needs eight finite frequencies")
+    span = (values.max() - values.min()) / ((values.max() + values.min()) / 2) * 100
+    steps = (values[:-1] - values[1:]) / ((values[:-1] + values[1:]) / 2) * 100
+    return {"span_pct": float(span), "step_pct": float(steps.max()), "monotonic": int(np.all(steps > 0))}
