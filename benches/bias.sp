@@ -76,6 +76,9 @@ meas tran vb_tail_v avg v(vb_tail) from=$&tbegin to=$&tend
 meas tran vb_dbl_v avg v(vb_dbl) from=$&tbegin to=$&tend
 meas tran vb_buf_v avg v(vb_buf) from=$&tbegin to=$&tend
 meas tran vmid_v avg v(vmid) from=$&tbegin to=$&tend
+meas tran t_reference when i(vmon)=50u rise=1
+let t_reference_ns = t_reference*1e9
+echo "t_reference_ns = $&t_reference_ns"
 let iref_ua = iref*1e6
 let idd_ma = idd*1e3
 echo "iref_ua = $&iref_ua"

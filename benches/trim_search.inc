@@ -1,9 +1,11 @@
 * nearest-code trim search, run inside a control section
 * Each free-running run starts from a decaying reference burst that seeds the 120-degree mode.
-* A failed helper call leaves trim_code at -1, which ends the loop and voids the run.
+* A failed helper call leaves trim_code at -1, which ends the loop and voids the run. The loop
+* variables live in the const plot, because a vector made in a tran plot is lost at the next tran.
 set wr_singlescale
 set wr_vecnames
 shell rm -f trim_table.txt
+setplot const
 let trim_runs = 0
 let trim_code = -1
 set next_code = `python3 $ROOT/ilitra/trim.py step -1 none trim_table.txt`
@@ -19,6 +21,7 @@ while trim_code >= 0 & trim_runs < 6
   reset
   tran 1p 10n 6n 2p
   wrdata trim_run.txt v(clk0_p) v(clk0_n)
+  setplot const
   unset next_code
   let trim_runs = trim_runs + 1
   set next_code = `python3 $ROOT/ilitra/trim.py step $&trim_code trim_run.txt trim_table.txt`

@@ -18,13 +18,14 @@ xngp vcasp nd vss vss sg13_lv_nmos w=4u l=1u            $ quarter of xn1
 xpgp vcasp vcasp vdd vdd sg13_lv_pmos w=1u l=1u         $ mirror vsd near 0.2 v
 
 * start-up
-* Both kick devices turn off once nd carries the reference, leaving only the
-* pull-up of about 1 uA. The capacitor lifts su during a fast supply ramp.
-xpsu su vss vdd vdd sg13_lv_pmos w=0.3u l=10u           $ about 1 ua pull-up
+* The kick devices turn off once nd carries the reference, leaving only the
+* pull-up of about 5 uA. The capacitor lifts su during a fast supply ramp.
+xpsu su vss vdd vdd sg13_lv_pmos w=0.5u l=4u            $ about 5 ua pull-up
 xcsu vdd su cap_cmim w=5u l=5u
-xnsense su nd vss vss sg13_lv_nmos w=4u l=1u            $ sinks about 10 ua when running
-xnsu1 pd su vss vss sg13_lv_nmos w=1u l=0.5u            $ pulls pmos gates down
-xnsu2 vdd su nd vss sg13_lv_nmos w=1u l=0.5u            $ lifts nmos gates
+xnsense su nd vss vss sg13_lv_nmos w=16u l=1u ng=2      $ overpowers the pull-up once nd carries the reference
+xnsu1 pd su vss vss sg13_lv_nmos w=4u l=0.13u           $ pulls pmos gates down hard, so the mirrors slew the tails
+xnsu2 vdd su nd vss sg13_lv_nmos w=4u l=0.13u           $ lifts nmos gates
+xnsu3 vcasp su vss vss sg13_lv_nmos w=4u l=0.13u         $ turns the pmos cascodes on, which otherwise wait for nd
 
 * tail reference diodes, 100 uA each
 xpt1 xpt1 pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4     $ twice the core mirror
@@ -52,12 +53,11 @@ xnr3 xr3 vb_tail vss vss sg13_lv_nmos w=4u l=0.5u       $ tail replica
 xrm1 vdd vmid vss rppd w=0.5u l=19u                     $ 10 kohm, 60 ua
 xrm2 vmid vss vss rppd w=0.5u l=19u
 
-* decoupling, 1 pF each
-xc1 vtail_ring vss cap_cmim w=26u l=26u
-xc2 vtail_dbl vss cap_cmim w=26u l=26u
-xc3 vb_tail vss cap_cmim w=26u l=26u
-xc5 vb_dbl vss cap_cmim w=26u l=26u
-xc6 vb_buf vss cap_cmim w=26u l=26u
-xc7 vmid vss cap_cmim w=26u l=26u
+* decoupling
+* The tail gates need none: each carries 0.4 to 1.6 pF of tail gate, and more would slow the
+* start-up, which the ring's 10 ns budget includes.
+xc5 vb_dbl vss cap_cmim w=13u l=13u                      $ 0.25 pf
+xc6 vb_buf vss cap_cmim w=13u l=13u                      $ 0.25 pf
+xc7 vmid vss cap_cmim w=26u l=26u                        $ 1 pf, static node
 
 .ends bias

@@ -46,8 +46,31 @@ def lock(run_folder):
         say(name, value)
 
 
+def trim_codes(run_folder):
+    frequencies = [trim.free_frequency(run_folder / f"trim_code_{code}") for code in range(trim.CODES)]
+    for code, value in enumerate(frequencies):
+        say(f"f_code{code}_ghz", value / 1e9)
+    for name, value in waveform.trim_figures(frequencies).items():
+        say(name, value)
+
+
+def startup(run_folder):
+    code, _ = free_running(run_folder)
+    say("trim_code_chosen", code)
+    columns = waveform.read(run_folder / "startup_run.txt")
+    say("t_start_ns", waveform.startup_time(columns, parameter("fin", 5e9), "v(vdd)", parameter("vdd", 1.2)) * 1e9)
+
+
+def relock(run_folder):
+    code, _ = free_running(run_folder)
+    say("trim_code_chosen", code)
+    columns = waveform.read(run_folder / "relock_run.txt")
+    step_time = float((run_folder / "relock_step.txt").read_text().split()[0])
+    say("t_settle_ns", waveform.settle_time(columns, parameter("fin", 5e9), step_time) * 1e9)
+
+
 def main(argv):
-    benches = {"lock": lock}
+    benches = {"lock": lock, "trim": trim_codes, "startup": startup, "relock": relock}
     if len(argv) != 1 or argv[0] not in benches:
         raise SystemExit(f"usage: python3 -m ilitra.post {'|'.join(benches)}")
     benches[argv[0]](folder())

@@ -19,6 +19,7 @@ from ilitra import waveform  # noqa: E402
 F_TRIM = 9.85e9
 CODES = 8
 WINDOW = 3e-9
+SWING_MIN = 0.05   # V, enough for clean crossings; a free-running ring below it counts as stopped
 
 
 def search(table):
@@ -71,7 +72,7 @@ def free_frequency(path):
     time = columns["time"]
     keep = time >= time[-1] - WINDOW
     signal = waveform.differential(columns, "clk0")[keep]
-    if np.ptp(signal) < waveform.SWING_MIN:
+    if np.ptp(signal) < SWING_MIN:
         return math.nan
     return waveform.frequency(waveform.crossings(time[keep], signal))
 

@@ -158,6 +158,9 @@ def settle_time(columns, fin, step_time, tolerance_deg=2.0, final_periods=20):
     pairs = edges[: len(edges) // 2 * 2].reshape(-1, 2)
     phases = np.array([phase_deg(pair, 2 * fin) for pair in pairs])
     final = phase_deg(pairs[-final_periods:].ravel(), 2 * fin)
+    half = final_periods // 2
+    if abs(wrap(phase_deg(pairs[-half:].ravel(), 2 * fin) - phase_deg(pairs[-final_periods:-half].ravel(), 2 * fin))) > tolerance_deg / 4:
+        raise MeasureError("the phase is still moving at the end of the run")
     away = np.nonzero(np.abs(wrap(phases - final)) > tolerance_deg)[0]
     if not len(away):
         return 0.0

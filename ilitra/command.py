@@ -1,0 +1,41 @@
+"""Decks for the command benches, built from the kit header and netlist that signoff gives."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.M)
+
+
+def without_includes(path):
+    return re.sub(r"(?im)^\.include.*\n", "", Path(path).read_text())
+
+
+def circuit():
+    """The compositions and the application bench; the leaf cells come from the signoff netlist."""
+    parts = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    parts += [without_includes(ROOT / name) for name in ("cells/ilitra_core.spice", "cells/ilitra.spice", "benches/ilitra_bench.inc")]
+    return "\n".join(parts)
+
+
+def control(name):
+    return (ROOT / "benches" / name).read_text().replace("$ROOT", str(ROOT))
+
+
+def run(title, body, folder, log_name):
+    """Write and run one deck in folder; raise on any ngspice error."""
+    deck = folder / f"{log_name}.sp"
+    deck.write_text(f"{title}\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{log_name}.log").write_text(log)
+    if done.returncode != 0 or ERROR.search(log):
+        found = ERROR.search(log)
+        raise RuntimeError(f"ngspice failed in {deck}: {found.group(0) if found else f'exit {done.returncode}'}")
+    return log
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))

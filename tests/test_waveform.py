@@ -1,0 +1,165 @@
+import numpy as np
+import pytest
+
+from conftest import CASES, clock_columns, write_wrdata
+from ilitra import waveform
+
+FIN = 5e9
+
+
+def test_frequency_of_a_known_sine(time_window):
+    signal = np.sin(2 * np.pi * 10e9 * time_window)
+    edges = waveform.crossings(time_window, signal)
+    assert waveform.frequency(edges) == pytest.approx(10e9, rel=1e-6)
+    half = np.sin(2 * np.pi * 5e9 * time_window)
+    assert waveform.frequency(waveform.crossings(time_window, half)) == pytest.approx(5e9, rel=1e-6)
+
+
+def test_rising_edges_only(time_window):
+    signal = np.sin(2 * np.pi * 10e9 * time_window)
+    edges = waveform.crossings(time_window, signal)
+    assert np.all(np.cos(2 * np.pi * 10e9 * edges) > 0.99)
+
+
+def test_balanced_clocks_lock(time_window):
+    figures = waveform.lock_figures(clock_columns(time_window, FIN), FIN)
+    assert figures["locked"] == 1
+    assert figures["phase_error_deg"] < 0.05
+    assert figures["swing_mv"] == pytest.approx(600, rel=1e-3)
+    assert figures["f_out_ghz"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_swapped_sequence_fails(time_window):
+    figures = waveform.lock_figures(clock_columns(time_window, FIN, lags=(0, 240, 120)), FIN)
+    assert figures["locked"] == 0
+    assert figures["phase_error_deg"] == pytest.approx(120, abs=0.1)
+
+
+@pytest.mark.parametrize("lags, worst", [((0, 123, 238), 5.0), ((0, 117, 241), 4.0), ((0, 124, 241), 4.0)])
+def test_worst_adjacent_error_in_either_place(time_window, lags, worst):
+    figures = waveform.lock_figures(clock_columns(time_window, FIN, lags=lags), FIN)
+    assert figures["phase_error_deg"] == pytest.approx(worst, abs=0.05)
+
+
+def test_small_swing_is_not_lock(time_window):
+    assert waveform.lock_figures(clock_columns(time_window, FIN, amplitude=0.14), FIN)["locked"] == 0
+    assert waveform.lock_figures(clock_columns(time_window, FIN, amplitude=0.16), FIN)["locked"] == 1
+
+
+def test_frequency_offset_is_not_lock(time_window):
+    figures = waveform.lock_figures(clock_columns(time_window, FIN, offset_hz=20e6), FIN)
+    assert figures["locked"] == 0
+    figures = waveform.lock_figures(clock_columns(time_window, FIN, offset_hz=2e6), FIN)
+    assert figures["locked"] == 0
+    assert abs(figures["drift_deg"]) > 2
+
+
+def test_half_rate_output_is_not_lock(time_window):
+    columns = clock_columns(time_window, FIN / 2)
+    assert waveform.lock_figures(columns, FIN)["locked"] == 0
+
+
+def test_alternating_periods_average_out(time_window):
+    columns = clock_columns(time_window, FIN)
+    # a 2 ps shift on every other output period of clk120, as doubler mismatch gives
+    shift = 2e-12 * (np.floor(time_window * 2 * FIN) % 2)
+    wave = 0.3 * np.sin(2 * np.pi * 2 * FIN * (time_window - shift) - np.radians(120))
+    columns["v(clk120_p)"], columns["v(clk120_n)"] = 1 + wave / 2, 1 - wave / 2
+    assert waveform.lock_figures(columns, FIN)["phase_error_deg"] == pytest.approx(3.6, abs=0.3)
+
+
+def test_missing_clock_column_fails(time_window):
+    columns = clock_columns(time_window, FIN)
+    del columns["v(clk240_n)"]
+    with pytest.raises(waveform.MeasureError):
+        waveform.lock_figures(columns, FIN)
+
+
+def test_read_round_trip(tmp_path, time_window):
+    path = write_wrdata(tmp_path / "run.txt", clock_columns(time_window, FIN))
+    columns = waveform.read(path)
+    assert waveform.lock_figures(columns, FIN)["locked"] == 1
+
+
+@pytest.mark.parametrize("name", ["garbled_wrdata.txt", "short_wrdata.txt", "no_such_file.txt"])
+def test_garbled_or_missing_files_fail(name):
+    with pytest.raises(waveform.MeasureError):
+        waveform.read(CASES / name)
+
+
+def supply(time, ramp=1e-9, vdd=1.2):
+    return np.clip(time / ramp, 0, 1) * vdd
+
+
+def test_startup_time_of_a_late_start():
+    time = np.arange(0, 21e-9, 1e-12)
+    columns = clock_columns(time, FIN, start=4e-9)
+    columns["v(vdd)"] = supply(time)
+    assert waveform.startup_time(columns, FIN, "v(vdd)", 1.2) * 1e9 == pytest.approx(4 - 0.9, abs=0.12)
+
+
+def test_startup_fails_on_a_flat_trace():
+    time = np.arange(0, 21e-9, 1e-12)
+    columns = clock_columns(time, FIN, amplitude=0.0)
+    columns["v(vdd)"] = supply(time)
+    with pytest.raises(waveform.MeasureError):
+        waveform.startup_time(columns, FIN, "v(vdd)", 1.2)
+
+
+def test_startup_fails_when_it_starts_at_the_very_end():
+    time = np.arange(0, 21e-9, 1e-12)
+    columns = clock_columns(time, FIN, start=20e-9)
+    columns["v(vdd)"] = supply(time)
+    with pytest.raises(waveform.MeasureError):
+        waveform.startup_time(columns, FIN, "v(vdd)", 1.2)
+
+
+def test_startup_in_the_wrong_sequence_fails():
+    time = np.arange(0, 21e-9, 1e-12)
+    columns = clock_columns(time, FIN, lags=(0, 240, 120), start=2e-9)
+    columns["v(vdd)"] = supply(time)
+    with pytest.raises(waveform.MeasureError):
+        waveform.startup_time(columns, FIN, "v(vdd)", 1.2)
+
+
+def settling_columns(time, step_time, tau, final_deg=60.0):
+    """clk0 whose phase moves to a lag of final_deg after the step, exponentially with time constant tau."""
+    lag = np.where(time > step_time, final_deg * (1 - np.exp(-(time - step_time) / tau)), 0.0)
+    wave = 0.3 * np.sin(2 * np.pi * 2 * FIN * time - np.radians(lag))
+    return {"time": time, "v(clk0_p)": 1 + wave / 2, "v(clk0_n)": 1 - wave / 2}
+
+
+def test_settle_time_of_an_exponential():
+    time = np.arange(10e-9, 40e-9, 1e-12)
+    settle = waveform.settle_time(settling_columns(time, 15e-9, 2e-9), FIN, 15e-9)
+    assert settle * 1e9 == pytest.approx(2 * np.log(60 / 2), abs=0.2)
+    slower = waveform.settle_time(settling_columns(time, 15e-9, 3e-9), FIN, 15e-9)
+    assert slower * 1e9 == pytest.approx(3 * np.log(60 / 2), abs=0.2)
+
+
+def test_settle_fails_when_still_moving():
+    time = np.arange(10e-9, 40e-9, 1e-12)
+    with pytest.raises(waveform.MeasureError):
+        waveform.settle_time(settling_columns(time, 15e-9, 30e-9), FIN, 15e-9)
+
+
+def test_trim_span_and_step():
+    frequencies = [10.6, 10.4, 10.2, 10.0, 9.8, 9.6, 9.4, 9.2]
+    figures = waveform.trim_figures(frequencies)
+    assert figures["span_pct"] == pytest.approx(1.4 / 9.9 * 100)
+    assert figures["step_pct"] == pytest.approx(0.2 / 9.3 * 100)
+
+
+@pytest.mark.parametrize("frequencies, worst", [
+    ([10.6, 10.3, 10.2, 10.0, 9.8, 9.6, 9.4, 9.3], 0.3 / 10.45 * 100),
+    ([10.6, 10.5, 10.3, 10.1, 9.9, 9.7, 9.5, 9.2], 0.3 / 9.35 * 100),
+])
+def test_trim_picks_the_largest_step_wherever_it_lies(frequencies, worst):
+    assert waveform.trim_figures(frequencies)["step_pct"] == pytest.approx(worst)
+
+
+def test_trim_rejects_a_short_or_broken_table():
+    with pytest.raises(waveform.MeasureError):
+        waveform.trim_figures([10.0] * 7)
+    with pytest.raises(waveform.MeasureError):
+        waveform.trim_figures([10.0, float("nan")] + [9.0] * 6)
