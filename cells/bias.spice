@@ -58,6 +58,8 @@ xrm2 vmid vss vss rppd w=0.5u l=19u
 * start-up, which the ring's 10 ns budget includes.
 xc5 vb_dbl vss cap_cmim w=13u l=13u                      $ 0.25 pf
 xc6 vb_buf vss cap_cmim w=13u l=13u                      $ 0.25 pf
-xc7 vmid vss cap_cmim w=26u l=26u                        $ 1 pf, static node
+* vmid must settle within about 1 ns of start-up, because the off switches' junction
+* capacitance, and so the tank frequency, follows it.
+xc7 vmid vss cap_cmim w=13u l=13u                        $ 0.25 pf
 
 .ends bias
