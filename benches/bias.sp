@@ -17,9 +17,9 @@ vmon vload mon 0
 
 * tail loads
 xtail_ring vload vtail_ring 0 0 sg13_lv_nmos w=200u l=0.5u ng=20
-xtail_dbl1 vload vtail_dbl 0 0 sg13_lv_nmos w=32u l=0.5u ng=4
-xtail_dbl2 vload vtail_dbl 0 0 sg13_lv_nmos w=32u l=0.5u ng=4
-xtail_dbl3 vload vtail_dbl 0 0 sg13_lv_nmos w=32u l=0.5u ng=4
+xtail_dbl1 vload vtail_dbl 0 0 sg13_lv_nmos w=48u l=0.5u ng=12
+xtail_dbl2 vload vtail_dbl 0 0 sg13_lv_nmos w=48u l=0.5u ng=12
+xtail_dbl3 vload vtail_dbl 0 0 sg13_lv_nmos w=48u l=0.5u ng=12
 xtail_buf1 vload vb_tail 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
 xtail_buf2 vload vb_tail 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
 xtail_buf3 vload vb_tail 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
@@ -31,12 +31,12 @@ xrd3 vb_dbl gd3 0 rppd w=0.5u l=10u
 xrd4 vb_dbl gd4 0 rppd w=0.5u l=10u
 xrd5 vb_dbl gd5 0 rppd w=0.5u l=10u
 xrd6 vb_dbl gd6 0 rppd w=0.5u l=10u
-xmd1 0 gd1 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xmd2 0 gd2 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xmd3 0 gd3 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xmd4 0 gd4 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xmd5 0 gd5 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xmd6 0 gd6 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xmd1 0 gd1 0 0 sg13_lv_nmos w=48u l=0.13u ng=12
+xmd2 0 gd2 0 0 sg13_lv_nmos w=48u l=0.13u ng=12
+xmd3 0 gd3 0 0 sg13_lv_nmos w=48u l=0.13u ng=12
+xmd4 0 gd4 0 0 sg13_lv_nmos w=48u l=0.13u ng=12
+xmd5 0 gd5 0 0 sg13_lv_nmos w=48u l=0.13u ng=12
+xmd6 0 gd6 0 0 sg13_lv_nmos w=48u l=0.13u ng=12
 
 * buffer gates
 xrb1 vb_buf gb1 0 rppd w=0.5u l=10u
@@ -53,9 +53,9 @@ xmb5 0 gb5 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
 xmb6 0 gb6 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
 
 * trim switch hold resistors, one bit on in each bank
-xrt1 vmid td1 0 rppd w=0.5u l=120u
-xrt2 vmid td2 0 rppd w=0.5u l=120u
-xrt3 vmid td3 0 rppd w=0.5u l=120u
+xrt1 vmid td1 0 rppd w=0.5u l=30u
+xrt2 vmid td2 0 rppd w=0.5u l=30u
+xrt3 vmid td3 0 rppd w=0.5u l=30u
 xst1 td1 vload 0 0 sg13_lv_nmos w=26.4u l=0.13u ng=8
 xst2 td2 vload 0 0 sg13_lv_nmos w=26.4u l=0.13u ng=8
 xst3 td3 vload 0 0 sg13_lv_nmos w=26.4u l=0.13u ng=8

@@ -44,14 +44,16 @@ xnt3 vb_tail vb_tail vss vss sg13_lv_nmos w=4u l=0.5u
 * at ss, where vb_buf then follows vdd less about 0.1 V, which the buffer accepts.
 xpr2 vb_dbl pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
 xdr2 vb_dbl vb_dbl vss vss sg13_lv_nmos w=2u l=0.13u    $ 50 ua/um, pair density
-xpr3 vb_buf pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
-xdr3 vb_buf vb_buf xr3 vss sg13_lv_nmos w=8u l=0.13u    $ buffer pair replica
-xnr3 xr3 vb_tail vss vss sg13_lv_nmos w=4u l=0.5u       $ tail replica
+* The buffer stack runs at 400 uA, because vb_buf charges the three buffers' reference-gate
+* capacitors at start-up and must settle within a few ns.
+xpr3 vb_buf pd vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16  $ four core mirrors
+xdr3 vb_buf vb_buf xr3 vss sg13_lv_nmos w=32u l=0.13u ng=8 $ buffer pair replica
+xnr3 xr3 vb_tail vss vss sg13_lv_nmos w=16u l=0.5u ng=4  $ tail replica
 
 * mid-rail divider
-* Low enough in impedance that the on switches' hold resistors pull vmid down by less than 0.2 V.
-xrm1 vdd vmid vss rppd w=0.5u l=19u                     $ 10 kohm, 60 ua
-xrm2 vmid vss vss rppd w=0.5u l=19u
+* Low enough in impedance that the on switches' hold resistors pull vmid down by less than 0.3 V.
+xrm1 vdd vmid vss rppd w=0.5u l=9.5u                    $ 5 kohm, 120 ua
+xrm2 vmid vss vss rppd w=0.5u l=9.5u
 
 * decoupling
 * The tail gates need none: each carries 0.4 to 1.6 pF of tail gate, and more would slow the

@@ -6,8 +6,8 @@ xcin in gate_in cap_cmim w=6.5u l=6.5u             $ 64 ff, 0.7 of the swing rea
 xrin vb_buf gate_in vss rppd w=0.5u l=38u          $ 20 kohm, light damping of the tank
 
 * reference gate
-xrref vb_buf gate_ref vss rppd w=0.5u l=9.5u       $ 5 kohm, settles with xcref in 2.5 ns at start-up
-xcref gate_ref vss cap_cmim w=18u l=18u            $ 0.49 pf, 33 ohm at 10 ghz
+xrref vb_buf gate_ref vss rppd w=0.5u l=9.5u       $ 5 kohm, settles with xcref in 1.1 ns at start-up
+xcref gate_ref vss cap_cmim w=12u l=12u            $ 0.22 pf, 73 ohm at 10 ghz against 1 kohm of gate
 
 * pair and tail
 xm1 outn gate_in tail vss sg13_lv_nmos w=12u l=0.13u ng=4      $ gain against input load

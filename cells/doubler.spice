@@ -3,16 +3,16 @@
 * input coupling and gate bias
 xcouplep inp gatep cap_cmim w=16u l=16u $ 0.39 pf, 89% of the drive reaches the gate
 xcouplen inn gaten cap_cmim w=16u l=16u $ 0.39 pf, 89% of the drive reaches the gate
-xbiasp vb gatep vss rppd w=0.5u l=40u $ 21 kohm, light load on the 50 ohm source
-xbiasn vb gaten vss rppd w=0.5u l=40u $ 21 kohm, light load on the 50 ohm source
+xbiasp vb gatep vss rppd w=0.5u l=9.5u $ 5 kohm, light on the 50 ohm source, settles the gate in 2 ns
+xbiasn vb gaten vss rppd w=0.5u l=9.5u $ 5 kohm, as xbiasp
 
 * push-push pair
-xpairp drain gatep source vss sg13_lv_nmos w=32u l=0.13u ng=8 $ low density, class c conduction
-xpairn drain gaten source vss sg13_lv_nmos w=32u l=0.13u ng=8 $ low density, class c conduction
+xpairp drain gatep source vss sg13_lv_nmos w=48u l=0.13u ng=12 $ low density, class c conduction
+xpairn drain gaten source vss sg13_lv_nmos w=48u l=0.13u ng=12 $ low density, class c conduction
 
 * tail and 2f bypass
-xtail source vtail vss vss sg13_lv_nmos w=32u l=0.5u ng=8 $ 25 ua/um, 0.8 ma
-xbypass source vss cap_cmim w=26u l=26u $ 1 pf, 16 ohm at 10 ghz
+xtail source vtail vss vss sg13_lv_nmos w=48u l=0.5u ng=12 $ 25 ua/um, 1.2 ma for an injection ratio near 0.3
+xbypass source vss cap_cmim w=32u l=32u $ 1.5 pf, 10 ohm at 10 ghz
 
 * cascode to the ring node
 xcascode out vdd drain vss sg13_lv_nmos w=32u l=0.13u ng=8 $ low vgs for headroom, 22 ff at out

@@ -9,9 +9,9 @@ xcore ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 trim0 trim1 tri
 + vb_dbl vtail_ring vtail_dbl vmid vdd vss ilitra_core
 
 * tanks
-xl1 vdd n1 inductor_q10
-xl2 vdd n2 inductor_q10
-xl3 vdd n3 inductor_q10
+xl1 vdd n1 inductor_q10 l=1.5n           $ rp = q wl near 940 ohm, loop gain of about 1.6 a stage
+xl2 vdd n2 inductor_q10 l=1.5n
+xl3 vdd n3 inductor_q10 l=1.5n
 
 xbias vdd vss vb_dbl vtail_ring vtail_dbl vb_buf vb_tail vmid bias
 
@@ -29,7 +29,7 @@ xwire240p clk240_p vss cparasitic c=20f
 xwire240n clk240_n vss cparasitic c=20f
 
 * supply decoupling, 20 pf
-xdecap1 vdd vss cap_cmim w=58u l=58u
+xdecap1 vdd vss cap_cmim w=58u l=58u     $ 5 pf each, holds the 3f ripple of the ring tail
 xdecap2 vdd vss cap_cmim w=58u l=58u
 xdecap3 vdd vss cap_cmim w=58u l=58u
 xdecap4 vdd vss cap_cmim w=58u l=58u

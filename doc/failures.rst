@@ -34,6 +34,14 @@ ff above the trim range
    The fixed tank capacitance was raised from 55 to 75 fF, so ff lands inside the bank and ss
    near code 0.
 
+Lock range at ss
+   With 0.8 mA doubler tails the locked band at ss was 9.625 to 10.075 GHz (4.6%) around a
+   free-running frequency of 9.66 GHz at code 0, and 10.3 GHz did not lock. The doubler tails
+   were raised to 1.2 mA (pair 2 x 48 um), which widened the band at tt from 7.9% to 11.2% and
+   at ss to 6.9% (9.475 to 10.15 GHz). The ss band still sat low, because code 0 is the
+   highest frequency the bank gives and it lay 2% under f_trim, so the fixed tank capacitance
+   was lowered from 75 to 66 fF.
+
 Trim bank
 ---------
 
@@ -47,15 +55,21 @@ Span and step (rows trim_span and trim_step), attempts at tt
    The odd steps, all made by bit 0, fall from first to last by a factor of 1.48 in every
    attempt, while the capacitance grows by only 1.27. The cause is the inductor's series loss:
    its Q falls as capacitance is added, and the 120-degree mode sits further above tank
-   resonance at lower Q, which takes back part of each step. No choice of weights then gives
-   12% of span with every step within 2%. A parallel loss of about the same Q was added at each
-   ring node (ilitra_core), whose Q rises with capacitance, so the loaded Q holds near 5 across
-   the codes.
+   resonance at lower Q, which takes back part of each step. Scaling the measured steps of
+   attempts 2 and 4 so that the first step is 1.96% gives a span of 11.9% at best, so no choice
+   of weights meets both rows with this tank.
+
+   5. A parallel loss of 2.5 kohm at each ring node, whose Q rises with capacitance, to hold the
+      loaded Q across the codes: the decline of the bit-0 steps fell only from 1.33 to 1.28 at
+      code 4, and codes 6 and 7 no longer reached 300 mV in 10 ns. It was taken out.
+
+   The bank is left between attempts 2 and 3 (bit 1 4.4 um, bit 2 6.1 um square), and both
+   rows stand in signoff/pending.
 
 vmid collapse
    The first mid-rail divider had 75 kohm of source resistance, and the hold resistors of the
-   switches that are on pulled vmid towards ground. The divider is now 10 kohm a side and the
-   hold resistors 62 kohm, which keeps vmid above 0.3 V at the worst code.
+   switches that are on pulled vmid towards ground. The divider is now 5 kohm a side and the
+   hold resistors 16 kohm, which keeps vmid near 0.3 V at the worst code.
 
 Doubler
 -------
@@ -88,6 +102,30 @@ Start-up lock-up
    A single start-up device between the two gate nodes only shared charge, and the reference
    stuck with both nodes at 0.06 V after a slow ramp. Two kick devices, a longer pull-up and a
    quarter-size sense device now start it from both ramps at every corner.
+
+Slow start-up
+   After a 1 ns supply ramp the reference took 60 ns to reach 50 uA, so no clock swung within
+   the 20 ns start-up run. The PMOS cascode gate waited for the NMOS side to rise, and 1 pF of
+   decoupling sat on each tail gate. A third kick device now pulls the cascode gate down, the
+   kick devices are 4 um / 0.13 um, and the tail gates carry no decoupling beyond their tails'
+   own gate capacitance. The reference reaches 50 uA in 2.0 to 3.5 ns at every corner (bench
+   bias, t_reference_ns).
+
+Slow settling after start-up
+   With vmid decoupled by 1 pF and the buffer's reference gate by 1 pF through 20 kohm, the
+   tank frequency and the buffer balance drifted for 10 to 20 ns after the supply ramp, and the
+   clocks met the lock criterion only after 12.2 ns at tt. Both time constants are now near
+   1 to 2.5 ns, and start-up takes 8.9 ns at tt. At ss it still took 11.0 ns, with the period
+   drifting from 97 to 100 ps over the first 6 ns of oscillation: the off switches' drains
+   charged towards vmid through 62 kohm with a time constant near 5 ns. The hold resistors are
+   now 16 kohm and the vmid divider 5 kohm a side.
+
+   Start-up at ss then still missed, for two more slow nodes. The doubler gates settled through
+   21 kohm and 0.39 pF (8 ns), so the injection was weak while the ring built up, and vb_buf,
+   fed by 70 uA at ss, had to charge 1.8 pF of buffer reference-gate capacitance (25 ns), so the
+   clocks swung only 0.25 to 0.3 V for most of the run while the ring itself swung 0.9 V. The
+   doubler gate resistors are now 5 kohm, the buffer stack runs at 400 uA and each buffer's
+   reference gate carries 0.22 pF.
 
 PMOS mirrors in triode
    With a 4/1 um PMOS diode for the cascode gate, the mirrors had 0.05 to 0.07 V across them. It

@@ -38,6 +38,10 @@ def stress(columns):
 def lock(run_folder):
     columns = waveform.read(run_folder / "lock_run.txt")
     figures = waveform.lock_figures(columns, parameter("fin", 5e9))
+    # The phase error is a figure of a locked circuit only; unlocked, it is left unprinted, so a
+    # row on it fails as not measured.
+    if not figures["locked"]:
+        del figures["phase_error_deg"]
     code, f_free = free_running(run_folder)
     figures["trim_code_chosen"] = code
     figures["f_free_ghz"] = f_free / 1e9
