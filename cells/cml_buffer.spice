@@ -9,10 +9,17 @@ xrin vb_buf gate_in vss rppd w=0.5u l=38u          $ 20 kohm, light damping of t
 xrref vb_buf gate_ref vss rppd w=0.5u l=9.5u       $ 5 kohm, settles with xcref in 1.1 ns at start-up
 xcref gate_ref vss cap_cmim w=12u l=12u            $ 0.22 pf, 73 ohm at 10 ghz against 1 kohm of gate
 
-* pair and tail
-xm1 outn gate_in tail vss sg13_lv_nmos w=12u l=0.13u ng=4      $ gain against input load
-xm2 outp gate_ref tail vss sg13_lv_nmos w=12u l=0.13u ng=4
-xmtail tail vb_tail vss vss sg13_lv_nmos w=120u l=0.5u ng=30  $ 3 ma, 4 um fingers as the reference
+* pair, split tail and source degeneration
+* Each side has its own tail, and the sources meet through rppd in parallel with a MIM. The
+* MIM shorts the degeneration at 10 GHz, while at DC it cuts the gain about three times, so the
+* pair's offset moves the output crossings three times less. Without it, a 3-sigma offset
+* moved a rising edge by 1.1 ps (4 degrees) at ss.
+xm1 outn gate_in src_n vss sg13_lv_nmos w=12u l=0.13u ng=4     $ gain against input load
+xm2 outp gate_ref src_p vss sg13_lv_nmos w=12u l=0.13u ng=4
+xmtail1 src_n vb_tail vss vss sg13_lv_nmos w=60u l=0.5u ng=15  $ 1.5 ma, 4 um fingers as the reference
+xmtail2 src_p vb_tail vss vss sg13_lv_nmos w=60u l=0.5u ng=15
+xrdeg src_n src_p vss rppd w=2u l=3u                           $ about 430 ohm, gm rs/2 near 2.5
+xcdeg src_n src_p cap_cmim w=18u l=18u                         $ 0.49 pf, zero near 750 mhz
 
 * loads
 xrp vdd outp vss rppd w=4u l=2.6u                  $ about 185 ohm, 4 um wide for 1.5 ma
@@ -23,6 +30,7 @@ xwin in vss cparasitic c=3f
 xwgate gate_in vss cparasitic c=1f
 xwoutp outp vss cparasitic c=3f
 xwoutn outn vss cparasitic c=3f
-xwtail tail vss cparasitic c=3f
+xwtailn src_n vss cparasitic c=2f
+xwtailp src_p vss cparasitic c=2f
 
 .ends cml_buffer

@@ -91,6 +91,14 @@ Too little gain
    is now 12 um, the coupling capacitor 64 fF and the loads 185 ohm, for 470 mV or more at every
    corner with a 0.3 V input.
 
+Offset turned into phase error
+   In the 20-sample mismatch run at 1.08 V, ss, -20 C, the ring nodes stayed within 0.6 degree
+   of 120, while the rising clock edges showed adjacent-phase errors up to 4.27 degrees at
+   10.25 GHz (7 of 40 samples over 3 degrees), with falling edges moved the other way. The
+   buffer's input offset was amplified by its full DC gain, near four, against a gain near one
+   at 10 GHz. Each side now has its own 1.5 mA tail, with the sources joined through 430 ohm of
+   rppd and 0.49 pF of MIM. The worst of 20 samples at 10.25 GHz fell to 2.07 degrees.
+
 Bias replica above the supply
    The buffer's gate bias replica wanted 1.55 to 1.68 V. With an 8 um replica diode the feed
    runs into triode at ss and vb_buf follows vdd less about 0.1 V, which the buffer accepts.
