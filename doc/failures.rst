@@ -34,6 +34,19 @@ ff above the trim range
    The fixed tank capacitance was raised from 55 to 75 fF, so ff lands inside the bank and ss
    near code 0.
 
+Start-up (row startup), attempts
+   1. Bias as first built: the reference took 60 ns to start, and no clock swung within the
+      20 ns run at tt.
+   2. Faster bias start-up, vmid and buffer reference gate: 8.9 ns at tt, 11.0 ns at ss.
+   3. Trim hold resistors of 16 kohm: at ss the clocks swung only 0.25 to 0.3 V and were not in
+      lock at the end of the run.
+   4. Doubler gate bias of 5 kohm and a 400 uA buffer bias stack: 6.1 ns at tt, 5.8 ns at ff and
+      16.3 ns at ss (15.9 ns after the buffer was degenerated).
+
+   At ss the ring starts about 6 ns after the supply ramp, overshoots to 1.2 V peak-to-peak and
+   runs near 9.85 GHz, slipping against the reference until its amplitude settles near 17 ns.
+   The row stands in signoff/pending.
+
 Lock range at ss
    With 0.8 mA doubler tails the locked band at ss was 9.625 to 10.075 GHz (4.6%) around a
    free-running frequency of 9.66 GHz at code 0, and 10.3 GHz did not lock. The doubler tails

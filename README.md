@@ -22,7 +22,42 @@ Doubling reverses the phase order. The ring node n2 lags n1 by 240 degrees and n
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from one
+`signoff sim signoff/ilitra.toml BENCH --corner C` run of each bench on this design. Corners are
+tt (1.2 V, 27 C), ss (1.08 V, -20 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs).
+`bash .ci/run` repeats every run in one `signoff run`, whose table is left in
+build/signoff/ilitra/spec/table.md.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| function_tt, function: locked at 10.0 GHz | 1 | 1 | 1 | 1 | met |
+| phase_error at 9.7, 10.0, 10.3 GHz (deg) | at most 2 | 0.0009 | 0.016 | 0.0001 | met |
+| yield_lock, 20 samples at 9.75 and 10.25 GHz | 1 | | 1 in all 40 | | met |
+| yield_phase, 20 samples at 9.75 and 10.25 GHz (deg) | at most 3 | | 2.07 | | met |
+| lock_low (GHz) | at most 9.7 | 9.4375 | 9.4 | 9.2875 | met |
+| lock_high (GHz) | at least 10.3 | 10.6375 | 10.375 | 10.825 | met |
+| startup (ns) | at most 10 | 6.1 | 15.9 | 5.8 | missed at ss, pending |
+| relock, worst of 9.7 and 10.3 GHz (ns) | at most 20 | 1.9 | 8.3 | 1.5 | met |
+| bias_startup, 1 ns and 10 us ramps (uA) | at least 50 | 97.8 | 70.5 | 144.9 | met |
+| power at 10.0 GHz (mW) | at most 45 (tt) | 17.9 | 11.4 | 28.9 | met |
+| trim_span (%) | at least 12 | 14.39 | 12.97 | 14.91 | met |
+| trim_step (%) | at most 2 | 2.70 | 2.46 | 2.69 | missed, pending |
+| model_agreement | within 20% | | | | model not built, pending |
+| noise | within 1 dB | | | | bench not built, pending |
+| stretch_range, lock range at tt (%) | at least 10 | 11.96 | | | met (stretch) |
+| stretch_single_phase, range ratio at tt | at least 1.3 | 1.59 | | | see below (stretch) |
+
+The single-phase comparison is not at equal total injection current. One doubler saturates
+near 0.9 mA of 2f current at 0.5 V per side, while the three together give 1.76 mA at the
+nominal drive, so the single-phase run uses 0.90 mA against 1.76 mA (bench single_phase,
+figures i2f_single_ma and i2f_sum_ma). Its range ratio of 1.59 is therefore no measure of the
+stretch row's claim.
+
+Other figures from the same runs: the trim search chooses code 3 at tt (free-running
+9.903 GHz), 1 at ss (9.789 GHz) and 7 at ff (9.914 GHz). The clocks swing 421 to 698 mV
+peak-to-peak differential while locked. The largest ring drain-gate voltage is 0.78 V and
+drain-source voltage 1.29 V (lock, ff, 9.7 GHz). The bias reference reaches 50 uA 2.6 to
+4.4 ns after a 1 ns supply ramp.
 
 ## Blocks
 
@@ -105,4 +140,20 @@ make test     # installs the Python packages, then runs the tests of the measure
 
 ## CPU
 
-CPU_TABLE
+Measured on this machine (8 cores) with the schematic. One lock run at tt (three 10 ns
+trim runs and a 25 ns lock run) took 49 CPU seconds, about 0.9 CPU s per ns of transient with
+model loading included, against the 2 s per ns that the architecture estimated. A lockrange
+run (four trim runs and eleven 25 ns edge runs) took 345 to 366 s, and single_phase, the
+longest bench run, 615 s. The whole CI run's wall time is printed by `bash .ci/run` at its end.
+
+| Bench | Runs in a whole sign-off | Transient a run | Wall time a run |
+|---|---|---|---|
+| lock | 9 at the corners, 40 mismatch samples | 55 to 65 ns | about 1 min |
+| lockrange | 3 | about 315 ns | 6 min |
+| single_phase | 1 | about 590 ns and six doubler runs | 10 min |
+| relock | 6 | 70 ns | about 1.5 min |
+| startup | 3 | 51 ns | about 1 min |
+| trim | 3 | 80 ns | about 1.5 min |
+| bias | 6 | up to 32 us, bias block alone | seconds |
+
+The plan's budget holds without shorter windows, and single_phase keeps `minutes = 60`.
