@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,3 +40,15 @@ def run(title, body, folder, log_name):
 
 def folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def entry(name, main):
+    """Run a command bench's main; a failed simulation or search exits non-zero with its reason."""
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"{name}: {error}")

@@ -1,7 +1,5 @@
 """Lock range after trim at one corner: the lockrange bench's command."""
 
-import sys
-
 from ilitra import command, edges, trim
 
 
@@ -13,14 +11,11 @@ def main():
     command.run("ilitra lock edges after trim", body, folder, "lockrange")
     table = trim.read_table(folder / "trim_table.txt")
     code = trim.chosen(table)
-    print(f"trim_code_chosen = {code}")
-    print(f"f_free_ghz = {table[code] / 1e9:.6g}")
+    command.say("trim_code_chosen", code)
+    command.say("f_free_ghz", table[code] / 1e9)
     for name, value in edges.figures(edges.load(folder / "edges_state.json")).items():
-        print(f"{name} = {value:.6g}")
+        command.say(name, value)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError) as error:
-        sys.exit(f"lockrange: {error}")
+    command.entry("lockrange", main)

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import trim, waveform
+from .command import say
 
 
 def folder():
@@ -15,10 +16,6 @@ def folder():
 
 def parameter(name, default):
     return float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
-
-
-def say(name, value):
-    print(f"{name} = {value:.6g}")
 
 
 def free_running(run_folder):

@@ -8,7 +8,6 @@ currents are printed, so the comparison is read as unequal.
 
 import os
 import re
-import sys
 
 from ilitra import command, edges
 
@@ -45,16 +44,11 @@ def main():
 
     multi = edges.figures(edges.load(folder / "multi_state.json"))
     single = edges.figures(edges.load(folder / "single_state.json"))
-    print(f"drive_single_v = {drive:.6g}")
-    print(f"i2f_single_ma = {currents[drive]:.6g}")
-    print(f"i2f_sum_ma = {target:.6g}")
-    print(f"range_multi_pct = {multi['range_pct']:.6g}")
-    print(f"range_single_pct = {single['range_pct']:.6g}")
-    print(f"range_ratio = {multi['range_pct'] / single['range_pct']:.6g}")
+    for name, value in (("drive_single_v", drive), ("i2f_single_ma", currents[drive]), ("i2f_sum_ma", target),
+                        ("range_multi_pct", multi["range_pct"]), ("range_single_pct", single["range_pct"]),
+                        ("range_ratio", multi["range_pct"] / single["range_pct"])):
+        command.say(name, value)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError) as error:
-        sys.exit(f"single_phase: {error}")
+    command.entry("single_phase", main)
