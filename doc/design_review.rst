@@ -36,8 +36,10 @@ the specification was eased.
        and both hold only inside a window about 7% wide.
      - high
      - Weights near 1 : 2.04 : 4.16, the unit sized with the off switch in series, the bank
-       centred in the window. Switch on-resistance was found to shrink the upper steps, so the
-       switches were widened (doc/failures.rst).
+       centred in the window. Six attempts (doc/failures.rst) showed a further cause the review
+       did not count: the inductor's series loss lowers the tank Q as capacitance is added, and
+       the upper steps shrink by a factor near 1.5. The span row is met and the step row is
+       missed at every corner, and stands in signoff/pending.
      - ``trim`` at every corner (rows trim_span, trim_step).
    * - 4
      - The start-up figure passes a circuit that never starts: a flat final swing makes
@@ -53,14 +55,15 @@ the specification was eased.
      - medium
      - Same circuit: ref120 and ref240 held at their common mode, and the ref0 drive raised
        until doubler A's 2f current from block runs equals the three doublers' sum. The doubler
-       block runs show that one doubler saturates near 0.66 mA, below the 1.3 mA sum, so the
+       block runs show that one doubler saturates near 0.9 mA, below the 1.76 mA sum, so the
        comparison is run at the largest current one doubler gives and printed as such.
      - ``single_phase`` prints i2f_single_ma and i2f_sum_ma beside range_ratio.
    * - 6
      - CPU budget: planted faults and extracted netlists were left out of the estimate.
      - medium
-     - The rate was measured on the first circuit (README, CPU table). Faults are to aim at short
-       rows.
+     - The rate was measured on the first circuit: about 0.9 CPU s per ns of transient for the
+       whole schematic, and 615 s for the longest run (README, CPU table). Faults are to aim at
+       short rows.
      - README CPU table, from the measured CI run.
    * - 7
      - A comparator search leaves the free-running frequency up to a whole step above f_trim.

@@ -76,8 +76,13 @@ Span and step (rows trim_span and trim_step), attempts at tt
       loaded Q across the codes: the decline of the bit-0 steps fell only from 1.33 to 1.28 at
       code 4, and codes 6 and 7 no longer reached 300 mV in 10 ns. It was taken out.
 
-   The bank is left between attempts 2 and 3 (bit 1 4.4 um, bit 2 6.1 um square), and both
-   rows stand in signoff/pending.
+   6. The bank between attempts 2 and 3 (bit 1 4.4 um, bit 2 6.1 um square), after the hold
+      resistors were cut from 62 to 16 kohm for start-up: span 14.39% at tt, 12.97% at ss and
+      14.91% at ff, largest step 2.70%, 2.46% and 2.69%. The lower hold resistance moved the
+      weights, and bit 0 now makes the largest step.
+
+   The span row is met and the step row missed at every corner. The step row stands in
+   signoff/pending.
 
 vmid collapse
    The first mid-rail divider had 75 kohm of source resistance, and the hold resistors of the

@@ -25,8 +25,9 @@ Doubling reverses the phase order. The ring node n2 lags n1 by 240 degrees and n
 Every figure below comes from the schematic (no layout is drawn yet), from one
 `signoff sim signoff/ilitra.toml BENCH --corner C` run of each bench on this design. Corners are
 tt (1.2 V, 27 C), ss (1.08 V, -20 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs).
-`bash .ci/run` repeats every run in one `signoff run`, whose table is left in
-build/signoff/ilitra/spec/table.md.
+`bash .ci/run` repeats every run in one `signoff run`, which gave the same figures on a clean
+clone of this design and leaves its table in build/signoff/ilitra/spec/table.md. Its last line
+is SIGNOFF OPEN: the rows below that are missed or not built stand in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -144,7 +145,8 @@ Measured on this machine (8 cores) with the schematic. One lock run at tt (three
 trim runs and a 25 ns lock run) took 49 CPU seconds, about 0.9 CPU s per ns of transient with
 model loading included, against the 2 s per ns that the architecture estimated. A lockrange
 run (four trim runs and eleven 25 ns edge runs) took 345 to 366 s, and single_phase, the
-longest bench run, 615 s. The whole CI run's wall time is printed by `bash .ci/run` at its end.
+longest bench run, 615 s. The whole `signoff run` of CI took 1041 s of wall time on 8 cores
+(`bash .ci/run` on a clean clone, which prints it at its end).
 
 | Bench | Runs in a whole sign-off | Transient a run | Wall time a run |
 |---|---|---|---|
