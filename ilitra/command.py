@@ -14,9 +14,14 @@ def without_includes(path):
     return re.sub(r"(?im)^\.include.*\n", "", Path(path).read_text())
 
 
+def kit_and_cells():
+    """The kit header and the leaf cells that signoff gives for this corner and sample."""
+    return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+
+
 def circuit():
-    """The compositions and the application bench; the leaf cells come from the signoff netlist."""
-    parts = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    """The compositions and the application bench over the signoff kit header and leaf cells."""
+    parts = kit_and_cells()
     parts += [without_includes(ROOT / name) for name in ("cells/ilitra_core.spice", "cells/ilitra.spice", "benches/ilitra_bench.inc")]
     return "\n".join(parts)
 

@@ -9,10 +9,9 @@ def main():
                       "set edge_state = edges_state.json",
                       command.control("lock_edges.inc"), ".endc"])
     command.run("ilitra lock edges after trim", body, folder, "lockrange")
-    table = trim.read_table(folder / "trim_table.txt")
-    code = trim.chosen(table)
+    code, f_free = trim.chosen_free(folder / "trim_table.txt")
     command.say("trim_code_chosen", code)
-    command.say("f_free_ghz", table[code] / 1e9)
+    command.say("f_free_ghz", f_free / 1e9)
     for name, value in edges.figures(edges.load(folder / "edges_state.json")).items():
         command.say(name, value)
 

@@ -18,12 +18,6 @@ def parameter(name, default):
     return float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
 
 
-def free_running(run_folder):
-    table = trim.read_table(run_folder / "trim_table.txt")
-    code = trim.chosen(table)
-    return code, table[code]
-
-
 def stress(columns):
     """Largest drain-gate and drain-source voltages of the ring devices."""
     source = columns["v(xdut.xcore.xring.src)"]
@@ -39,7 +33,7 @@ def lock(run_folder):
     # row on it fails as not measured.
     if not figures["locked"]:
         del figures["phase_error_deg"]
-    code, f_free = free_running(run_folder)
+    code, f_free = trim.chosen_free(run_folder / "trim_table.txt")
     figures["trim_code_chosen"] = code
     figures["f_free_ghz"] = f_free / 1e9
     figures["vdg_max_v"], figures["vds_max_v"] = stress(columns)
@@ -56,14 +50,14 @@ def trim_codes(run_folder):
 
 
 def startup(run_folder):
-    code, _ = free_running(run_folder)
+    code, _ = trim.chosen_free(run_folder / "trim_table.txt")
     say("trim_code_chosen", code)
     columns = waveform.read(run_folder / "startup_run.txt")
     say("t_start_ns", waveform.startup_time(columns, parameter("fin", 5e9), "v(vdd)", parameter("vdd", 1.2)) * 1e9)
 
 
 def relock(run_folder):
-    code, _ = free_running(run_folder)
+    code, _ = trim.chosen_free(run_folder / "trim_table.txt")
     say("trim_code_chosen", code)
     columns = waveform.read(run_folder / "relock_run.txt")
     step_time = float((run_folder / "relock_step.txt").read_text().split()[0])

@@ -6,7 +6,6 @@ Where no drive reaches it, the drive with the largest 2f current is used and bot
 currents are printed, so the comparison is read as unequal.
 """
 
-import os
 import re
 
 from ilitra import command, edges
@@ -20,7 +19,7 @@ def doubler_current(folder, drive):
     bench = (command.ROOT / "benches/doubler_block.sp").read_text().split("\n", 1)[1]
     bench = re.sub(r"(?m)^\.param amp=.*$", f".param amp={drive}", bench)
     bench = re.sub(r"(?im)^\.end\s*$", "", bench)
-    body = "\n".join([f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"', bench])
+    body = "\n".join([*command.kit_and_cells(), bench])
     log = command.run("doubler block", body, folder, f"doubler_{drive:g}")
     found = re.findall(r"(?m)^i2f_ma = (\S+)", log)
     if not found:

@@ -52,6 +52,13 @@ def chosen(table):
     return min(options, key=lambda candidate: abs(table[candidate] - F_TRIM))
 
 
+def chosen_free(path):
+    """The chosen code of a finished search table and its free-running frequency."""
+    table = read_table(path)
+    code = chosen(table)
+    return code, table[code]
+
+
 def read_table(path):
     table = {}
     try:
