@@ -25,12 +25,12 @@ xtail_buf2 vload vb_tail 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
 xtail_buf3 vload vb_tail 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
 
 * doubler gates
-xrd1 vb_dbl gd1 0 rppd w=0.5u l=10u
-xrd2 vb_dbl gd2 0 rppd w=0.5u l=10u
-xrd3 vb_dbl gd3 0 rppd w=0.5u l=10u
-xrd4 vb_dbl gd4 0 rppd w=0.5u l=10u
-xrd5 vb_dbl gd5 0 rppd w=0.5u l=10u
-xrd6 vb_dbl gd6 0 rppd w=0.5u l=10u
+xrd1 vb_dbl gd1 0 rppd w=0.5u l=3.8u
+xrd2 vb_dbl gd2 0 rppd w=0.5u l=3.8u
+xrd3 vb_dbl gd3 0 rppd w=0.5u l=3.8u
+xrd4 vb_dbl gd4 0 rppd w=0.5u l=3.8u
+xrd5 vb_dbl gd5 0 rppd w=0.5u l=3.8u
+xrd6 vb_dbl gd6 0 rppd w=0.5u l=3.8u
 xmd1 0 gd1 0 0 sg13_lv_nmos w=48u l=0.13u ng=12
 xmd2 0 gd2 0 0 sg13_lv_nmos w=48u l=0.13u ng=12
 xmd3 0 gd3 0 0 sg13_lv_nmos w=48u l=0.13u ng=12

@@ -7,6 +7,6 @@ save v(clk0_p) v(clk0_n) v(clk120_p) v(clk120_n) v(clk240_p) v(clk240_n) v(vdd) 
 alterparam hold = 0
 alterparam ramp = 1n
 reset
-tran 1p 21n 0 2p
+tran 1p 41n 0 2p
 wrdata startup_run.txt v(clk0_p) v(clk0_n) v(clk120_p) v(clk120_n) v(clk240_p) v(clk240_n) v(vdd) v(xdut.n1)
 .endc

@@ -42,8 +42,10 @@ xnt3 vb_tail vb_tail vss vss sg13_lv_nmos w=4u l=0.5u
 * The doubler gates sit one diode above vss, so the pair conducts in class c and keeps
 * its drain-source room under the cascode. The buffer stack runs its feed into triode
 * at ss, where vb_buf then follows vdd less about 0.1 V, which the buffer accepts.
-xpr2 vb_dbl pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
-xdr2 vb_dbl vb_dbl vss vss sg13_lv_nmos w=2u l=0.13u    $ 50 ua/um, pair density
+* The doubler gate stack runs at 400 uA, because vb_dbl charges the six 0.39 pF coupling
+* capacitors at start-up, and the injection must be there when the ring starts.
+xpr2 vb_dbl pd vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16  $ four core mirrors
+xdr2 vb_dbl vb_dbl vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 50 ua/um, pair density
 * The buffer stack runs at 400 uA, because vb_buf charges the three buffers' reference-gate
 * capacitors at start-up and must settle within a few ns.
 xpr3 vb_buf pd vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16  $ four core mirrors

@@ -3,8 +3,8 @@
 * input coupling and gate bias
 xcouplep inp gatep cap_cmim w=16u l=16u $ 0.39 pf, 89% of the drive reaches the gate
 xcouplen inn gaten cap_cmim w=16u l=16u $ 0.39 pf, 89% of the drive reaches the gate
-xbiasp vb gatep vss rppd w=0.5u l=9.5u $ 5 kohm, light on the 50 ohm source, settles the gate in 2 ns
-xbiasn vb gaten vss rppd w=0.5u l=9.5u $ 5 kohm, as xbiasp
+xbiasp vb gatep vss rppd w=0.5u l=3.8u $ 2 kohm, still light on the 50 ohm source, settles the gate in under 1 ns
+xbiasn vb gaten vss rppd w=0.5u l=3.8u $ 2 kohm, as xbiasp
 
 * push-push pair
 xpairp drain gatep source vss sg13_lv_nmos w=48u l=0.13u ng=12 $ low density, class c conduction

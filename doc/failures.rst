@@ -45,7 +45,28 @@ Start-up (row startup), attempts
 
    At ss the ring starts about 6 ns after the supply ramp, overshoots to 1.2 V peak-to-peak and
    runs near 9.85 GHz, slipping against the reference until its amplitude settles near 17 ns.
-   The row stands in signoff/pending.
+
+Start-up measured as lock
+   The per-cycle test of the attempts above counted a cycle as locked when its period lay
+   within 1% of 1/(2 fin), so the slipping cycles at ss counted. Start-up is now timed to a
+   45 degree window on the clk0 phase against the doubled reference, held to the end of a
+   41 ns run. With that measure the first circuit gave 15.0 ns at ss.
+
+   5. The doubler gate bias settled last. vb_dbl, fed by 100 uA, had to charge six 0.39 pF
+      coupling capacitors through 5 kohm, and at ss it was still 0.3 V short of its final
+      0.70 V 10 ns after the ramp, so the class-C pair injected almost nothing while the ring
+      started and ran free. The vb_dbl stack now runs at 400 uA and the doubler gate
+      resistors are 2 kohm, and vb_dbl is within 25 mV of its final value 8 ns after the
+      ramp. Start-up (lock bench's binary bank) became 5.5 ns at tt, 5.9 ns at ss and 8.0 ns
+      at ff.
+
+   The 2 degree settling from power-up (t_settle_ns, no row) is 30 ns at tt and 28 ns at ss,
+   and at ff the phase still drifts at 41 ns. The bias reference overshoots by 30% after its
+   start-up kick at ss and settles back with a time constant near 8 ns, and at ff it rises the
+   last 30% as slowly. The slow mode stayed with shorter PMOS mirrors, four times the current
+   in the cascode gate branches and an ideal resistor in place of the rppd, so it belongs to
+   the self-biased loop and its kick. The ring amplitude and the injection follow it, and the
+   phase moves by 20 to 50 degrees while it settles.
 
 Lock range at ss
    With 0.8 mA doubler tails the locked band at ss was 9.625 to 10.075 GHz (4.6%) around a

@@ -53,7 +53,15 @@ def startup(run_folder):
     code, _ = trim.chosen_free(run_folder / "trim_table.txt")
     say("trim_code_chosen", code)
     columns = waveform.read(run_folder / "startup_run.txt")
-    say("t_start_ns", waveform.startup_time(columns, parameter("fin", 5e9), "v(vdd)", parameter("vdd", 1.2)) * 1e9)
+    fin, vdd = parameter("fin", 5e9), parameter("vdd", 1.2)
+    say("t_start_ns", waveform.startup_time(columns, fin, "v(vdd)", vdd) * 1e9)
+    # 2 degree settling from power-up is information with no row, so a run that has not
+    # settled says so in its log instead of voiding the start-up figure
+    reached = columns["time"][np.argmax(columns["v(vdd)"] >= 0.9 * vdd)]
+    try:
+        say("t_settle_ns", waveform.settle_time(columns, fin, reached) * 1e9)
+    except waveform.MeasureError as error:
+        print(f"t_settle_ns not measured: {error}")
 
 
 def relock(run_folder):

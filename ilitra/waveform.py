@@ -48,9 +48,13 @@ def frequency(edges):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def circular_mean(angles_deg):
+    return float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(angles_deg))))) % 360)
+
+
 def phase_deg(edges, rate):
     """Circular mean of the edge phases against a carrier at rate, in degrees from 0 to 360."""
-    return float(np.degrees(np.angle(np.mean(np.exp(2j * np.pi * rate * edges)))) % 360)
+    return circular_mean(360 * rate * np.asarray(edges))
 
 
 def wrap(angle):
@@ -108,42 +112,61 @@ def lock_figures(columns, fin, start=None):
     }
 
 
-def cycles_in_lock(columns, fin):
-    """For each clk0 output cycle: (start time, whether the cycle meets the lock criterion)."""
-    time = columns.get("time")
-    if time is None:
-        raise MeasureError("no time column")
-    signals = {clock: differential(columns, clock) for clock in CLOCKS}
-    edges = {clock: crossings(time, signals[clock]) for clock in CLOCKS}
-    period = 1 / (2 * fin)
+def reference_periods(time, signals, edges, fin):
+    """For each reference period (two clk0 output edges): start, clk0 phase against 2 fin, in lock order.
+
+    In order means every clock swings at least SWING_MIN within the period and clk120 lags clk0
+    by 120 +- 60 degrees.
+    """
+    pairs = edges["clk0"][: len(edges["clk0"]) // 2 * 2].reshape(-1, 2)
     result = []
-    for begin, end in zip(edges["clk0"][:-1], edges["clk0"][1:]):
+    for begin, end in pairs:
         inside = (time >= begin) & (time <= end)
         swing = min(float(np.ptp(signal[inside])) for signal in signals.values()) if inside.sum() > 2 else 0.0
-        rate_ok = abs((end - begin) / period - 1) < 0.01
-        later = edges["clk120"][(edges["clk120"] > begin) & (edges["clk120"] <= end)]
-        sequence = len(later) == 1 and abs((later[0] - begin) / (end - begin) * 360 - 120) < 60
-        result.append((float(begin), bool(swing >= SWING_MIN and rate_ok and sequence)))
+        later = edges["clk120"][edges["clk120"] > begin]
+        lag = (later[0] - begin) / (end - begin) * 360 if len(later) else np.inf
+        in_order = swing >= SWING_MIN and abs(lag - 120) < 60
+        result.append((float(begin), phase_deg(np.array([begin, end]), 2 * fin), in_order))
     return result
 
 
-def startup_time(columns, fin, supply, vdd):
-    """Time from the supply reaching 90% until the clocks meet the lock criterion and stay in it."""
+def final_phase(phases, final_periods, drift_max_deg):
+    """Mean phase of the last periods; fails while the phase still drifts across them."""
+    if len(phases) < final_periods:
+        raise MeasureError(f"fewer than {final_periods} reference periods")
+    phases = np.asarray(phases, dtype=float)
+    half = final_periods // 2
+    if abs(wrap(circular_mean(phases[-half:]) - circular_mean(phases[-final_periods:-half]))) > drift_max_deg:
+        raise MeasureError("the phase is still moving at the end of the run")
+    return circular_mean(phases[-final_periods:])
+
+
+def startup_time(columns, fin, supply, vdd, window_deg=45.0, final_periods=20):
+    """Time from the supply reaching 90% until the clocks are locked in order and stay so.
+
+    Locked means every clock swings and runs in order, and the clk0 phase against the doubled
+    reference lies within window_deg of its final value, from then to the end of the run. A
+    cycle slip or a free-running ring leaves the window, so neither passes as locked.
+    """
     time = columns.get("time")
     if time is None or supply not in columns:
         raise MeasureError(f"no time or {supply} column")
     reached = np.nonzero(columns[supply] >= 0.9 * vdd)[0]
     if not len(reached):
         raise MeasureError("the supply never reaches 90%")
-    cycles = cycles_in_lock(columns, fin)
-    if not cycles or not cycles[-1][1]:
-        raise MeasureError("the clocks are not in lock at the end of the run")
-    first = len(cycles) - 1
-    while first > 0 and cycles[first - 1][1]:
+    signals = {clock: differential(columns, clock) for clock in CLOCKS}
+    edges = {clock: crossings(time, signals[clock]) for clock in CLOCKS}
+    periods = reference_periods(time, signals, edges, fin)
+    if len(periods) < final_periods or not all(in_order for _, _, in_order in periods[-final_periods:]):
+        raise MeasureError("the clocks are not in lock order at the end of the run")
+    final = final_phase([phase for _, phase, _ in periods], final_periods, DRIFT_MAX_DEG)
+    good = [in_order and abs(wrap(phase - final)) <= window_deg for _, phase, in_order in periods]
+    first = len(good)
+    while first > 0 and good[first - 1]:
         first -= 1
-    if len(cycles) - first < 20:
-        raise MeasureError("fewer than 20 cycles in lock at the end of the run")
-    return cycles[first][0] - time[reached[0]]
+    if len(good) - first < final_periods:
+        raise MeasureError(f"fewer than {final_periods} locked reference periods at the end of the run")
+    return periods[first][0] - time[reached[0]]
 
 
 def settle_time(columns, fin, step_time, tolerance_deg=2.0, final_periods=20):
@@ -157,10 +180,7 @@ def settle_time(columns, fin, step_time, tolerance_deg=2.0, final_periods=20):
         raise MeasureError("too few edges after the step")
     pairs = edges[: len(edges) // 2 * 2].reshape(-1, 2)
     phases = np.array([phase_deg(pair, 2 * fin) for pair in pairs])
-    final = phase_deg(pairs[-final_periods:].ravel(), 2 * fin)
-    half = final_periods // 2
-    if abs(wrap(phase_deg(pairs[-half:].ravel(), 2 * fin) - phase_deg(pairs[-final_periods:-half].ravel(), 2 * fin))) > tolerance_deg / 4:
-        raise MeasureError("the phase is still moving at the end of the run")
+    final = final_phase(phases, final_periods, tolerance_deg / 4)
     away = np.nonzero(np.abs(wrap(phases - final)) > tolerance_deg)[0]
     if not len(away):
         return 0.0

@@ -122,6 +122,46 @@ def test_startup_in_the_wrong_sequence_fails():
         waveform.startup_time(columns, FIN, "v(vdd)", 1.2)
 
 
+def phase_columns(time, lag_deg, amplitude=0.3):
+    """Three clocks in order at 2 FIN, each lagging by lag_deg (an array over time) more than its place."""
+    columns = {"time": time, "v(vdd)": supply(time)}
+    for name, place in zip(("clk0", "clk120", "clk240"), (0.0, 120.0, 240.0)):
+        wave = amplitude * np.sin(2 * np.pi * 2 * FIN * time - np.radians(place + lag_deg))
+        columns[f"v({name}_p)"], columns[f"v({name}_n)"] = 1 + wave / 2, 1 - wave / 2
+    return columns
+
+
+def test_startup_fails_on_a_ring_half_a_percent_off():
+    time = np.arange(0, 41e-9, 1e-12)
+    columns = clock_columns(time, FIN, offset_hz=0.005 * 2 * FIN)
+    columns["v(vdd)"] = supply(time)
+    with pytest.raises(waveform.MeasureError):
+        waveform.startup_time(columns, FIN, "v(vdd)", 1.2)
+
+
+@pytest.mark.parametrize("tau", [2e-9, 4e-9])
+def test_startup_time_of_an_exponentially_settling_phase(tau):
+    time = np.arange(0, 41e-9, 1e-12)
+    reached = 0.9e-9
+    lag = 150 * np.exp(-np.clip(time - reached, 0, None) / tau)
+    start = waveform.startup_time(phase_columns(time, lag), FIN, "v(vdd)", 1.2)
+    assert start == pytest.approx(tau * np.log(150 / 45), rel=0.05)
+
+
+def test_a_cycle_slip_moves_the_start_past_it():
+    time = np.arange(0, 41e-9, 1e-12)
+    lag = 360 * np.clip((time - 15e-9) / 1e-9, 0, 1)
+    start = waveform.startup_time(phase_columns(time, lag), FIN, "v(vdd)", 1.2)
+    assert 15.5e-9 < start + 0.9e-9 < 16.2e-9
+
+
+def test_startup_fails_while_the_phase_still_moves():
+    time = np.arange(0, 41e-9, 1e-12)
+    lag = 120 * time / 41e-9
+    with pytest.raises(waveform.MeasureError):
+        waveform.startup_time(phase_columns(time, lag), FIN, "v(vdd)", 1.2)
+
+
 def settling_columns(time, step_time, tau, final_deg=60.0):
     """clk0 whose phase moves to a lag of final_deg after the step, exponentially with time constant tau."""
     lag = np.where(time > step_time, final_deg * (1 - np.exp(-(time - step_time) / tau)), 0.0)
