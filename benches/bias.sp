@@ -17,9 +17,9 @@ vmon vload mon 0
 
 * tail loads
 xtail_ring vload vtail_ring 0 0 sg13_lv_nmos w=200u l=0.5u ng=20
-xtail_dbl1 vload vtail_dbl 0 0 sg13_lv_nmos w=48u l=0.5u ng=12
-xtail_dbl2 vload vtail_dbl 0 0 sg13_lv_nmos w=48u l=0.5u ng=12
-xtail_dbl3 vload vtail_dbl 0 0 sg13_lv_nmos w=48u l=0.5u ng=12
+xtail_dbl1 vload vtail_dbl 0 0 sg13_lv_nmos w=80u l=0.5u ng=20
+xtail_dbl2 vload vtail_dbl 0 0 sg13_lv_nmos w=80u l=0.5u ng=20
+xtail_dbl3 vload vtail_dbl 0 0 sg13_lv_nmos w=80u l=0.5u ng=20
 xtail_buf1 vload vb_tail 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
 xtail_buf2 vload vb_tail 0 0 sg13_lv_nmos w=120u l=0.5u ng=12
 xtail_buf3 vload vb_tail 0 0 sg13_lv_nmos w=120u l=0.5u ng=12

@@ -1,8 +1,8 @@
 .subckt doubler inp inn out vb vtail vdd vss
 
 * input coupling and gate bias
-xcouplep inp gatep cap_cmim w=16u l=16u $ 0.39 pf, 89% of the drive reaches the gate
-xcouplen inn gaten cap_cmim w=16u l=16u $ 0.39 pf, 89% of the drive reaches the gate
+xcouplep inp gatep cap_cmim w=20u l=20u $ 0.6 pf, 88% of the drive reaches the gate through the 50 ohm source
+xcouplen inn gaten cap_cmim w=20u l=20u $ 0.6 pf, as xcouplep
 xbiasp vb gatep vss rppd w=0.5u l=3.8u $ 2 kohm, still light on the 50 ohm source, settles the gate in under 1 ns
 xbiasn vb gaten vss rppd w=0.5u l=3.8u $ 2 kohm, as xbiasp
 
@@ -11,7 +11,7 @@ xpairp drain gatep source vss sg13_lv_nmos w=48u l=0.13u ng=12 $ low density, cl
 xpairn drain gaten source vss sg13_lv_nmos w=48u l=0.13u ng=12 $ low density, class c conduction
 
 * tail and 2f bypass
-xtail source vtail vss vss sg13_lv_nmos w=48u l=0.5u ng=12 $ 25 ua/um, 1.2 ma for an injection ratio near 0.3
+xtail source vtail vss vss sg13_lv_nmos w=80u l=0.5u ng=20 $ 25 ua/um, 2 ma at tt, for a 12% lock band at ss
 xbypass source vss cap_cmim w=32u l=32u $ 1.5 pf, 10 ohm at 10 ghz
 
 * cascode to the ring node

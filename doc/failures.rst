@@ -76,6 +76,15 @@ Lock range at ss
    highest frequency the bank gives and it lay 2% under f_trim, so the fixed tank capacitance
    was lowered from 75 to 66 fF.
 
+Lock band at ss
+   The ss band ended at 10.375 GHz, 75 MHz above the row. The doubler's 2f current at ss
+   rose only from 0.51 to 0.57 mA with a 1.3 mA tail, and fell again with a wider pair,
+   because the wider pair's gate capacitance took drive from the 0.39 pF coupling capacitor.
+   The tail is now 80 um (2 mA at tt) and the coupling capacitors 0.6 pF, for 0.63 mA at ss
+   (doubler_block with its own 100 uA reference), and the ss band after trim widened from
+   9.40 to 10.375 GHz to 9.25 to 10.49 GHz (lockrange, binary bank, code 1). Power at tt
+   rose from 17.9 to 20.0 mW.
+
 Trim bank
 ---------
 
