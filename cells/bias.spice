@@ -1,18 +1,18 @@
 .subckt bias vdd vss vb_dbl vtail_ring vtail_dbl vb_buf vb_tail vmid
 
 * beta multiplier, 50 uA a side
-xp1 xp1 pd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2       $ wide, vsg near 0.55 v at ss
-xpc1 nd vcasp xp1 vdd sg13_lv_pmos w=16u l=0.5u ng=2    $ matches mirror
+xp1 xp1 pd vdd vdd sg13_lv_pmos w=16u l=0.25u ng=2      $ short, to halve the mirror gate load on pd that sets the loop settling
+xpc1 nd vcasp xp1 vdd sg13_lv_pmos w=16u l=0.25u ng=2    $ matches mirror
 xnc1 nd vcasn xn1 vss sg13_lv_nmos w=16u l=0.5u ng=2    $ low vdsat cascode
 xn1 xn1 nd vss vss sg13_lv_nmos w=16u l=1u ng=2         $ weak inversion, long for matching
-xp2 xp2 pd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2       $ as xp1
-xpc2 pd vcasp xp2 vdd sg13_lv_pmos w=16u l=0.5u ng=2    $ as xpc1
+xp2 xp2 pd vdd vdd sg13_lv_pmos w=16u l=0.25u ng=2       $ as xp1
+xpc2 pd vcasp xp2 vdd sg13_lv_pmos w=16u l=0.25u ng=2    $ as xpc1
 xnc2 pd vcasn xn2 vss sg13_lv_nmos w=16u l=0.5u ng=2    $ as xnc1
 xn2 xn2 nd sr vss sg13_lv_nmos w=16u l=1u ng=2 m=4      $ k = 4
 xr sr vss vss rppd w=1u l=6.5u                          $ 1.7 kohm, sets iref
 
 * cascode gates
-xpgn vcasn pd vdd vdd sg13_lv_pmos w=4u l=0.5u          $ quarter of core current
+xpgn vcasn pd vdd vdd sg13_lv_pmos w=4u l=0.25u          $ quarter of core current
 xngn vcasn vcasn vss vss sg13_lv_nmos w=1u l=2u         $ keeps xn1, xn2 near 0.2 v
 xngp vcasp nd vss vss sg13_lv_nmos w=4u l=1u            $ quarter of xn1
 xpgp vcasp vcasp vdd vdd sg13_lv_pmos w=1u l=1u         $ mirror vsd near 0.2 v
@@ -28,27 +28,27 @@ xnsu2 vdd su nd vss sg13_lv_nmos w=4u l=0.13u           $ lifts nmos gates
 xnsu3 vcasp su vss vss sg13_lv_nmos w=4u l=0.13u         $ turns the pmos cascodes on, which otherwise wait for nd
 
 * tail reference diodes, 100 uA each
-xpt1 xpt1 pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4     $ twice the core mirror
-xpct1 vtail_ring vcasp xpt1 vdd sg13_lv_pmos w=32u l=0.5u ng=4 $ cascode, as its mirror
+xpt1 xpt1 pd vdd vdd sg13_lv_pmos w=32u l=0.25u ng=4     $ twice the core mirror
+xpct1 vtail_ring vcasp xpt1 vdd sg13_lv_pmos w=32u l=0.25u ng=4 $ cascode, as its mirror
 xnt1 vtail_ring vtail_ring vss vss sg13_lv_nmos w=4u l=0.5u $ 25 ua/um tail reference
-xpt2 xpt2 pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
-xpct2 vtail_dbl vcasp xpt2 vdd sg13_lv_pmos w=32u l=0.5u ng=4
+xpt2 xpt2 pd vdd vdd sg13_lv_pmos w=32u l=0.25u ng=4
+xpct2 vtail_dbl vcasp xpt2 vdd sg13_lv_pmos w=32u l=0.25u ng=4
 xnt2 vtail_dbl vtail_dbl vss vss sg13_lv_nmos w=4u l=0.5u
-xpt3 xpt3 pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
-xpct3 vb_tail vcasp xpt3 vdd sg13_lv_pmos w=32u l=0.5u ng=4
+xpt3 xpt3 pd vdd vdd sg13_lv_pmos w=32u l=0.25u ng=4
+xpct3 vb_tail vcasp xpt3 vdd sg13_lv_pmos w=32u l=0.25u ng=4
 xnt3 vb_tail vb_tail vss vss sg13_lv_nmos w=4u l=0.5u
 
 * gate biases
 * The doubler gates sit one diode above vss, so the pair conducts in class c and keeps
 * its drain-source room under the cascode. The buffer stack runs its feed into triode
 * at ss, where vb_buf then follows vdd less about 0.1 V, which the buffer accepts.
-* The doubler gate stack runs at 400 uA, because vb_dbl charges the six 0.39 pF coupling
+* The doubler gate stack runs at 400 uA, because vb_dbl charges the six 0.6 pF coupling
 * capacitors at start-up, and the injection must be there when the ring starts.
-xpr2 vb_dbl pd vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16  $ four core mirrors
+xpr2 vb_dbl pd vdd vdd sg13_lv_pmos w=128u l=0.25u ng=16 $ four core mirrors
 xdr2 vb_dbl vb_dbl vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 50 ua/um, pair density
 * The buffer stack runs at 400 uA, because vb_buf charges the three buffers' reference-gate
 * capacitors at start-up and must settle within a few ns.
-xpr3 vb_buf pd vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16  $ four core mirrors
+xpr3 vb_buf pd vdd vdd sg13_lv_pmos w=128u l=0.25u ng=16 $ four core mirrors
 xdr3 vb_buf vb_buf xr3 vss sg13_lv_nmos w=32u l=0.13u ng=8 $ buffer pair replica
 xnr3 xr3 vb_tail vss vss sg13_lv_nmos w=16u l=0.5u ng=4  $ tail replica
 

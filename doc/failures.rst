@@ -60,13 +60,17 @@ Start-up measured as lock
       ramp. Start-up (lock bench's binary bank) became 5.5 ns at tt, 5.9 ns at ss and 8.0 ns
       at ff.
 
-   The 2 degree settling from power-up (t_settle_ns, no row) is 30 ns at tt and 28 ns at ss,
-   and at ff the phase still drifts at 41 ns. The bias reference overshoots by 30% after its
-   start-up kick at ss and settles back with a time constant near 8 ns, and at ff it rises the
-   last 30% as slowly. The slow mode stayed with shorter PMOS mirrors, four times the current
-   in the cascode gate branches and an ideal resistor in place of the rppd, so it belongs to
-   the self-biased loop and its kick. The ring amplitude and the injection follow it, and the
-   phase moves by 20 to 50 degrees while it settles.
+   6. The 2 degree settling from power-up (t_settle_ns, no row) was then 30 ns at tt and
+      28 ns at ss, and at ff the phase still drifted at 41 ns. The bias reference overshot by
+      30% after its start-up kick at ss and settled back with a time constant near 9 ns, and
+      at ff it rose its last 30% as slowly, and at ff with 1.08 V it reached 50 uA only after
+      12 ns. Four times the current in the cascode gate branches and an ideal resistor in
+      place of the rppd left the slow mode as it was. It came from the PMOS mirror gates on
+      pd (388 um of 0.5 um gates), which the core's 50 uA diode drives inside the positive
+      loop. Every PMOS of the bias now has a 0.25 um gate, which halves that load. Moving the
+      two 400 uA gate stacks to a master of their own was tried as well and was slower,
+      because the master had no start-up kick and vb_dbl then settled late. Start-up became
+      2.9 ns at tt, 6.7 ns at ss and 2.0 ns at ff, and t_settle_ns 15.7, 12.9 and 19.8 ns.
 
 Lock range at ss
    With 0.8 mA doubler tails the locked band at ss was 9.625 to 10.075 GHz (4.6%) around a
