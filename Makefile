@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/ilitra.toml
 
-.PHONY: deps lock test signoff pending clean
+.PHONY: deps lock test signoff crossings pending clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -14,6 +14,17 @@ test: deps
 
 signoff: deps
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossed corners, outside CI; logs in build/crossings
+CROSSINGS = slow_cold_high fast_hot_low fast_passives_slow slow_passives_fast
+CROSSING_BENCHES = bias doubler_block buffer_block trim startup lock
+
+crossings: deps
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim sweeps/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	    > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench at $$corner failed"; \
+	  head -n 1 build/crossings/$$bench.$$corner.log; done; done
 
 pending:
 	@cat signoff/pending
