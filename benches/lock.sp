@@ -2,14 +2,11 @@ ilitra locked at fin after trim
 .include ilitra_bench.inc
 
 .control
-save v(clk0_p) v(clk0_n) v(clk120_p) v(clk120_n) v(clk240_p) v(clk240_n) v(xdut.n1) v(xdut.n2) v(xdut.n3)
-+ v(xdut.xcore.xring.g1) v(xdut.xcore.xring.g2) v(xdut.xcore.xring.g3) v(xdut.xcore.xring.src) v(sup) i(vsup)
+save v(clk0_p) v(clk0_n) v(clk120_p) v(clk120_n) v(clk240_p) v(clk240_n) v(sup) i(vsup)
 .include trim_search.inc
 reset
 tran 1p 25n 15n 2p
 wrdata lock_run.txt v(clk0_p) v(clk0_n) v(clk120_p) v(clk120_n) v(clk240_p) v(clk240_n)
-+ v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.xcore.xring.g1) v(xdut.xcore.xring.g2) v(xdut.xcore.xring.g3)
-+ v(xdut.xcore.xring.src)
 let supply_power = -i(vsup)*v(sup)
 meas tran power_w avg supply_power from=15n to=25n
 let power_mw = power_w*1e3

@@ -1,12 +1,15 @@
 * ilitra: core, tank inductors, bias, output buffers
 .include ilitra_core.spice
 .include bias.spice
+.include trim_decoder.spice
 .include cml_buffer.spice
 
 .subckt ilitra ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n trim0 trim1 trim2
 + clk0_p clk0_n clk120_p clk120_n clk240_p clk240_n vdd vss
-xcore ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 trim0 trim1 trim2
-+ vb_dbl vtail_ring vtail_dbl vmid vdd vss ilitra_core
+xcore ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3
++ th1 th2 th3 th4 th5 th6 th7 vb_dbl vtail_ring vtail_dbl vmid vdd vss ilitra_core
+
+xdecoder trim0 trim1 trim2 th1 th2 th3 th4 th5 th6 th7 vdd vss trim_decoder
 
 * tanks
 xl1 vdd n1 inductor_q10 l=1.5n           $ rp = q wl near 940 ohm, loop gain of about 1.6 a stage

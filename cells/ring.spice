@@ -22,12 +22,9 @@ xr2 vb g2 vss rppd w=0.5u l=10u
 xr3 vb g3 vss rppd w=0.5u l=10u
 
 * fixed tank capacitance
-xf1 n1 vss cap_cmim w=6.6u l=6.6u  $ 66 ff, puts ss at code 0 and ff at code 7 near f_trim
-xf2 n2 vss cap_cmim w=6.6u l=6.6u
-xf3 n3 vss cap_cmim w=6.6u l=6.6u
+* The drawn core adds about 75 fF of wiring at each node, which the extraction carries.
+xf1 n1 vss cap_cmim w=3.2u l=3.2u  $ 16 ff, brings the extracted tt code 0 back near 10.3 ghz
+xf2 n2 vss cap_cmim w=3.2u l=3.2u
+xf3 n3 vss cap_cmim w=3.2u l=3.2u
 
-* gate wiring
-xw1 g1 vss cparasitic c=5f
-xw2 g2 vss cparasitic c=5f
-xw3 g3 vss cparasitic c=5f
 .ends ring

@@ -20,9 +20,16 @@ def kit_and_cells():
 
 
 def circuit():
-    """The compositions and the application bench over the signoff kit header and leaf cells."""
+    """The compositions and the application bench over the signoff kit header and leaf cells.
+
+    Where the bench lists ilitra_core, signoff's netlist holds the extracted core, and the
+    schematic's copy is left out.
+    """
     parts = kit_and_cells()
-    parts += [without_includes(ROOT / name) for name in ("cells/ilitra_core.spice", "cells/ilitra.spice", "benches/ilitra_bench.inc")]
+    names = ["cells/ilitra.spice", "benches/ilitra_bench.inc"]
+    if not re.search(r"(?im)^\.subckt\s+ilitra_core\b", Path(os.environ["SIGNOFF_NETLIST"]).read_text()):
+        names.insert(0, "cells/ilitra_core.spice")
+    parts += [without_includes(ROOT / name) for name in names]
     return "\n".join(parts)
 
 

@@ -1,6 +1,7 @@
 """Figures that the deck benches print after their run, from the files they wrote in SIGNOFF_DIR."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,12 +19,30 @@ def parameter(name, default):
     return float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
 
 
+def node(columns, name):
+    """A column by its schematic name; on an extracted core, x1.n is written as x1_n."""
+    key = re.sub(r"[^a-z0-9]", "", name.lower())
+    for column, values in columns.items():
+        if re.sub(r"[^a-z0-9]", "", column) == key:
+            return values
+    raise waveform.MeasureError(f"no column for {name}")
+
+
 def stress(columns):
     """Largest drain-gate and drain-source voltages of the ring devices."""
-    source = columns["v(xdut.xcore.xring.src)"]
-    drain_gate = max(np.max(columns[f"v(xdut.n{k})"] - columns[f"v(xdut.xcore.xring.g{k})"]) for k in (1, 2, 3))
-    drain_source = max(np.max(columns[f"v(xdut.n{k})"] - source) for k in (1, 2, 3))
+    source = node(columns, "v(xcore.xring.src)")
+    drains = [node(columns, f"v(n{k})") for k in (1, 2, 3)]
+    drain_gate = max(np.max(drain - node(columns, f"v(xcore.xring.g{k})")) for k, drain in zip((1, 2, 3), drains))
+    drain_source = max(np.max(drain - source) for drain in drains)
     return float(drain_gate), float(drain_source)
+
+
+def off_drains(columns, code):
+    """Lowest and highest drain voltage of the trim switches that code leaves off, or None at code 7."""
+    off = [node(columns, f"v(xcore.xtrim{bank}.d{unit})") for bank in (1, 2, 3) for unit in range(code + 1, 8)]
+    if not off:
+        return None
+    return float(min(np.min(values) for values in off)), float(max(np.max(values) for values in off))
 
 
 def lock(run_folder):
@@ -36,7 +55,23 @@ def lock(run_folder):
     code, f_free = trim.chosen_free(run_folder / "trim_table.txt")
     figures["trim_code_chosen"] = code
     figures["f_free_ghz"] = f_free / 1e9
+    for name, value in figures.items():
+        say(name, value)
+
+
+def core(run_folder):
+    columns = waveform.read(run_folder / "core_run.txt")
+    figures = waveform.lock_figures(columns, parameter("fin", 5e9))
+    if not figures["locked"]:
+        del figures["phase_error_deg"]
+    code, f_free = trim.chosen_free(run_folder / "trim_table.txt")
+    figures["trim_code_chosen"] = code
+    figures["f_free_ghz"] = f_free / 1e9
     figures["vdg_max_v"], figures["vds_max_v"] = stress(columns)
+    # with every unit on there is no off drain to report
+    off = off_drains(columns, code)
+    if off is not None:
+        figures["off_drain_min_v"], figures["off_drain_max_v"] = off
     for name, value in figures.items():
         say(name, value)
 
@@ -65,7 +100,7 @@ def relock(run_folder):
 
 
 def main(argv):
-    benches = {"lock": lock, "trim": trim_codes, "startup": startup, "relock": relock}
+    benches = {"lock": lock, "core": core, "trim": trim_codes, "startup": startup, "relock": relock}
     if len(argv) != 1 or argv[0] not in benches:
         raise SystemExit(f"usage: python3 -m ilitra.post {'|'.join(benches)}")
     benches[argv[0]](folder())

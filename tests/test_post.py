@@ -9,12 +9,28 @@ FIN = 5e9
 
 def lock_folder(tmp_path, offset_hz=0.0):
     time = np.arange(15e-9, 25e-9, 1e-12)
+    write_wrdata(tmp_path / "lock_run.txt", clock_columns(time, FIN, offset_hz=offset_hz))
+    (tmp_path / "trim_table.txt").write_text("4 9.7e9\n2 9.9e9\n3 9.82e9\n")
+    return tmp_path
+
+
+def core_folder(tmp_path, extracted=False, stress_stage=2, offset_hz=0.0):
+    """A locked core at code 3; stage stress_stage has the largest drain-gate voltage, 1.3 V."""
+    time = np.arange(15e-9, 25e-9, 1e-12)
     columns = clock_columns(time, FIN, offset_hz=offset_hz)
+    inner = "v(xcore.xring_{})" if extracted else "v(xcore.xring.{})"
     for k in (1, 2, 3):
-        columns[f"v(xdut.n{k})"] = 1.2 + 0.4 * np.sin(2 * np.pi * 2 * FIN * time - k)
-        columns[f"v(xdut.xcore.xring.g{k})"] = 1.2 + 0.25 * np.sin(2 * np.pi * 2 * FIN * time - k + 2.1)
-    columns["v(xdut.xcore.xring.src)"] = np.full_like(time, 0.4)
-    write_wrdata(tmp_path / "lock_run.txt", columns)
+        swing = 0.5 if k == stress_stage else 0.3
+        columns[f"v(n{k})"] = 1.2 + swing * np.sin(2 * np.pi * 2 * FIN * time - k)
+        columns[inner.format(f"g{k}")] = 0.9 - swing * np.sin(2 * np.pi * 2 * FIN * time - k)
+    columns[inner.format("src")] = np.full_like(time, 0.45)
+    for bank in (1, 2, 3):
+        for unit in range(1, 8):
+            name = f"v(xcore.xtrim{bank}_d{unit})" if extracted else f"v(xcore.xtrim{bank}.d{unit})"
+            # on switches sit at vss; off drains swing about vmid, bank 2 unit 6 the lowest
+            level = 0.0 if unit <= 3 else 0.6 - (0.2 if (bank, unit) == (2, 6) else 0.0)
+            columns[name] = level + (0.1 if unit > 3 else 0.0) * np.sin(2 * np.pi * 2 * FIN * time)
+    write_wrdata(tmp_path / "core_run.txt", columns)
     (tmp_path / "trim_table.txt").write_text("4 9.7e9\n2 9.9e9\n3 9.82e9\n")
     return tmp_path
 
@@ -29,7 +45,7 @@ def test_lock_prints_the_figures(tmp_path, capsys, monkeypatch):
     figures = printed(capsys)
     assert float(figures["locked"]) == 1
     assert float(figures["phase_error_deg"]) < 0.1
-    assert float(figures["vds_max_v"]) == pytest.approx(1.2, abs=0.01)
+    assert "vdg_max_v" not in figures
     # codes 2 and 3 lie 50 and 30 MHz from 9.85 GHz, so the nearer, 3, is kept
     assert int(float(figures["trim_code_chosen"])) == 3
 
@@ -46,3 +62,39 @@ def test_missing_run_file_fails(tmp_path):
     (tmp_path / "trim_table.txt").write_text("4 9.7e9\n")
     with pytest.raises(waveform.MeasureError):
         post.lock(tmp_path)
+
+
+@pytest.mark.parametrize("stage", [1, 3])
+@pytest.mark.parametrize("extracted", [False, True])
+def test_core_stress_and_off_drains(tmp_path, capsys, monkeypatch, stage, extracted):
+    monkeypatch.setenv("SIGNOFF_FIN", str(FIN))
+    post.core(core_folder(tmp_path, extracted=extracted, stress_stage=stage))
+    figures = printed(capsys)
+    assert float(figures["locked"]) == 1
+    assert int(float(figures["trim_code_chosen"])) == 3
+    # drain 1.2 + 0.5 against gate 0.9 - 0.5, and against the 0.45 V source
+    assert float(figures["vdg_max_v"]) == pytest.approx(1.3, abs=0.01)
+    assert float(figures["vds_max_v"]) == pytest.approx(1.25, abs=0.01)
+    # units 4 to 7 are off: 0.6 V +- 0.1 V, one of them 0.2 V lower
+    assert float(figures["off_drain_min_v"]) == pytest.approx(0.3, abs=0.01)
+    assert float(figures["off_drain_max_v"]) == pytest.approx(0.7, abs=0.01)
+
+
+def test_core_without_off_switches_prints_no_range(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FIN", str(FIN))
+    folder = core_folder(tmp_path)
+    (folder / "trim_table.txt").write_text("4 9.9e9\n6 9.9e9\n7 9.86e9\n")
+    post.core(folder)
+    figures = printed(capsys)
+    assert int(float(figures["trim_code_chosen"])) == 7
+    assert "off_drain_min_v" not in figures
+
+
+def test_core_missing_gate_column_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FIN", str(FIN))
+    folder = core_folder(tmp_path)
+    columns = waveform.read(folder / "core_run.txt")
+    del columns["v(xcore.xring.g2)"]
+    write_wrdata(folder / "core_run.txt", columns)
+    with pytest.raises(waveform.MeasureError):
+        post.core(folder)
