@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/ilitra.toml
 
-.PHONY: deps layout lock test signoff pending clean
+.PHONY: deps layout extract lock test signoff pending clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -11,14 +11,20 @@ layout:
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/ilitra_core.py build/gds/ilitra_core.gds
 
-lock: deps
+# Magic's netlist, then one device per finger group, which simulates about three times faster
+extract: layout
+	signoff extract signoff/ilitra_core.toml -D merged= ilitra_core
+	$(PYTHON) -m ilitra.fingers build/extracted/ilitra_core.spice build/extracted/ilitra_core_merged.spice
+
+lock: deps extract
 	signoff sim $(CONFIG) lock --corner tt --samples 0 --at fin=5e9
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
-	signoff run $(CONFIG)
+# the drawn core's own checks first; the IP's run prints the last line either way
+signoff: deps extract
+	signoff run signoff/ilitra_core.toml; core=$$?; signoff run $(CONFIG) && exit $$core
 
 pending:
 	@cat signoff/pending

@@ -29,8 +29,9 @@ the specification was eased.
      - high
      - Tails limit the amplitude, each doubler pair sits under a cascode with its gate at vdd,
        and off trim switches hold their drains at vmid through rppd.
-     - ``lock`` prints vdg_max_v and vds_max_v of the ring devices at every corner; the doubler
-       block bench prints the doubler's largest terminal voltage.
+     - ``core`` (signoff/ilitra_core.toml) prints vdg_max_v and vds_max_v of the ring devices
+       and the off trim switches' drain range at every corner, with the row ring_stress; the
+       doubler block bench prints the doubler's largest terminal voltage.
    * - 3
      - Trim rows at the cap corners: span and step scale together with the switched fraction,
        and both hold only inside a window about 7% wide.

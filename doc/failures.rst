@@ -156,3 +156,39 @@ Slow settling after start-up
 PMOS mirrors in triode
    With a 4/1 um PMOS diode for the cascode gate, the mirrors had 0.05 to 0.07 V across them. It
    is now 1/1 um.
+
+Layout
+------
+
+Figures in this section are from the extracted core (signoff extract, then the finger merge of
+ilitra/fingers.py unless Magic's netlist is named) at the typical corner.
+
+Wire loads refused by LVS
+   The ring's schematic carried cparasitic loads of 5 fF at each gate, and ilitra_core 30 fF at
+   each node. LVS refuses them as ideal elements. They are gone from the core's schematic, and
+   the extraction carries the wiring instead.
+
+Ring unlocked after extraction
+   The drawn wiring puts 71 to 77 fF on each ring node, against the 30 fF that the schematic
+   estimated: the three node buses run 225 um between vss shields across the core. With the
+   66 fF fixed capacitors, the lock bench (Magic's netlist) ran free at 9.22 GHz at code 0,
+   below f_trim, and missed lock at 10 GHz (locked 0, f_out 10.008 GHz). The fixed capacitors
+   are now 16 fF, and the same bench locks at code 3 (free-running 9.85 GHz).
+
+Unequal ring nodes from the drain bars
+   The three drain bars of the interdigitated row ran side by side, so n2 had a neighbour on
+   each side: n1-n2 5.5 fF, n2-n3 7.3 fF, n1-n3 1.2 fF. Repeating n1 as a fourth bar gave every
+   pair one edge, but the repeated net then carried 3 fF more than the others, and the core
+   bench measured a phase error of 0.62 degrees. The row is now split into three sections by
+   dummies, and the bars move one place at each, so that each drain is the middle bar over one
+   third of the row. The nodes carry 71.7, 71.3 and 71.4 fF, and the same bench measured 0.24
+   degrees.
+
+Extracted core six times slower
+   Magic writes every finger as a one-finger device: 246 MOS devices against 41 in the
+   schematic. The lock run at tt took 259 to 301 CPU s against 49 s on the schematic.
+   ilitra/fingers.py merges the fingers of each device into one device with ng set, as the
+   schematic has them, and the run takes 111 s. The kit's model gives each device an outer
+   fringe capacitance of cfrw/ng, so one-finger devices carry ng times as much as the merged
+   device: 4.4 fF more at each ring drain, which ran the free-running ring 2.6% slower. The
+   merged netlist is the one signed off (extracted in both configurations).

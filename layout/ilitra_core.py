@@ -25,7 +25,7 @@ if db.Library.library_by_name("SG13_dev") is None:
     sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python/pycell4klayout-api/source/python")]
     import sg13g2_pycell_lib  # noqa: F401
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+LAYERS = {"GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
           "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
 layout = db.Layout()
 layout.dbu = 0.001
@@ -79,6 +79,7 @@ def via(cell, x, y, bottom, top_layer):
     stack = pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=1, vn_rows=1,
                   vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
     place(cell, stack, x, y)
+    # the stack's inner pads fall below the minimum metal area, so each gets a 0.4 um square
     metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
     if bottom in metals:
         for layer in metals[metals.index(bottom) + 1:metals.index(top_layer)]:
@@ -115,37 +116,39 @@ class Row:
 
     pattern names each unit's device by a letter (D for a shorted dummy); gates and drains map a
     letter to its net. Gate lines (Metal3) lie above the active area in the order of lines, drain
-    bars (Metal2) across it in the order of bars, and the source bar (Metal1) below it. A net may
-    appear twice in lines or bars, so that every pair of three nets shares one edge, and its
-    tracks are then half as wide, so that every net has the same area.
+    bars (Metal2) across it, and the source bar (Metal1) below it. A net may appear twice in lines,
+    so that every pair of three nets shares one edge, and its lines are then half as wide. With
+    rotate, the dummies inside the row split it into three sections, and the three drain bars
+    move down one place at each, the lowest jumping to the top on Metal3, so that every drain is
+    the middle bar over one third of the row and every pair of drains shares two thirds.
     """
 
-    def __init__(self, name, pattern, size, gates, drains, bars=None, lines=None):
+    def __init__(self, name, pattern, size, gates, drains, lines=None, rotate=False):
         finger = size["w"] / size["ng"]
         length = size["l"]
         unit = pcell("nmos", w=um(2 * finger), l=um(length), ng="2")
         self.cell = layout.create_cell(name)
         self.pitch = 2 * (length + 0.38)
         self.width = len(pattern) * self.pitch + 0.3
-        self.finger = finger
         lines = lines or list(dict.fromkeys(gates.values()))
-        bars = bars or list(dict.fromkeys(drains.values()))
         self.lines = tracks(lines, 0.3, 0.3, finger + 1.05)
-        bar_span = sum(width for _, _, width in tracks(bars, 0.2, 0.24, 0)) + 0.24 * (len(bars) - 1)
-        self.bars = tracks(bars, 0.2, 0.24, (finger - bar_span) / 2)
-        self.gate_y, self.drain_y = {}, {}
+        self.gate_y = {}
         for net, y, _ in self.lines:
             self.gate_y.setdefault(net, y)
-        for net, y, _ in self.bars:
-            self.drain_y.setdefault(net, y)
-        self.source_y = -0.75
+        nets = list(dict.fromkeys(drains.values()))
+        self.cuts = [i * self.pitch for i, device in enumerate(pattern) if rotate and device == "D" and 0 < i < len(pattern) - 1]
+        if rotate:
+            ys = [round((finger - 1.4) / 2 + 0.15 + 0.55 * p, 3) for p in range(3)]
+            self.section_y = [{net: ys[(nets.index(net) - s) % 3] for net in nets} for s in range(len(self.cuts) + 1)]
+        else:
+            self.section_y = [{net: y for net, y, _ in tracks(nets, 0.2, 0.24, (finger - 0.44 * len(nets) + 0.24) / 2)}]
+        self.drain_y = self.section_y[0]
         strap = (finger + 0.18, finger + 0.48)
         right = self.width + 0.6
         box(self.cell, "Metal1", 0.07, -0.9, right, -0.6)
-        for _, y, width in self.bars:
-            box(self.cell, "Metal2", 0.3, y - width / 2, right, y + width / 2)
         for _, y, width in self.lines:
             box(self.cell, "Metal3", 0, y - width / 2, right, y + width / 2)
+        self.draw_bars(right)
         for index, device in enumerate(pattern):
             x = index * self.pitch
             drain = x + length + 0.53
@@ -166,9 +169,28 @@ class Row:
             wire(self.cell, "Metal2", riser, finger + 0.33, riser, max(own), 0.2)
             for y in own:
                 via(self.cell, riser, y, "Metal2", "Metal3")
-            for net, y, _ in self.bars:
-                if net == drains[device]:
-                    via(self.cell, drain, y, "Metal1", "Metal2")
+            via(self.cell, drain, self.drain_at(drains[device], x), "Metal1", "Metal2")
+
+    def drain_at(self, net, x):
+        return self.section_y[sum(cut < x for cut in self.cuts)][net]
+
+    def draw_bars(self, right):
+        """Drain bars, with the moves over each dummy inside the row (offsets for 0.13 um units)."""
+        ys = sorted(self.section_y[0].values())
+        height = 0.3 if self.cuts else 0.2
+        starts = [0.3] * len(ys)
+        for cut in self.cuts:
+            for p, y in enumerate(ys):
+                box(self.cell, "Metal2", starts[p], y - 0.15, cut + (-0.1, 0.45, 1.0)[p], y + 0.15)
+            starts = [cut + offset for offset in (0.15, 0.7, 1.25)]
+            box(self.cell, "Metal2", cut + 0.15, ys[0] - 0.15, cut + 0.45, ys[1] + 0.15)
+            box(self.cell, "Metal2", cut + 0.7, ys[1] - 0.15, cut + 1.0, ys[2] + 0.15)
+            via(self.cell, cut - 0.245, ys[0], "Metal2", "Metal3")
+            box(self.cell, "Metal3", cut - 0.395, ys[0] - 0.1, cut - 0.095, ys[2] + 0.15)
+            box(self.cell, "Metal3", cut - 0.395, ys[2] - 0.15, cut + 1.55, ys[2] + 0.15)
+            via(self.cell, cut + 1.4, ys[2], "Metal2", "Metal3")
+        for p, y in enumerate(ys):
+            box(self.cell, "Metal2", starts[p], y - height / 2, right, y + height / 2)
 
     def height(self):
         net, y, width = self.lines[-1]
@@ -334,7 +356,6 @@ for tab, x_bias, net in ((tab_p, couple_p[2] + 1.2, "gatep"), (tab_n, couple_n[2
     via(stage, tab[0], line_y, "Metal3", "Metal4")
 wire(stage, "Metal3", ROWS_X + pair.width, y_pair - pair.gate_y["gaten"], tab_n[0], y_pair - pair.gate_y["gaten"], 0.3)
 box(stage, "Metal3", 0, VB_Y - 0.3, STAGE_WIDTH, VB_Y + 0.3)
-STAGE_HEIGHT = VB_Y + 1.0
 
 
 # ring: tail and interdigitated row below the band, coupling capacitors and bypass above it
@@ -342,9 +363,11 @@ RING_X = -32.0
 SPINE_X = RING_X - 13.0
 ring = layout.create_cell("ring")
 ring_tail = Row("ring_tail", units(RING_TAIL, "A"), RING_TAIL, {"A": "vtail_ring"}, {"A": "src"})
-ring_row = Row("ring_row", "D" + units(RING, "ABC") + "D", RING, {"A": "g1", "B": "g2", "C": "g3"},
-               {"A": "n1", "B": "n2", "C": "n3"}, bars=["n1", "n2", "n3", "n1"],
-               lines=["g1", "g2", "g3", "g1"])
+cycle = units(RING, "ABC")
+third = len(cycle) // 3
+ring_row = Row("ring_row", "D" + "D".join(cycle[i:i + third] for i in range(0, len(cycle), third)) + "D", RING,
+               {"A": "g1", "B": "g2", "C": "g3"}, {"A": "n1", "B": "n2", "C": "n3"},
+               lines=["g1", "g2", "g3", "g1"], rotate=True)
 Y_RING = 16.5
 place(ring, ring_tail.cell, RING_X, 3.0)
 place(ring, ring_row.cell, RING_X, Y_RING)
@@ -353,16 +376,16 @@ box(ring, "Metal1", SPINE_X - 1.0, 0, 0, 1.2)
 ptaps(ring, SPINE_X + 2.0, 0, 0.6, step=6)
 
 # node strips: n1 leaves the row on the left, n2 from its middle and n3 on the right
-STRIPS = {"n1": RING_X - 3.5, "n2": RING_X + ring_row.width / 2, "n3": RING_X + ring_row.width + 2.5}
+STRIPS = {"n1": RING_X - 1.6, "n2": RING_X + ring_row.width / 2, "n3": RING_X + ring_row.width + 2.5}
 COUPLE_Y = BAND_HIGH + 3.0
 VDD_RING_Y = 38.0
 row_right = RING_X + ring_row.width + 0.6
 for node, x0, x1 in (("n1", STRIPS["n1"], RING_X + 0.4), ("n3", row_right - 0.1, STRIPS["n3"])):
-    y = Y_RING + ring_row.drain_y[node]
-    box(ring, "Metal2", x0, y - 0.1, x1, y + 0.1)
+    y = Y_RING + ring_row.drain_at(node, x0 - RING_X)
+    box(ring, "Metal2", x0, y - 0.15, x1, y + 0.15)
 for node, feeds in (("n1", "g2"), ("n2", "g3"), ("n3", "g1")):
     x = STRIPS[node]
-    via(ring, x, Y_RING + ring_row.drain_y[node], "Metal2", "TopMetal1")
+    via(ring, x, Y_RING + ring_row.drain_at(node, x - RING_X), "Metal2", "TopMetal1")
     box(ring, "TopMetal1", x - 1.0, Y_RING, x + 1.0, COUPLE_Y + 1.0)
     capacitor(ring, RING_COUPLE, x - RING_COUPLE[0] / 2, COUPLE_Y)
     gate_y = Y_RING + ring_row.gate_y[feeds]
@@ -387,14 +410,15 @@ src_y = Y_RING - 0.75
 tail_drain = 3.0 + ring_tail.drain_y["src"]
 box(ring, "Metal1", src_x - 0.3, src_y - 0.15, RING_X + 0.2, src_y + 0.15)
 box(ring, "Metal2", src_x - 0.15, tail_drain - 0.1, RING_X + 0.4, tail_drain + 0.1)
-via(ring, src_x, src_y, "Metal1", "Metal4")
+via(ring, src_x, src_y, "Metal1", "Metal2")
 wire(ring, "Metal2", src_x, tail_drain, src_x, src_y, 0.3)
 ring_bypass = capacitor(ring, RING_BYPASS, RING_X - 10.0, COUPLE_Y + RING_COUPLE[1] + 5.0)
 src_top = ring_bypass[1] - 2.5
 # the riser keeps clear of the n1 strip and the g2 drop
 src_riser = RING_X - 8.8
-wire(ring, "Metal4", src_x, src_y, src_riser, src_y, 0.6)
-wire(ring, "Metal4", src_riser, src_y, src_riser, src_top, 0.6)
+via(ring, src_x, tail_drain + 1.0, "Metal2", "Metal4")
+wire(ring, "Metal4", src_x, tail_drain + 1.0, src_riser, tail_drain + 1.0, 0.6)
+wire(ring, "Metal4", src_riser, tail_drain + 1.0, src_riser, src_top, 0.6)
 via(ring, src_riser, src_top, "Metal4", "TopMetal1")
 box(ring, "TopMetal1", src_riser - 0.9, src_top, src_riser + 0.9, ring_bypass[1] + 1.0)
 RING_VSS_TOP = ring_bypass[3] + 3.4

@@ -3,8 +3,9 @@
 Ilitra is a 10 GHz three-phase injection-locked LC ring oscillator on IHP SG13G2, for the
 transmit clock of an optical-link transceiver. A three-phase 5 GHz reference from the host PLL
 drives three push-push doublers, and their 10 GHz drain currents lock a three-stage LC ring at
-0, 120 and 240 degrees. Three CML buffers deliver the phases to the serializer. A 3-bit
-capacitor bank trims the free-running frequency once per corner, and a self-biased cascode
+0, 120 and 240 degrees. Three CML buffers deliver the phases to the serializer. A
+thermometer-coded capacitor bank, driven from a 3-bit code through a decoder, trims the
+free-running frequency once per corner, and a self-biased cascode
 reference sets every tail current from the one 1.2 V supply.
 
 ```
@@ -12,7 +13,7 @@ reference sets every tail current from the one 1.2 V supply.
  ref120 ± ──► doubler B ──► n2 ──► cml_buffer ──► clk240 ±
  ref240 ± ──► doubler C ──► n3 ──► cml_buffer ──► clk120 ±
              ring: n3 ─► g1, n1 ─► g2, n2 ─► g3, one shared tail
-             trim0..2 ──► trim_bank at n1, n2, n3
+             trim0..2 ──► trim_decoder ──► th1..th7 ──► trim_bank at n1, n2, n3
              inductor_q10 (1.5 nH, Q = 10) from vdd to n1, n2, n3, outside the drawn core
              bias ──► tail and gate bias voltages, vmid
 ```
@@ -22,7 +23,8 @@ Doubling reverses the phase order. The ring node n2 lags n1 by 240 degrees and n
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one
+Every figure below comes from the schematic, before the core was drawn and before the
+decoded trim bank, from one
 `signoff sim signoff/ilitra.toml BENCH --corner C` run of each bench on this design. Corners are
 tt (1.2 V, 27 C), ss (1.08 V, -20 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs).
 `bash .ci/run` repeats every run in one `signoff run`, which gave the same figures on a clean
@@ -56,8 +58,9 @@ stretch row's claim.
 
 Other figures from the same runs: the trim search chooses code 3 at tt (free-running
 9.903 GHz), 1 at ss (9.789 GHz) and 7 at ff (9.914 GHz). The clocks swing 421 to 698 mV
-peak-to-peak differential while locked. The largest ring drain-gate voltage is 0.78 V and
-drain-source voltage 1.29 V (lock, ff, 9.7 GHz). The bias reference reaches 50 uA 2.6 to
+peak-to-peak differential while locked. The largest ring drain-gate voltage was 0.78 V and
+drain-source voltage 1.29 V (lock, ff, 9.7 GHz); these figures now come from the core bench
+(see Layout). The bias reference reaches 50 uA 2.6 to
 4.4 ns after a 1 ns supply ramp.
 
 ## Blocks
@@ -66,10 +69,11 @@ drain-source voltage 1.29 V (lock, ff, 9.7 GHz). The bias reference reaches 50 u
 |---|---|---|
 | ring | cells/ring.spice | n1 n2 n3 vb vtail vss |
 | doubler | cells/doubler.spice | inp inn out vb vtail vdd vss |
-| trim_bank | cells/trim_bank.spice | t b0 b1 b2 vmid vss |
+| trim_bank | cells/trim_bank.spice | t th1 th2 th3 th4 th5 th6 th7 vmid vss |
+| trim_decoder | cells/trim_decoder.spice | b0 b1 b2 th1 th2 th3 th4 th5 th6 th7 vdd vss |
 | bias | cells/bias.spice | vdd vss vb_dbl vtail_ring vtail_dbl vb_buf vb_tail vmid |
 | cml_buffer | cells/cml_buffer.spice | in outp outn vb_buf vb_tail vdd vss |
-| ilitra_core | cells/ilitra_core.spice | ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 trim0 trim1 trim2 vb_dbl vtail_ring vtail_dbl vmid vdd vss |
+| ilitra_core | cells/ilitra_core.spice, layout/ilitra_core.py | ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 th1 th2 th3 th4 th5 th6 th7 vb_dbl vtail_ring vtail_dbl vmid vdd vss |
 | ilitra | cells/ilitra.spice | ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n trim0 trim1 trim2 clk0_p clk0_n clk120_p clk120_n clk240_p clk240_n vdd vss |
 | inductor_q10 | models/inductor_q10.spice | a b |
 
@@ -90,9 +94,10 @@ cascode gate is tied to vdd, so there is no vcas pin. The trim bank needs no vdd
 
 Every bench feeds the reference through 50 ohm as 250 mV-per-side sinusoids, supplies vdd
 through 0.5 ohm, drives the trim bits through 1 kohm and loads each clock pin with the
-serializer input it drives (an sg13_lv NMOS gate of 4 um / 0.13 um). The schematics carry
-cparasitic wire loads of 30 fF at each ring node, 5 fF at each ring gate and 20 fF at each
-clock output. The common circuit is benches/ilitra_bench.inc.
+serializer input it drives (an sg13_lv NMOS gate of 4 um / 0.13 um). The drawn core is
+simulated as extracted (see Layout), and the other schematics carry cparasitic wire loads of
+20 fF at each clock output and a few fF inside the buffers. The common circuit is
+benches/ilitra_bench.inc.
 
 A bench that needs trim runs the search of benches/trim_search.inc first. Each step is a
 free-running run of 10 ns, seeded by a reference burst that decays with a 1 ns time constant,
@@ -102,7 +107,8 @@ f_trim (9.85 GHz, in ilitra/trim.py).
 
 | Bench | Form | Figures |
 |---|---|---|
-| lock | deck benches/lock.sp, post ilitra/post.py | locked, phase_error_deg, power_mw, swing_mv, f_out_ghz, drift_deg, trim_code_chosen, f_free_ghz, vdg_max_v, vds_max_v |
+| lock | deck benches/lock.sp, post ilitra/post.py | locked, phase_error_deg, power_mw, swing_mv, f_out_ghz, drift_deg, trim_code_chosen, f_free_ghz |
+| core (signoff/ilitra_core.toml) | deck benches/core.sp, post ilitra/post.py | locked, phase_error_deg, f_free_ghz, trim_code_chosen, vdg_max_v, vds_max_v, off_drain_min_v, off_drain_max_v |
 | lockrange | command ilitra/lockrange.py | f_low_ghz, f_high_ghz, range_pct, trim_code_chosen, f_free_ghz |
 | startup | deck benches/startup.sp, post | t_start_ns |
 | relock | deck benches/relock.sp, post | t_settle_ns |
@@ -120,6 +126,63 @@ criterion to the end of the run. Settling is the last time after the reference p
 which the clk0 phase, averaged over one reference period, lies more than 2 degrees from its
 final value.
 
+## Layout
+
+`ilitra_core` (ring, three doublers and three trim banks) is drawn by layout/ilitra_core.py, a
+klayout.db script that places the kit's PCells (nmos, cmim, rppd, ptap1, via_stack) and draws
+the wires by hand. Every device size is in the table at the top of the script, copied from the
+schematic cells. `make layout` writes build/gds/ilitra_core.gds, and `make extract` writes the
+netlist that the benches simulate. The core measures 224 um by 140 um.
+
+![ilitra_core](doc/ilitra_core.png)
+
+The three stages are one cell placed side by side, each with its trim bank below and its
+doubler above a band of seven top-metal lines. The band holds the three node buses between
+vss shields, all of one length, with the pins n1, n2 and n3 at their right-hand ends towards
+the inductors. Each stage joins its bus through one TopMetal1 strip that crosses the whole
+band, and so does each ring drain, so every bus crosses the other lines equally. The ring
+sits at the left: its three devices are interdigitated in one row on the shared source, with
+shorted dummies at the ends and between three sections, and the drain bars move one place at
+each section so that no node is always the middle one. Each doubler pair is drawn as ABBA
+units, three times, with dummies at the ends. Every port is labelled on metal in the top cell:
+the references on the coupling capacitors' top plates, the thermometer lines and biases on
+Metal3, vss on Metal1 and the nodes on TopMetal2.
+
+signoff/ilitra_core.toml checks the core alone: DRC with the kit's KLayout deck, LVS, the
+extraction, a bench and a planted layout fault. Magic writes each finger as a device of its
+own, so `make extract` merges the fingers of each device into one multi-finger device, as the
+schematic has them, which runs the lock bench in 111 CPU s instead of about 260 s. The kit's
+model gives every device an outer fringe capacitance of cfrw/ng, so Magic's one-finger devices
+carry more of it than the multi-finger device (4.4 fF more at each ring drain, 2.6% in
+frequency). The merged netlist is the one both configurations simulate (`extracted` in their
+[[cell]] entries).
+
+| Check (extracted core, `signoff run signoff/ilitra_core.toml`) | Result |
+|---|---|
+| DRC, KLayout deck | no violation |
+| LVS | 104 devices and 22 ports match |
+| Wiring, whole core | 914 fF |
+| Wiring at n1, n2, n3 | 71.7, 71.3, 71.4 fF |
+| Wiring at the ring gates g1, g2, g3 | 21.8, 19.6, 19.9 fF |
+| Fault tests/faults/open_stage_strip.patch | caught by LVS |
+
+The core bench (benches/core.sp) instantiates the core at its top level with the three tanks,
+the bias block, 20 pF of supply decoupling, static thermometer lines through 1 kohm and the
+buffers' input networks, runs the trim search and a 10 ns lock window, and prints the stress
+figures of the ring devices and the off trim switches.
+
+| Figure (core bench, extracted) | tt | ss | ff |
+|---|---|---|---|
+| locked at 10 GHz | 1 | 1 | 1 |
+| chosen code, free-running (GHz) | 5, 9.910 | 3, 9.889 | 7, 10.103 |
+| phase error (deg) | 0.28 | 0.35 | 0.20 |
+| ring vdg_max_v, vds_max_v (V) | 0.74, 1.24 | 0.69, 1.18 | 0.78, 1.33 |
+| off switch drains (V) | -0.19 to 0.53 | -0.13 to 0.55 | all on |
+
+The wiring at each ring node is more than twice the 30 fF that the schematic once estimated,
+so the fixed tank capacitors are 16 fF instead of 66 fF. A bench that runs the ring cell on
+its own, without the extraction, sees 55 fF less at each node than the drawn core has.
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine and is the
@@ -133,7 +196,9 @@ specification that is not built yet, stands in signoff/pending with its reason.
 On a fresh machine of this kind (ngspice 45, signoff and the IHP SG13G2 kit installed):
 
 ```
-make lock     # installs the Python packages, then runs the lock bench at typical and prints its figures
+make layout   # draws build/gds/ilitra_core.gds
+make extract  # extracts the drawn core and merges its fingers
+make lock     # installs the Python packages, extracts, then runs the lock bench at typical
 make test     # installs the Python packages, then runs the tests of the measurement code
 ```
 
@@ -159,3 +224,9 @@ longest bench run, 615 s. The whole `signoff run` of CI took 1041 s of wall time
 | bias | 6 | up to 32 us, bias block alone | seconds |
 
 The plan's budget holds without shorter windows, and single_phase keeps `minutes = 60`.
+
+The decoded bank, its decoder and the drawn core have since raised that cost. The same lock
+run at tt (`signoff sim signoff/ilitra.toml lock --corner tt --samples 0 --at fin=5e9`) took
+93 CPU s with the decoder and the schematic core, 111 s with the extracted core as merged by
+`make extract`, and about 260 s with Magic's netlist as written. The table above has not been
+measured again.
