@@ -182,7 +182,8 @@ Unequal ring nodes from the drain bars
    bench measured a phase error of 0.62 degrees. The row is now split into three sections by
    dummies, and the bars move one place at each, so that each drain is the middle bar over one
    third of the row. The nodes carry 71.7, 71.3 and 71.4 fF, and the same bench measured 0.24
-   degrees.
+   degrees. The gate lines had the same fault (g1, repeated, carried 2 fF more) and now move in
+   the same way: 17.4, 17.4 and 17.1 fF, and 0.16 degrees.
 
 Extracted core six times slower
    Magic writes every finger as a one-finger device: 246 MOS devices against 41 in the

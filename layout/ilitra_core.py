@@ -100,55 +100,46 @@ def ptaps(cell, x0, x1, y, step=15):
         x += step
 
 
-def tracks(nets, base, gap, start):
-    """Centres and widths of parallel tracks; a net listed once is twice as wide as one listed twice."""
-    most = max(nets.count(net) for net in nets)
-    placed = []
-    for net in nets:
-        width = base * most / nets.count(net)
-        placed.append((net, round(start + width / 2, 3), width))
-        start += width + gap
-    return placed
+# track moves over a dummy inside a rotated row: segment ends, segment starts and jumper layer
+MOVES = {"Metal2": ((-0.1, 0.45, 1.0), (0.15, 0.7, 1.25), "Metal3"),
+         "Metal3": ((-0.32, 0.19, 0.7), (-0.11, 0.4, 0.91), "Metal4")}
 
 
 class Row:
     """Transistor units of two fingers in a row, sources shared between neighbours.
 
     pattern names each unit's device by a letter (D for a shorted dummy); gates and drains map a
-    letter to its net. Gate lines (Metal3) lie above the active area in the order of lines, drain
-    bars (Metal2) across it, and the source bar (Metal1) below it. A net may appear twice in lines,
-    so that every pair of three nets shares one edge, and its lines are then half as wide. With
-    rotate, the dummies inside the row split it into three sections, and the three drain bars
-    move down one place at each, the lowest jumping to the top on Metal3, so that every drain is
-    the middle bar over one third of the row and every pair of drains shares two thirds.
+    letter to its net. Gate lines (Metal3) lie above the active area, drain bars (Metal2) across
+    it, and the source bar (Metal1) below it. With rotate, the dummies inside the row split it
+    into three sections, and the three gate lines and the three drain bars each move down one
+    place at every section, the lowest jumping to the top, so that every net is the middle track
+    over one third of the row and every pair of nets is adjacent over two thirds.
     """
 
-    def __init__(self, name, pattern, size, gates, drains, lines=None, rotate=False):
+    def __init__(self, name, pattern, size, gates, drains, rotate=False):
         finger = size["w"] / size["ng"]
         length = size["l"]
         unit = pcell("nmos", w=um(2 * finger), l=um(length), ng="2")
         self.cell = layout.create_cell(name)
         self.pitch = 2 * (length + 0.38)
         self.width = len(pattern) * self.pitch + 0.3
-        lines = lines or list(dict.fromkeys(gates.values()))
-        self.lines = tracks(lines, 0.3, 0.3, finger + 1.05)
-        self.gate_y = {}
-        for net, y, _ in self.lines:
-            self.gate_y.setdefault(net, y)
-        nets = list(dict.fromkeys(drains.values()))
-        self.cuts = [i * self.pitch for i, device in enumerate(pattern) if rotate and device == "D" and 0 < i < len(pattern) - 1]
-        if rotate:
-            ys = [round((finger - 1.4) / 2 + 0.15 + 0.55 * p, 3) for p in range(3)]
-            self.section_y = [{net: ys[(nets.index(net) - s) % 3] for net in nets} for s in range(len(self.cuts) + 1)]
-        else:
-            self.section_y = [{net: y for net, y, _ in tracks(nets, 0.2, 0.24, (finger - 0.44 * len(nets) + 0.24) / 2)}]
-        self.drain_y = self.section_y[0]
-        strap = (finger + 0.18, finger + 0.48)
         right = self.width + 0.6
+        gate_nets = list(dict.fromkeys(gates.values()))
+        drain_nets = list(dict.fromkeys(drains.values()))
+        self.cuts = [i * self.pitch for i, device in enumerate(pattern) if rotate and device == "D" and 0 < i < len(pattern) - 1]
+        line_ys = [round(finger + 1.2 + 0.6 * p, 3) for p in range(len(gate_nets))]
+        if rotate:
+            bar_ys = [round((finger - 1.4) / 2 + 0.15 + 0.55 * p, 3) for p in range(3)]
+        else:
+            bar_ys = [round(finger * (p + 1) / (len(drain_nets) + 1), 3) for p in range(len(drain_nets))]
+        self.gates = [{net: line_ys[(gate_nets.index(net) - s) % len(gate_nets)] for net in gate_nets} for s in range(len(self.cuts) + 1)]
+        self.drains = [{net: bar_ys[(drain_nets.index(net) - s) % len(drain_nets)] for net in drain_nets} for s in range(len(self.cuts) + 1)]
+        self.gate_y, self.drain_y = self.gates[0], self.drains[0]
+        self.top = line_ys[-1] + 0.15
         box(self.cell, "Metal1", 0.07, -0.9, right, -0.6)
-        for _, y, width in self.lines:
-            box(self.cell, "Metal3", 0, y - width / 2, right, y + width / 2)
-        self.draw_bars(right)
+        self.draw_tracks("Metal3", line_ys, 0, right, 0.3)
+        self.draw_tracks("Metal2", bar_ys, 0.3, right, 0.3 if rotate else 0.2)
+        strap = (finger + 0.18, finger + 0.48)
         for index, device in enumerate(pattern):
             x = index * self.pitch
             drain = x + length + 0.53
@@ -162,39 +153,43 @@ class Row:
                 continue
             box(self.cell, "GatPoly", x + 0.34, strap[0], x + 0.72 + 2 * length, strap[1])
             riser = x + 0.34 + length / 2
+            line = self.gate_at(gates[device], x)
             via(self.cell, riser, finger + 0.33, "GatPoly", "Metal1")
             via(self.cell, riser, finger + 0.33, "Metal1", "Metal2")
             box(self.cell, "Metal1", riser - 0.15, finger + 0.18, riser + 0.15, finger + 0.48)
-            own = [y for net, y, _ in self.lines if net == gates[device]]
-            wire(self.cell, "Metal2", riser, finger + 0.33, riser, max(own), 0.2)
-            for y in own:
-                via(self.cell, riser, y, "Metal2", "Metal3")
+            wire(self.cell, "Metal2", riser, finger + 0.33, riser, line, 0.2)
+            via(self.cell, riser, line, "Metal2", "Metal3")
             via(self.cell, drain, self.drain_at(drains[device], x), "Metal1", "Metal2")
 
-    def drain_at(self, net, x):
-        return self.section_y[sum(cut < x for cut in self.cuts)][net]
+    def section(self, x):
+        return sum(cut < x for cut in self.cuts)
 
-    def draw_bars(self, right):
-        """Drain bars, with the moves over each dummy inside the row (offsets for 0.13 um units)."""
-        ys = sorted(self.section_y[0].values())
-        height = 0.3 if self.cuts else 0.2
-        starts = [0.3] * len(ys)
+    def gate_at(self, net, x):
+        return self.gates[self.section(x)][net]
+
+    def drain_at(self, net, x):
+        return self.drains[self.section(x)][net]
+
+    def draw_tracks(self, layer, ys, begin, right, width):
+        """Parallel tracks across the row, with the moves over each dummy inside it (0.13 um units)."""
+        starts = [begin] * len(ys)
         for cut in self.cuts:
+            ends, offsets, jumper = MOVES[layer]
             for p, y in enumerate(ys):
-                box(self.cell, "Metal2", starts[p], y - 0.15, cut + (-0.1, 0.45, 1.0)[p], y + 0.15)
-            starts = [cut + offset for offset in (0.15, 0.7, 1.25)]
-            box(self.cell, "Metal2", cut + 0.15, ys[0] - 0.15, cut + 0.45, ys[1] + 0.15)
-            box(self.cell, "Metal2", cut + 0.7, ys[1] - 0.15, cut + 1.0, ys[2] + 0.15)
-            via(self.cell, cut - 0.245, ys[0], "Metal2", "Metal3")
-            box(self.cell, "Metal3", cut - 0.395, ys[0] - 0.1, cut - 0.095, ys[2] + 0.15)
-            box(self.cell, "Metal3", cut - 0.395, ys[2] - 0.15, cut + 1.55, ys[2] + 0.15)
-            via(self.cell, cut + 1.4, ys[2], "Metal2", "Metal3")
+                box(self.cell, layer, starts[p], y - 0.15, cut + ends[p], y + 0.15)
+            starts = [cut + offset for offset in offsets]
+            box(self.cell, layer, starts[0], ys[0] - 0.15, cut + ends[1], ys[1] + 0.15)
+            box(self.cell, layer, starts[1], ys[1] - 0.15, cut + ends[2], ys[2] + 0.15)
+            low, high = cut + ends[0] - 0.145, starts[2] + 0.15
+            via(self.cell, low, ys[0], layer, jumper)
+            box(self.cell, jumper, low - 0.15, ys[0] - 0.1, low + 0.15, ys[2] + 0.15)
+            box(self.cell, jumper, low - 0.15, ys[2] - 0.15, high + 0.15, ys[2] + 0.15)
+            via(self.cell, high, ys[2], layer, jumper)
         for p, y in enumerate(ys):
-            box(self.cell, "Metal2", starts[p], y - height / 2, right, y + height / 2)
+            box(self.cell, layer, starts[p], y - width / 2, right, y + width / 2)
 
     def height(self):
-        net, y, width = self.lines[-1]
-        return y + width / 2
+        return self.top
 
 
 def capacitor(cell, size, x, y):
@@ -366,8 +361,7 @@ ring_tail = Row("ring_tail", units(RING_TAIL, "A"), RING_TAIL, {"A": "vtail_ring
 cycle = units(RING, "ABC")
 third = len(cycle) // 3
 ring_row = Row("ring_row", "D" + "D".join(cycle[i:i + third] for i in range(0, len(cycle), third)) + "D", RING,
-               {"A": "g1", "B": "g2", "C": "g3"}, {"A": "n1", "B": "n2", "C": "n3"},
-               lines=["g1", "g2", "g3", "g1"], rotate=True)
+               {"A": "g1", "B": "g2", "C": "g3"}, {"A": "n1", "B": "n2", "C": "n3"}, rotate=True)
 Y_RING = 16.5
 place(ring, ring_tail.cell, RING_X, 3.0)
 place(ring, ring_row.cell, RING_X, Y_RING)
@@ -388,8 +382,8 @@ for node, feeds in (("n1", "g2"), ("n2", "g3"), ("n3", "g1")):
     via(ring, x, Y_RING + ring_row.drain_at(node, x - RING_X), "Metal2", "TopMetal1")
     box(ring, "TopMetal1", x - 1.0, Y_RING, x + 1.0, COUPLE_Y + 1.0)
     capacitor(ring, RING_COUPLE, x - RING_COUPLE[0] / 2, COUPLE_Y)
-    gate_y = Y_RING + ring_row.gate_y[feeds]
     drop = x - 2.5
+    gate_y = Y_RING + ring_row.gate_at(feeds, drop - RING_X)
     box(ring, "Metal5", drop - 0.5, COUPLE_Y - 2.0, drop + 0.5, COUPLE_Y)
     via(ring, drop, COUPLE_Y - 1.6, "Metal4", "Metal5")
     wire(ring, "Metal4", drop, gate_y, drop, COUPLE_Y - 1.6, 0.4)

@@ -142,8 +142,8 @@ vss shields, all of one length, with the pins n1, n2 and n3 at their right-hand 
 the inductors. Each stage joins its bus through one TopMetal1 strip that crosses the whole
 band, and so does each ring drain, so every bus crosses the other lines equally. The ring
 sits at the left: its three devices are interdigitated in one row on the shared source, with
-shorted dummies at the ends and between three sections, and the drain bars move one place at
-each section so that no node is always the middle one. Each doubler pair is drawn as ABBA
+shorted dummies at the ends and between three sections, and the drain bars and gate lines
+move one place at each section so that no node is always the middle one. Each doubler pair is drawn as ABBA
 units, three times, with dummies at the ends. Every port is labelled on metal in the top cell:
 the references on the coupling capacitors' top plates, the thermometer lines and biases on
 Metal3, vss on Metal1 and the nodes on TopMetal2.
@@ -151,7 +151,7 @@ Metal3, vss on Metal1 and the nodes on TopMetal2.
 signoff/ilitra_core.toml checks the core alone: DRC with the kit's KLayout deck, LVS, the
 extraction, a bench and a planted layout fault. Magic writes each finger as a device of its
 own, so `make extract` merges the fingers of each device into one multi-finger device, as the
-schematic has them, which runs the lock bench in 111 CPU s instead of about 260 s. The kit's
+schematic has them, which runs the lock bench in 106 CPU s instead of about 260 s. The kit's
 model gives every device an outer fringe capacitance of cfrw/ng, so Magic's one-finger devices
 carry more of it than the multi-finger device (4.4 fF more at each ring drain, 2.6% in
 frequency). The merged netlist is the one both configurations simulate (`extracted` in their
@@ -161,9 +161,9 @@ frequency). The merged netlist is the one both configurations simulate (`extract
 |---|---|
 | DRC, KLayout deck | no violation |
 | LVS | 104 devices and 22 ports match |
-| Wiring, whole core | 914 fF |
+| Wiring, whole core | 909 fF |
 | Wiring at n1, n2, n3 | 71.7, 71.3, 71.4 fF |
-| Wiring at the ring gates g1, g2, g3 | 21.8, 19.6, 19.9 fF |
+| Wiring at the ring gates g1, g2, g3 | 17.4, 17.4, 17.1 fF |
 | Fault tests/faults/open_stage_strip.patch | caught by LVS |
 
 The core bench (benches/core.sp) instantiates the core at its top level with the three tanks,
@@ -174,10 +174,10 @@ figures of the ring devices and the off trim switches.
 | Figure (core bench, extracted) | tt | ss | ff |
 |---|---|---|---|
 | locked at 10 GHz | 1 | 1 | 1 |
-| chosen code, free-running (GHz) | 5, 9.910 | 3, 9.889 | 7, 10.103 |
-| phase error (deg) | 0.28 | 0.35 | 0.20 |
-| ring vdg_max_v, vds_max_v (V) | 0.74, 1.24 | 0.69, 1.18 | 0.78, 1.33 |
-| off switch drains (V) | -0.19 to 0.53 | -0.13 to 0.55 | all on |
+| chosen code, free-running (GHz) | 6, 9.774 | 4, 9.786 | 7, 10.181 |
+| phase error (deg) | 0.16 | 0.15 | 0.17 |
+| ring vdg_max_v, vds_max_v (V) | 0.68, 1.19 | 0.62, 1.13 | 0.79, 1.33 |
+| off switch drains (V) | -0.18 to 0.47 | -0.12 to 0.47 | all on |
 
 The wiring at each ring node is more than twice the 30 fF that the schematic once estimated,
 so the fixed tank capacitors are 16 fF instead of 66 fF. A bench that runs the ring cell on
@@ -227,6 +227,6 @@ The plan's budget holds without shorter windows, and single_phase keeps `minutes
 
 The decoded bank, its decoder and the drawn core have since raised that cost. The same lock
 run at tt (`signoff sim signoff/ilitra.toml lock --corner tt --samples 0 --at fin=5e9`) took
-93 CPU s with the decoder and the schematic core, 111 s with the extracted core as merged by
+93 CPU s with the decoder and the schematic core, 106 s with the extracted core as merged by
 `make extract`, and about 260 s with Magic's netlist as written. The table above has not been
 measured again.
