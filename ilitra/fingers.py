@@ -1,11 +1,9 @@
-"""Merge the fingers of the extracted core into multi-finger devices for simulation.
+"""Magic's netlist of the drawn core with the fingers of each device merged, for simulation.
 
-Magic writes every finger as its own MOS device and a wiring capacitance for each piece of a
-net pair. Fingers with the same drain, gate, source, bulk, model and length become one device
-with the widths, junction areas and perimeters summed and ng set to their count, and parallel
-capacitors become one. The transient then costs about what the schematic costs.
-
-usage: python3 -m ilitra.fingers MAGIC.spice MERGED.spice
+Magic writes every finger as a device of its own, which the kit's model gives a whole outer
+fringe capacitance each and which costs CPU. Fingers with the same terminals, model and length
+become one device with ng set and the widths and junctions summed, and parallel wiring
+capacitors become one.
 """
 
 import re

@@ -143,10 +143,10 @@ the inductors. Each stage joins its bus through one TopMetal1 strip that crosses
 band, and so does each ring drain, so every bus crosses the other lines equally. The ring
 sits at the left: its three devices are interdigitated in one row on the shared source, with
 shorted dummies at the ends and between three sections, and the drain bars and gate lines
-move one place at each section so that no node is always the middle one. Each doubler pair is drawn as ABBA
-units, three times, with dummies at the ends. Every port is labelled on metal in the top cell:
-the references on the coupling capacitors' top plates, the thermometer lines and biases on
-Metal3, vss on Metal1 and the nodes on TopMetal2.
+move one place at each section so that no node is always the middle one. Each doubler pair
+is drawn as ABBA units, three times, with dummies at the ends. Every port is labelled on metal
+in the top cell: the references on the coupling capacitors' top plates, the thermometer lines
+and biases on Metal3, vss on Metal1 and the nodes on TopMetal2.
 
 signoff/ilitra_core.toml checks the core alone: DRC with the kit's KLayout deck, LVS, the
 extraction, a bench and a planted layout fault. Magic writes each finger as a device of its
@@ -179,9 +179,25 @@ figures of the ring devices and the off trim switches.
 | ring vdg_max_v, vds_max_v (V) | 0.68, 1.19 | 0.62, 1.13 | 0.79, 1.33 |
 | off switch drains (V) | -0.18 to 0.47 | -0.12 to 0.47 | all on |
 
+The lock bench of the whole IP simulates the extracted core with the schematic decoder, bias
+and buffers (`signoff sim signoff/ilitra.toml lock --corner C --samples 0 --at fin=5e9`).
+
+| Figure (lock bench, extracted core) | tt | ss | ff |
+|---|---|---|---|
+| locked at 10 GHz | 1 | 1 | 1 |
+| chosen code, free-running (GHz) | 5, 9.918 | 3, 9.884 | 7, 10.125 |
+| phase error (deg) | 0.19 | 0.19 | 0.17 |
+| power (mW) | 17.97 | 11.41 | 28.87 |
+| CPU s | 106 | 112 | 96 |
+
+lockrange, which now lists ilitra_core among its cells, runs the extracted core as well: at tt
+it found 9.4375 to 10.75 GHz (13.0%) after choosing code 5, in 496 CPU s against 345 to 366 s
+on the schematic before the decoder.
+
 The wiring at each ring node is more than twice the 30 fF that the schematic once estimated,
-so the fixed tank capacitors are 16 fF instead of 66 fF. A bench that runs the ring cell on
-its own, without the extraction, sees 55 fF less at each node than the drawn core has.
+so the fixed tank capacitors are 16 fF instead of 66 fF. The schematic of the core now lacks
+those 71 fF at each node: with `--schematic` the lock bench runs free at 11.44 GHz at code 7
+and does not lock, and a bench that runs the ring cell on its own must add the wiring.
 
 ## Sign-off
 
