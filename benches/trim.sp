@@ -4,7 +4,7 @@ ilitra free-running frequency at each trim code
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk0_p) v(clk0_n)
+save v(clk0_p) v(clk0_n) v(xdut.vmid)
 let code = 0
 while code < 8
   let bit0 = code - 2*floor(code/2)
@@ -16,7 +16,7 @@ while code < 8
   alterparam damp = 1e9
   reset
   tran 1p 10n 6n 2p
-  wrdata trim_code_$&code v(clk0_p) v(clk0_n)
+  wrdata trim_code_$&code v(clk0_p) v(clk0_n) v(xdut.vmid)
   let code = code + 1
 end
 .endc

@@ -51,9 +51,10 @@ xdr3 vb_buf vb_buf xr3 vss sg13_lv_nmos w=32u l=0.13u ng=8 $ buffer pair replica
 xnr3 xr3 vb_tail vss vss sg13_lv_nmos w=16u l=0.5u ng=4  $ tail replica
 
 * mid-rail divider
-* Low enough in impedance that the on switches' hold resistors pull vmid down by less than 0.3 V.
-xrm1 vdd vmid vss rppd w=0.5u l=9.5u                    $ 5 kohm, 120 ua
-xrm2 vmid vss vss rppd w=0.5u l=9.5u
+* Stiff, so that the hold resistors of the on trim switches (up to 0.5 mA at code 7) move
+* vmid by less than 30 mV.
+xrm1 vdd vmid vss rppd w=10u l=2.9u                     $ 82 ohm, 7.3 ma
+xrm2 vmid vss vss rppd w=10u l=2.9u
 
 * decoupling
 * The tail gates need none: each carries 0.4 to 1.6 pF of tail gate, and more would slow the

@@ -1,11 +1,12 @@
-* ilitra: core, tank inductors, bias, output buffers
+* ilitra: core, tank inductors, bias, trim decoder, output buffers
 .include ilitra_core.spice
 .include bias.spice
+.include trim_decoder.spice
 .include cml_buffer.spice
 
 .subckt ilitra ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n trim0 trim1 trim2
 + clk0_p clk0_n clk120_p clk120_n clk240_p clk240_n vdd vss
-xcore ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 trim0 trim1 trim2
+xcore ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 th1 th2 th3 th4 th5 th6 th7
 + vb_dbl vtail_ring vtail_dbl vmid vdd vss ilitra_core
 
 * tanks
@@ -14,6 +15,16 @@ xl2 vdd n2 inductor_q10 l=1.5n
 xl3 vdd n3 inductor_q10 l=1.5n
 
 xbias vdd vss vb_dbl vtail_ring vtail_dbl vb_buf vb_tail vmid bias
+
+* thermometer lines for the three trim banks
+xdecoder trim0 trim1 trim2 th1 th2 th3 th4 th5 th6 th7 vdd vss trim_decoder
+xwireth1 th1 vss cparasitic c=20f
+xwireth2 th2 vss cparasitic c=20f
+xwireth3 th3 vss cparasitic c=20f
+xwireth4 th4 vss cparasitic c=20f
+xwireth5 th5 vss cparasitic c=20f
+xwireth6 th6 vss cparasitic c=20f
+xwireth7 th7 vss cparasitic c=20f
 
 * outputs: n3 lags n1 by 120 degrees
 xbuf0 n1 clk0_p clk0_n vb_buf vb_tail vdd vss cml_buffer

@@ -3,7 +3,7 @@
 .include doubler.spice
 .include trim_bank.spice
 
-.subckt ilitra_core ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 trim0 trim1 trim2
+.subckt ilitra_core ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 th1 th2 th3 th4 th5 th6 th7
 + vb_dbl vtail_ring vtail_dbl vmid vdd vss
 * ring, gates biased at vdd
 xring n1 n2 n3 vdd vtail_ring vss ring
@@ -15,9 +15,9 @@ xdbl_b ref120_p ref120_n n2 vb_dbl vtail_dbl vdd vss doubler
 xdbl_c ref240_p ref240_n n3 vb_dbl vtail_dbl vdd vss doubler
 
 * trim
-xtrim1 n1 trim0 trim1 trim2 vmid vss trim_bank
-xtrim2 n2 trim0 trim1 trim2 vmid vss trim_bank
-xtrim3 n3 trim0 trim1 trim2 vmid vss trim_bank
+xtrim1 n1 th1 th2 th3 th4 th5 th6 th7 vmid vss trim_bank
+xtrim2 n2 th1 th2 th3 th4 th5 th6 th7 vmid vss trim_bank
+xtrim3 n3 th1 th2 th3 th4 th5 th6 th7 vmid vss trim_bank
 
 * ring node wiring
 xwire1 n1 vss cparasitic c=30f

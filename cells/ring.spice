@@ -22,9 +22,9 @@ xr2 vb g2 vss rppd w=0.5u l=10u
 xr3 vb g3 vss rppd w=0.5u l=10u
 
 * fixed tank capacitance
-xf1 n1 vss cap_cmim w=6.6u l=6.6u  $ 66 ff, puts ss at code 0 and ff at code 7 near f_trim
-xf2 n2 vss cap_cmim w=6.6u l=6.6u
-xf3 n3 vss cap_cmim w=6.6u l=6.6u
+xf1 n1 vss cap_cmim w=4.19u l=4.19u  $ 27 ff, puts ss at code 1 just above f_trim
+xf2 n2 vss cap_cmim w=4.19u l=4.19u
+xf3 n3 vss cap_cmim w=4.19u l=4.19u
 
 * gate wiring
 xw1 g1 vss cparasitic c=5f

@@ -1,19 +1,44 @@
-* 3-bit switched mim bank for one ring node
-* Switched weights near 1 : 2.04 : 4.16, which keep every step within 2% at the largest span
-* in a tank of constant q; the inductor series loss makes the upper steps smaller here.
-.subckt trim_bank t b0 b1 b2 vmid vss
-* bit 0
-xc0 t d0 cap_cmim w=3.2u l=3.2u         $ 16 ff, near 3.9% of the node switched with the off switch in series
-xs0 d0 b0 vss vss sg13_lv_nmos w=8.4u l=0.13u ng=2   $ 80 ohm on, branch q near 12
-xr0 d0 vmid vss rppd w=0.5u l=30u       $ 16 kohm, holds the off drain at mid-rail and settles it in about 1 ns
+* seven thermometer units for one ring node
+* Each unit adds about 1.85% of frequency at tt. The units grow by about 4% each, because
+* each one is set against the node that the units below it have already loaded.
+* Every switch is 1.6 um wide for each fF of its capacitor. At half that width the
+* on-resistance at 1.08 V, slow, cut the switched fraction at ss 8% below tt.
+* The hold resistors give each off drain a time constant near 0.9 ns (1.0 ns at ss), so the
+* tank frequency settles with them at start-up. The 21 holds of the three banks draw about
+* 0.5 mA from vmid at code 7.
+.subckt trim_bank t th1 th2 th3 th4 th5 th6 th7 vmid vss
+* unit 1
+xc1 t d1 cap_cmim w=3.2u l=3.2u                         $ 15.9 ff
+xs1 d1 th1 vss vss sg13_lv_nmos w=25.44u l=0.13u ng=8   $ 1.6 um a ff
+xr1 d1 vmid vss rppd w=0.5u l=51.1u                     $ 26.4 kohm
 
-* bit 1
-xc1 t d1 cap_cmim w=4.4u l=4.4u         $ 30 ff, about 2.04 units switched
-xs1 d1 b1 vss vss sg13_lv_nmos w=15.2u l=0.13u ng=4  $ twice bit 0, same branch q
-xr1 d1 vmid vss rppd w=0.5u l=30u
+* unit 2
+xc2 t d2 cap_cmim w=3.27u l=3.27u                       $ 16.6 ff
+xs2 d2 th2 vss vss sg13_lv_nmos w=26.48u l=0.13u ng=8   $ 1.6 um a ff
+xr2 d2 vmid vss rppd w=0.5u l=49.2u                     $ 25.4 kohm
 
-* bit 2
-xc2 t d2 cap_cmim w=6.1u l=6.1u         $ 57 ff, about 4.16 units switched
-xs2 d2 b2 vss vss sg13_lv_nmos w=28.8u l=0.13u ng=8  $ four times bit 0 in width
-xr2 d2 vmid vss rppd w=0.5u l=30u
+* unit 3
+xc3 t d3 cap_cmim w=3.335u l=3.34u                      $ 17.2 ff
+xs3 d3 th3 vss vss sg13_lv_nmos w=27.6u l=0.13u ng=8    $ 1.6 um a ff
+xr3 d3 vmid vss rppd w=0.5u l=47.4u                     $ 24.5 kohm
+
+* unit 4
+xc4 t d4 cap_cmim w=3.405u l=3.405u                     $ 17.9 ff
+xs4 d4 th4 vss vss sg13_lv_nmos w=28.72u l=0.13u ng=8   $ 1.6 um a ff
+xr4 d4 vmid vss rppd w=0.5u l=45.7u                     $ 23.6 kohm
+
+* unit 5
+xc5 t d5 cap_cmim w=3.465u l=3.47u                      $ 18.6 ff
+xs5 d5 th5 vss vss sg13_lv_nmos w=29.76u l=0.13u ng=8   $ 1.6 um a ff
+xr5 d5 vmid vss rppd w=0.5u l=44.1u                     $ 22.8 kohm
+
+* unit 6
+xc6 t d6 cap_cmim w=3.535u l=3.54u                      $ 19.3 ff
+xs6 d6 th6 vss vss sg13_lv_nmos w=30.96u l=0.13u ng=8   $ 1.6 um a ff
+xr6 d6 vmid vss rppd w=0.5u l=42.5u                     $ 22.0 kohm
+
+* unit 7
+xc7 t d7 cap_cmim w=3.6u l=3.605u                       $ 20.0 ff
+xs7 d7 th7 vss vss sg13_lv_nmos w=32.08u l=0.13u ng=8   $ 1.6 um a ff
+xr7 d7 vmid vss rppd w=0.5u l=41.2u                     $ 21.3 kohm
 .ends trim_bank

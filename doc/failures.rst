@@ -81,13 +81,41 @@ Span and step (rows trim_span and trim_step), attempts at tt
       14.91% at ff, largest step 2.70%, 2.46% and 2.69%. The lower hold resistance moved the
       weights, and bit 0 now makes the largest step.
 
-   The span row is met and the step row missed at every corner. The step row stands in
-   signoff/pending.
+   The span row was met and the step row missed at every corner, so the binary bank was
+   replaced by the decoded bank below.
+
+Decoded bank, attempts against the design target
+   The target is every step within 1.75 to 1.95% and a span within 12.3 to 13.6% at tt, ss and
+   ff. Figures are from the trim bench's code sweep on the schematic.
+
+   1. Units of 11 to 16 fF growing by 6.4% each, switches 0.8 um a fF, 66 fF fixed: span
+      10.03% (tt), 9.32% (ss) and 10.07% (ff), steps rising from 1.26 to 1.61% at tt. The
+      switched fraction was 22.2% at tt, 20.5% at ss and 22.3% at ff. At ss, holding vmid at
+      0.6 V moved it by only 0.1 point, while gates at 1.2 V raised it by 1.0 point: the
+      switches' on-resistance at 1.08 V, slow, caused most of the ss deficit. With switches
+      twice as wide the ss fraction came to 0.96 of tt instead of 0.92.
+   2. Switches 1.6 um a fF and units of 21 to 24 fF: span 12.29% (tt) and 11.97% (ss), with
+      steps falling from 1.90 to 1.66%. The switched fraction now spread only from 27.1% (ss)
+      to 28.4% (ff), but the bank's off-state MOS capacitance had pulled code 0 down to
+      9.39 GHz at tt.
+   3. Fixed capacitors cut from 66 to 18 fF and units of 16.5 to 21.4 fF: largest step 2.02%
+      at tt. The step profile differs between corners. The ring's swing falls with the code at
+      ss (0.95 to 0.63 V) and hardly at ff, and the ff steps rose by 7% from the first to the
+      last unit while those at ss fell by 2%.
+   4. Units of 15.7 to 20.1 fF and 25 fF fixed: every row met, but the first ff steps were
+      1.74%. Each unit was then set so that its ss and ff steps lie evenly about 1.85%.
+   5. The sizes of attempt 4 rescaled met the target, but the hold resistors of 28 to 35 kohm
+      gave the off drains a time constant of 1.23 ns at tt and 1.41 ns at ss, because an off
+      switch adds about 0.6 fF/um of drain capacitance. The holds were cut to 21 to 26 kohm and
+      the divider to 82 ohm a side, which raised every step by 3.5% (largest 1.96% at tt). The
+      units were scaled down by 2% and the fixed capacitors raised to 27 fF.
 
 vmid collapse
    The first mid-rail divider had 75 kohm of source resistance, and the hold resistors of the
-   switches that are on pulled vmid towards ground. The divider is now 5 kohm a side and the
-   hold resistors 16 kohm, which keeps vmid near 0.3 V at the worst code.
+   switches that are on pulled vmid towards ground. It was cut to 5 kohm a side with 16 kohm
+   holds, which still let vmid fall from 0.60 V at code 0 to near 0.16 V at code 6 of the
+   binary bank. The divider is now 82 ohm a side (7.3 mA) with holds of 21 to 26 kohm, and vmid
+   moves by at most 24 mV over the eight codes (ff).
 
 Doubler
 -------

@@ -12,6 +12,7 @@ def main():
     code, f_free = trim.chosen_free(folder / "trim_table.txt")
     command.say("trim_code_chosen", code)
     command.say("f_free_ghz", f_free / 1e9)
+    command.say("residual_pct", trim.residual_pct(f_free))
     for name, value in edges.figures(edges.load(folder / "edges_state.json")).items():
         command.say(name, value)
 

@@ -36,17 +36,23 @@ def lock(run_folder):
     code, f_free = trim.chosen_free(run_folder / "trim_table.txt")
     figures["trim_code_chosen"] = code
     figures["f_free_ghz"] = f_free / 1e9
+    figures["residual_pct"] = trim.residual_pct(f_free)
     figures["vdg_max_v"], figures["vds_max_v"] = stress(columns)
     for name, value in figures.items():
         say(name, value)
 
 
 def trim_codes(run_folder):
-    frequencies = [trim.free_frequency(run_folder / f"trim_code_{code}") for code in range(trim.CODES)]
+    runs = [run_folder / f"trim_code_{code}" for code in range(trim.CODES)]
+    frequencies = [trim.free_frequency(run) for run in runs]
+    vmid = [waveform.mean_level(waveform.read(run), "v(xdut.vmid)") for run in runs]
     for code, value in enumerate(frequencies):
         say(f"f_code{code}_ghz", value / 1e9)
     for name, value in waveform.trim_figures(frequencies).items():
         say(name, value)
+    say("vmid_code0_v", vmid[0])
+    say("vmid_code7_v", vmid[-1])
+    say("vmid_spread_mv", (max(vmid) - min(vmid)) * 1e3)
 
 
 def startup(run_folder):

@@ -59,6 +59,13 @@ def chosen_free(path):
     return code, table[code]
 
 
+def residual_pct(frequency):
+    """Free-running frequency of the chosen code against F_TRIM, in percent."""
+    if not math.isfinite(frequency) or frequency <= 0:
+        raise ValueError(f"no free-running frequency to compare with F_TRIM: {frequency}")
+    return (frequency / F_TRIM - 1) * 100
+
+
 def read_table(path):
     table = {}
     try:

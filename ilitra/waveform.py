@@ -176,4 +176,16 @@ def trim_figures(frequencies):
         raise MeasureError("trim needs eight finite frequencies")
     span = (values.max() - values.min()) / ((values.max() + values.min()) / 2) * 100
     steps = (values[:-1] - values[1:]) / ((values[:-1] + values[1:]) / 2) * 100
-    return {"span_pct": float(span), "step_pct": float(steps.max()), "monotonic": int(np.all(steps > 0))}
+    # The node capacitance that the bank adds from code 0 to code 7, against the code-0 node,
+    # for a tank whose frequency follows 1/sqrt(C).
+    switched = ((values[0] / values[-1]) ** 2 - 1) * 100
+    return {"span_pct": float(span), "step_pct": float(steps.max()), "monotonic": int(np.all(steps > 0)),
+            "switched_pct": float(switched)}
+
+
+def mean_level(columns, name):
+    """Mean of one saved node voltage over the whole file."""
+    try:
+        return float(np.mean(columns[name]))
+    except KeyError:
+        raise MeasureError(f"no column {name}") from None

@@ -70,3 +70,14 @@ def test_table_round_trip_and_garbled_line(tmp_path):
     path.write_text("4 1.0e10 extra\n")
     with pytest.raises(ValueError):
         trim.read_table(path)
+
+
+def test_residual_against_the_target():
+    assert trim.residual_pct(TARGET * 1.02) == pytest.approx(2.0)
+    assert trim.residual_pct(TARGET * 0.995) == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("frequency", [math.nan, 0.0, -1e9])
+def test_residual_without_a_frequency_fails(frequency):
+    with pytest.raises(ValueError):
+        trim.residual_pct(frequency)

@@ -163,3 +163,26 @@ def test_trim_rejects_a_short_or_broken_table():
         waveform.trim_figures([10.0] * 7)
     with pytest.raises(waveform.MeasureError):
         waveform.trim_figures([10.0, float("nan")] + [9.0] * 6)
+
+
+def test_switched_fraction_and_monotonic():
+    frequencies = [10.6, 10.4, 10.2, 10.0, 9.8, 9.6, 9.4, 9.2]
+    figures = waveform.trim_figures(frequencies)
+    assert figures["switched_pct"] == pytest.approx(((10.6 / 9.2) ** 2 - 1) * 100)
+    assert figures["monotonic"] == 1
+    # read in the wrong order the bank adds no capacitance and no step falls
+    backwards = waveform.trim_figures(frequencies[::-1])
+    assert backwards["switched_pct"] < 0
+    assert backwards["monotonic"] == 0
+
+
+def test_one_rising_step_is_not_monotonic():
+    figures = waveform.trim_figures([10.6, 10.4, 10.45, 10.0, 9.8, 9.6, 9.4, 9.2])
+    assert figures["monotonic"] == 0
+
+
+def test_mean_level_and_missing_node():
+    columns = {"time": np.array([0.0, 1.0, 2.0]), "v(xdut.vmid)": np.array([0.58, 0.60, 0.62])}
+    assert waveform.mean_level(columns, "v(xdut.vmid)") == pytest.approx(0.60)
+    with pytest.raises(waveform.MeasureError):
+        waveform.mean_level(columns, "v(xdut.vbias)")

@@ -4,15 +4,16 @@ Ilitra is a 10 GHz three-phase injection-locked LC ring oscillator on IHP SG13G2
 transmit clock of an optical-link transceiver. A three-phase 5 GHz reference from the host PLL
 drives three push-push doublers, and their 10 GHz drain currents lock a three-stage LC ring at
 0, 120 and 240 degrees. Three CML buffers deliver the phases to the serializer. A 3-bit
-capacitor bank trims the free-running frequency once per corner, and a self-biased cascode
-reference sets every tail current from the one 1.2 V supply.
+trim code trims the free-running frequency once per corner: a static decoder turns it into
+seven thermometer lines, which switch seven capacitor units at each ring node. A self-biased
+cascode reference sets every tail current from the one 1.2 V supply.
 
 ```
  ref0 ±   ──► doubler A ──► n1 ──► cml_buffer ──► clk0 ±
  ref120 ± ──► doubler B ──► n2 ──► cml_buffer ──► clk240 ±
  ref240 ± ──► doubler C ──► n3 ──► cml_buffer ──► clk120 ±
              ring: n3 ─► g1, n1 ─► g2, n2 ─► g3, one shared tail
-             trim0..2 ──► trim_bank at n1, n2, n3
+             trim0..2 ──► trim_decoder ──► th1..th7 ──► trim_bank at n1, n2, n3
              inductor_q10 (1.5 nH, Q = 10) from vdd to n1, n2, n3, outside the drawn core
              bias ──► tail and gate bias voltages, vmid
 ```
@@ -66,10 +67,11 @@ drain-source voltage 1.29 V (lock, ff, 9.7 GHz). The bias reference reaches 50 u
 |---|---|---|
 | ring | cells/ring.spice | n1 n2 n3 vb vtail vss |
 | doubler | cells/doubler.spice | inp inn out vb vtail vdd vss |
-| trim_bank | cells/trim_bank.spice | t b0 b1 b2 vmid vss |
+| trim_bank | cells/trim_bank.spice | t th1 th2 th3 th4 th5 th6 th7 vmid vss |
+| trim_decoder | cells/trim_decoder.spice | b0 b1 b2 th1 th2 th3 th4 th5 th6 th7 vdd vss |
 | bias | cells/bias.spice | vdd vss vb_dbl vtail_ring vtail_dbl vb_buf vb_tail vmid |
 | cml_buffer | cells/cml_buffer.spice | in outp outn vb_buf vb_tail vdd vss |
-| ilitra_core | cells/ilitra_core.spice | ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 trim0 trim1 trim2 vb_dbl vtail_ring vtail_dbl vmid vdd vss |
+| ilitra_core | cells/ilitra_core.spice | ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 th1 th2 th3 th4 th5 th6 th7 vb_dbl vtail_ring vtail_dbl vmid vdd vss |
 | ilitra | cells/ilitra.spice | ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n trim0 trim1 trim2 clk0_p clk0_n clk120_p clk120_n clk240_p clk240_n vdd vss |
 | inductor_q10 | models/inductor_q10.spice | a b |
 
@@ -82,7 +84,7 @@ cascode gate is tied to vdd, so there is no vcas pin. The trim bank needs no vdd
 | Pin | Direction | Description |
 |---|---|---|
 | ref0_p/n, ref120_p/n, ref240_p/n | input | 4.85 to 5.15 GHz differential reference, 0.9 V common mode; ref120 lags ref0 by 120 degrees, ref240 by 240 |
-| trim0, trim1, trim2 | input | static trim code, trim0 the least significant bit; a set bit adds capacitance and lowers the frequency |
+| trim0, trim1, trim2 | input | static trim code k = 4 trim2 + 2 trim1 + trim0, which switches in units 1 to k of each bank; a higher code lowers the frequency by about 1.85% a step |
 | clk0_p/n, clk120_p/n, clk240_p/n | output | 9.7 to 10.3 GHz CML clocks; clk120 lags clk0 by 120 degrees, clk240 by 240 |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -102,14 +104,21 @@ f_trim (9.85 GHz, in ilitra/trim.py).
 
 | Bench | Form | Figures |
 |---|---|---|
-| lock | deck benches/lock.sp, post ilitra/post.py | locked, phase_error_deg, power_mw, swing_mv, f_out_ghz, drift_deg, trim_code_chosen, f_free_ghz, vdg_max_v, vds_max_v |
-| lockrange | command ilitra/lockrange.py | f_low_ghz, f_high_ghz, range_pct, trim_code_chosen, f_free_ghz |
+| lock | deck benches/lock.sp, post ilitra/post.py | locked, phase_error_deg, power_mw, swing_mv, f_out_ghz, drift_deg, trim_code_chosen, f_free_ghz, residual_pct, vdg_max_v, vds_max_v |
+| lockrange | command ilitra/lockrange.py | f_low_ghz, f_high_ghz, range_pct, trim_code_chosen, f_free_ghz, residual_pct |
 | startup | deck benches/startup.sp, post | t_start_ns |
 | relock | deck benches/relock.sp, post | t_settle_ns |
-| trim | deck benches/trim.sp, post | span_pct, step_pct, f_code0_ghz to f_code7_ghz |
+| trim | deck benches/trim.sp, post | span_pct, step_pct, monotonic, switched_pct, f_code0_ghz to f_code7_ghz, vmid_code0_v, vmid_code7_v, vmid_spread_mv |
 | bias | deck benches/bias.sp | iref_ua and the bias voltages |
 | single_phase | command ilitra/single_phase.py | range_ratio, i2f_single_ma, i2f_sum_ma, range_multi_pct, range_single_pct |
 | doubler_block, buffer_block | decks | block figures, run by hand; no row uses them |
+
+residual_pct is the chosen code's free-running frequency against f_trim, (f_free / f_trim - 1)
+x 100. In the trim bench, monotonic is 1 when every code runs below the one before it, and
+switched_pct is the node capacitance that the bank adds from code 0 to code 7, taken from the
+frequencies as ((f_code0 / f_code7)^2 - 1) x 100. It includes the part of each step that the
+tank's loss takes back, so it measures the bank as the ring sees it. vmid is averaged over each
+code's run, and vmid_spread_mv is its range over the eight codes.
 
 The lock criterion is a swing of at least 300 mV peak-to-peak differential on each clock, an
 output frequency within 1e-4 of twice fin, less than 2 degrees of drift against the doubled
