@@ -1,6 +1,7 @@
 * thermometer decoder for the three trim banks
-* Each line drives the switch gates of three banks, up to 0.2 pF with wiring. From a trim pin
-* driven through 1 kohm, the slowest line (th7) reaches 90% in 0.5 ns at ss.
+* Each line drives the switch gates of three banks, up to 0.25 pF with wiring. Each output has
+* the drive of a 16 um pmos and an 8 um nmos, with devices in series widened by their number.
+* From a trim pin driven through 1 kohm, the slowest line (th7) reaches 90% in 0.5 ns at ss.
 .subckt trim_decoder b0 b1 b2 th1 th2 th3 th4 th5 th6 th7 vdd vss
 * input inverters
 xpi0 nb0 b0 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4      $ drives four gates, near 0.3 pf
@@ -14,11 +15,11 @@ xni2 nb2 b2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xp1a th1 nb0 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xp1b th1 nb1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xp1c th1 nb2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xn1a th1 nb0 s1a vss sg13_lv_nmos w=24u l=0.13u ng=4    $ three in series
+xn1a th1 nb0 s1a vss sg13_lv_nmos w=24u l=0.13u ng=4    $ three in series, 3 x 8 um
 xn1b s1a nb1 s1b vss sg13_lv_nmos w=24u l=0.13u ng=4
 xn1c s1b nb2 vss vss sg13_lv_nmos w=24u l=0.13u ng=4
 
-* th2 = b1 | b2
+* th2 = b1 | b2, nand2 of the complements
 xp2a th2 nb1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xp2b th2 nb2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xn2a th2 nb1 s2 vss sg13_lv_nmos w=16u l=0.13u ng=4
@@ -51,7 +52,7 @@ xn6a th6 nb1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xn6b th6 nb2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * th7 = b2 & b1 & b0, nor3 of the complements
-xp7a th7 nb0 s7a vdd sg13_lv_pmos w=48u l=0.13u ng=12   $ three in series
+xp7a th7 nb0 s7a vdd sg13_lv_pmos w=48u l=0.13u ng=12   $ three in series, 3 x 16 um
 xp7b s7a nb1 s7b vdd sg13_lv_pmos w=48u l=0.13u ng=12
 xp7c s7b nb2 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12
 xn7a th7 nb0 vss vss sg13_lv_nmos w=8u l=0.13u ng=2

@@ -110,6 +110,22 @@ Decoded bank, attempts against the design target
       the divider to 82 ohm a side, which raised every step by 3.5% (largest 1.96% at tt). The
       units were scaled down by 2% and the fixed capacitors raised to 27 fF.
 
+   The bank as built gives steps of 1.81 to 1.90% and spans of 12.84 to 13.22% at the three
+   corners, with switched fractions of 29.3 (ss), 30.3 (tt) and 29.6% (ff).
+
+Start-up at ss with the decoded bank
+   With the decoded bank the ss start-up run (21 ns after a 1 ns ramp, code 1) did not meet the
+   lock criterion by its end, where the binary bank gave 15.9 ns. vmid settles within 1.5 ns and
+   the thermometer lines within 1 ns of the ramp, and the off drains stay centred on vmid while
+   the ring swings. The ring starts near 7.5 ns, runs 2% fast while vb_dbl is still rising
+   (0.33 V at 10 ns, 0.56 V at 20 ns), and slips one cycle at 17 to 18 ns, about 2 ns later than
+   with the binary bank. With the hold resistors cut to 0.75 times their value the ring pulled
+   in without a slip, and at half their value its period stayed within 1% of 100 ps from
+   about 12 ns. Either would need a divider near 50 to 70 ohm a side to hold vmid within 30 mV,
+   which takes power at tt to 28 to 32 mW, so the holds keep their 0.9 ns time constant. At tt
+   the row is met in 5.9 ns. The slow doubler bias of design review findings 9 and 10 remains
+   the main cause at ss.
+
 vmid collapse
    The first mid-rail divider had 75 kohm of source resistance, and the hold resistors of the
    switches that are on pulled vmid towards ground. It was cut to 5 kohm a side with 16 kohm

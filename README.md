@@ -41,9 +41,9 @@ is SIGNOFF OPEN: the rows below that are missed or not built stand in signoff/pe
 | startup (ns) | at most 10 | 6.1 | 15.9 | 5.8 | missed at ss, pending |
 | relock, worst of 9.7 and 10.3 GHz (ns) | at most 20 | 1.9 | 8.3 | 1.5 | met |
 | bias_startup, 1 ns and 10 us ramps (uA) | at least 50 | 97.8 | 70.5 | 144.9 | met |
-| power at 10.0 GHz (mW) | at most 45 (tt) | 17.9 | 11.4 | 28.9 | met |
-| trim_span (%) | at least 12 | 14.39 | 12.97 | 14.91 | met |
-| trim_step (%) | at most 2 | 2.70 | 2.46 | 2.69 | missed, pending |
+| power at 10.0 GHz (mW) | at most 45 (tt) | 26.5 | 17.7 | 40.4 | met |
+| trim_span (%) | at least 12 | 13.22 | 12.84 | 12.95 | met |
+| trim_step (%) | at most 2 | 1.90 | 1.86 | 1.88 | met |
 | model_agreement | within 20% | | | | model not built, pending |
 | noise | within 1 dB | | | | bench not built, pending |
 | stretch_range, lock range at tt (%) | at least 10 | 11.96 | | | met (stretch) |
@@ -55,8 +55,25 @@ nominal drive, so the single-phase run uses 0.90 mA against 1.76 mA (bench singl
 figures i2f_single_ma and i2f_sum_ma). Its range ratio of 1.59 is therefore no measure of the
 stretch row's claim.
 
-Other figures from the same runs: the trim search chooses code 3 at tt (free-running
-9.903 GHz), 1 at ss (9.789 GHz) and 7 at ff (9.914 GHz). The clocks swing 421 to 698 mV
+The power and trim rows, and the figures of the decoded trim bank below, come from single
+`signoff sim` runs of the trim bench and of the lock bench at 10.0 GHz on the decoded bank.
+The other rows are from the first circuit's binary bank and are redone at the next whole run.
+
+| Trim bench (schematic) | tt | ss | ff |
+|---|---|---|---|
+| f_code0 to f_code7 (GHz) | 10.673, 10.474, 10.277, 10.083, 9.893, 9.708, 9.526, 9.349 | 10.084, 9.898, 9.716, 9.539, 9.366, 9.196, 9.030, 8.868 | 11.511, 11.304, 11.101, 10.897, 10.696, 10.499, 10.303, 10.111 |
+| Steps (%) | 1.88 to 1.90 | 1.82 to 1.86 | 1.81 to 1.88 |
+| monotonic | 1 | 1 | 1 |
+| switched_pct | 30.3 | 29.3 | 29.6 |
+| vmid at code 0 and 7 (V), spread (mV) | 0.595, 0.573, 21 | 0.536, 0.517, 19 | 0.652, 0.629, 23 |
+| Chosen code, free-running (GHz), residual (%) | 4, 9.893, +0.44 | 1, 9.898, +0.49 | 7, 10.111, +2.65 |
+
+The bank is centred so that ss, whose lock band is the narrowest, sits one code above code 0.
+At a fixed code the free-running frequency still spreads 14.2% from ss to ff, more than the
+bank's span, so ff takes the larger residual. The mid-rail divider (82 ohm a side) adds 8.8 mW
+at tt.
+
+Other figures from the first circuit's runs: the clocks swing 421 to 698 mV
 peak-to-peak differential while locked. The largest ring drain-gate voltage is 0.78 V and
 drain-source voltage 1.29 V (lock, ff, 9.7 GHz). The bias reference reaches 50 uA 2.6 to
 4.4 ns after a 1 ns supply ramp.
