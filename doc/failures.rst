@@ -113,6 +113,15 @@ Decoded bank, attempts against the design target
    The bank as built gives steps of 1.81 to 1.90% and spans of 12.84 to 13.22% at the three
    corners, with switched fractions of 29.3 (ss), 30.3 (tt) and 29.6% (ff).
 
+Trim residual at ff
+   At a fixed code the free-running frequency spreads 14.2% from ss to ff (code 0: 10.08 against
+   11.51 GHz), more than the bank's 12.8 to 13.2% span. With ss at code 1 (+0.49% from f_trim)
+   ff ends at code 7, 2.65% above f_trim, and its lock band moved from 9.29 to 10.83 GHz with the
+   binary bank to 9.59 to 10.98 GHz. Both lock rows hold, but the low edge at ff and the high
+   edge at ss (10.45 GHz) clear their rows by 1.2% and 1.5%, short of the 2% that design review
+   finding 14 asks. The capacitor corners cause about half of the spread (7.7% with typical
+   capacitors at both corners).
+
 Start-up at ss with the decoded bank
    With the decoded bank the ss start-up run (21 ns after a 1 ns ramp, code 1) did not meet the
    lock criterion by its end, where the binary bank gave 15.9 ns. vmid settles within 1.5 ns and

@@ -36,9 +36,9 @@ is SIGNOFF OPEN: the rows below that are missed or not built stand in signoff/pe
 | phase_error at 9.7, 10.0, 10.3 GHz (deg) | at most 2 | 0.0009 | 0.016 | 0.0001 | met |
 | yield_lock, 20 samples at 9.75 and 10.25 GHz | 1 | | 1 in all 40 | | met |
 | yield_phase, 20 samples at 9.75 and 10.25 GHz (deg) | at most 3 | | 2.07 | | met |
-| lock_low (GHz) | at most 9.7 | 9.4375 | 9.4 | 9.2875 | met |
-| lock_high (GHz) | at least 10.3 | 10.6375 | 10.375 | 10.825 | met |
-| startup (ns) | at most 10 | 6.1 | 15.9 | 5.8 | missed at ss, pending |
+| lock_low (GHz) | at most 9.7 | 9.4375 | 9.5125 | 9.5875 | met |
+| lock_high (GHz) | at least 10.3 | 10.6 | 10.45 | 10.975 | met |
+| startup (ns) | at most 10 | 5.9 | not in lock by 21 ns | 4.5 | missed at ss, pending |
 | relock, worst of 9.7 and 10.3 GHz (ns) | at most 20 | 1.9 | 8.3 | 1.5 | met |
 | bias_startup, 1 ns and 10 us ramps (uA) | at least 50 | 97.8 | 70.5 | 144.9 | met |
 | power at 10.0 GHz (mW) | at most 45 (tt) | 26.5 | 17.7 | 40.4 | met |
@@ -46,7 +46,7 @@ is SIGNOFF OPEN: the rows below that are missed or not built stand in signoff/pe
 | trim_step (%) | at most 2 | 1.90 | 1.86 | 1.88 | met |
 | model_agreement | within 20% | | | | model not built, pending |
 | noise | within 1 dB | | | | bench not built, pending |
-| stretch_range, lock range at tt (%) | at least 10 | 11.96 | | | met (stretch) |
+| stretch_range, lock range at tt (%) | at least 10 | 11.60 | | | met (stretch) |
 | stretch_single_phase, range ratio at tt | at least 1.3 | 1.59 | | | see below (stretch) |
 
 The single-phase comparison is not at equal total injection current. One doubler saturates
@@ -55,9 +55,10 @@ nominal drive, so the single-phase run uses 0.90 mA against 1.76 mA (bench singl
 figures i2f_single_ma and i2f_sum_ma). Its range ratio of 1.59 is therefore no measure of the
 stretch row's claim.
 
-The power and trim rows, and the figures of the decoded trim bank below, come from single
-`signoff sim` runs of the trim bench and of the lock bench at 10.0 GHz on the decoded bank.
-The other rows are from the first circuit's binary bank and are redone at the next whole run.
+The power, lock-range, start-up and trim rows, and the figures of the decoded trim bank below,
+come from single `signoff sim` runs of the lock (10.0 GHz), lockrange, startup and trim benches
+on the decoded bank. The other rows are from the first circuit's binary bank and are redone at
+the next whole run.
 
 | Trim bench (schematic) | tt | ss | ff |
 |---|---|---|---|
@@ -70,11 +71,12 @@ The other rows are from the first circuit's binary bank and are redone at the ne
 
 The bank is centred so that ss, whose lock band is the narrowest, sits one code above code 0.
 At a fixed code the free-running frequency still spreads 14.2% from ss to ff, more than the
-bank's span, so ff takes the larger residual. The mid-rail divider (82 ohm a side) adds 8.8 mW
-at tt.
+bank's span, so ff takes the larger residual. The capacitor corners give about half of it:
+with typical capacitors at both corners the spread at code 0 is 7.7%. The mid-rail divider
+(82 ohm a side) adds 8.8 mW at tt.
 
-Other figures from the first circuit's runs: the clocks swing 421 to 698 mV
-peak-to-peak differential while locked. The largest ring drain-gate voltage is 0.78 V and
+Other figures from the first circuit's runs: the clocks swing 421 to 698 mV peak-to-peak
+differential while locked. The largest ring drain-gate voltage is 0.78 V and
 drain-source voltage 1.29 V (lock, ff, 9.7 GHz). The bias reference reaches 50 uA 2.6 to
 4.4 ns after a 1 ns supply ramp.
 
