@@ -130,10 +130,10 @@ Start-up at ss with the decoded bank
    (0.33 V at 10 ns, 0.56 V at 20 ns), and slips one cycle at 17 to 18 ns, about 2 ns later than
    with the binary bank. With the hold resistors cut to 0.75 times their value the ring pulled
    in without a slip, and at half their value its period stayed within 1% of 100 ps from
-   about 12 ns. Either would need a divider near 50 to 70 ohm a side to hold vmid within 30 mV,
-   which takes power at tt to 28 to 32 mW, so the holds keep their 0.9 ns time constant. At tt
-   the row is met in 5.9 ns. The slow doubler bias of design review findings 9 and 10 remains
-   the main cause at ss.
+   about 12 ns. To hold vmid as well, these would need a divider of 60 or 41 ohm a side, which
+   takes power at tt to about 30 or 35 mW, so the holds keep their 0.9 ns time constant. The row
+   is met in 5.9 ns at tt and 4.5 ns at ff. The slow doubler bias of design review findings 9
+   and 10 remains the main cause at ss.
 
 vmid collapse
    The first mid-rail divider had 75 kohm of source resistance, and the hold resistors of the
@@ -141,6 +141,14 @@ vmid collapse
    holds, which still let vmid fall from 0.60 V at code 0 to near 0.16 V at code 6 of the
    binary bank. The divider is now 82 ohm a side (7.3 mA) with holds of 21 to 26 kohm, and vmid
    moves by at most 24 mV over the eight codes (ff).
+
+Trim decoder
+------------
+
+Slow thermometer lines
+   With output gates of an 8 um pmos and a 4 um nmos equivalent, th7 took 0.58 ns at ss to reach
+   90% after its trim pin, driven through 1 kohm, against about 0.3 pF of switch gates and
+   wiring. Every gate was doubled, which gives 0.49 ns.
 
 Doubler
 -------
