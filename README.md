@@ -183,7 +183,7 @@ longest bench run, 615 s. The whole `signoff run` of CI took 1041 s of wall time
 | single_phase | 1 | about 590 ns and six doubler runs | 10 min |
 | relock | 6 | 70 ns | about 1.5 min |
 | startup | 3 | 51 ns | about 1 min |
-| trim | 3 | 80 ns | about 1.5 min |
+| trim | 3 | 80 ns | about 2 min with the decoder (2.1 min at tt) |
 | bias | 6 | up to 32 us, bias block alone | seconds |
 
 The plan's budget holds without shorter windows, and single_phase keeps `minutes = 60`.
