@@ -1,31 +1,44 @@
-* thermometer-coded switched mim bank for one ring node
-* Provisional sizes: seven units in a geometric progression near 1.09, each switch scaled with
-* its capacitor so that every branch keeps the same q.
+* seven thermometer units for one ring node
+* Each unit adds about 1.85% of frequency at tt. The units grow by about 4% each, because
+* each one is set against the node that the units below it have already loaded.
+* Every switch is 1.6 um wide for each fF of its capacitor. At half that width the
+* on-resistance at 1.08 V, slow, cut the switched fraction at ss 8% below tt.
+* The hold resistors give each off drain a time constant near 0.9 ns (1.0 ns at ss), so the
+* tank frequency settles with them at start-up. The 21 holds of the three banks draw about
+* 0.5 mA from vmid at code 7.
 .subckt trim_bank t th1 th2 th3 th4 th5 th6 th7 vmid vss
-* units
-xc1 t d1 cap_cmim w=2.5u l=2.5u          $ about 10 ff
-xc2 t d2 cap_cmim w=2.6u l=2.6u
-xc3 t d3 cap_cmim w=2.75u l=2.75u
-xc4 t d4 cap_cmim w=2.9u l=2.9u
-xc5 t d5 cap_cmim w=3.05u l=3.05u
-xc6 t d6 cap_cmim w=3.2u l=3.2u
-xc7 t d7 cap_cmim w=3.35u l=3.35u        $ about 17 ff
+* unit 1
+xc1 t d1 cap_cmim w=3.2u l=3.2u                         $ 15.9 ff
+xs1 d1 th1 vss vss sg13_lv_nmos w=25.44u l=0.13u ng=8   $ 1.6 um a ff
+xr1 d1 vmid vss rppd w=0.5u l=51.1u                     $ 26.4 kohm
 
-* switches, about 0.53 um of width per ff as the first bank
-xs1 d1 th1 vss vss sg13_lv_nmos w=5.2u l=0.13u ng=2
-xs2 d2 th2 vss vss sg13_lv_nmos w=5.8u l=0.13u ng=2
-xs3 d3 th3 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=2
-xs4 d4 th4 vss vss sg13_lv_nmos w=6.9u l=0.13u ng=2
-xs5 d5 th5 vss vss sg13_lv_nmos w=7.6u l=0.13u ng=2
-xs6 d6 th6 vss vss sg13_lv_nmos w=8.2u l=0.13u ng=2
-xs7 d7 th7 vss vss sg13_lv_nmos w=9u l=0.13u ng=2
+* unit 2
+xc2 t d2 cap_cmim w=3.27u l=3.27u                       $ 16.6 ff
+xs2 d2 th2 vss vss sg13_lv_nmos w=26.48u l=0.13u ng=8   $ 1.6 um a ff
+xr2 d2 vmid vss rppd w=0.5u l=49.2u                     $ 25.4 kohm
 
-* off-drain holds, 16 kohm
-xr1 d1 vmid vss rppd w=0.5u l=30u
-xr2 d2 vmid vss rppd w=0.5u l=30u
-xr3 d3 vmid vss rppd w=0.5u l=30u
-xr4 d4 vmid vss rppd w=0.5u l=30u
-xr5 d5 vmid vss rppd w=0.5u l=30u
-xr6 d6 vmid vss rppd w=0.5u l=30u
-xr7 d7 vmid vss rppd w=0.5u l=30u
+* unit 3
+xc3 t d3 cap_cmim w=3.335u l=3.34u                      $ 17.2 ff
+xs3 d3 th3 vss vss sg13_lv_nmos w=27.6u l=0.13u ng=8    $ 1.6 um a ff
+xr3 d3 vmid vss rppd w=0.5u l=47.4u                     $ 24.5 kohm
+
+* unit 4
+xc4 t d4 cap_cmim w=3.405u l=3.405u                     $ 17.9 ff
+xs4 d4 th4 vss vss sg13_lv_nmos w=28.72u l=0.13u ng=8   $ 1.6 um a ff
+xr4 d4 vmid vss rppd w=0.5u l=45.7u                     $ 23.6 kohm
+
+* unit 5
+xc5 t d5 cap_cmim w=3.465u l=3.47u                      $ 18.6 ff
+xs5 d5 th5 vss vss sg13_lv_nmos w=29.76u l=0.13u ng=8   $ 1.6 um a ff
+xr5 d5 vmid vss rppd w=0.5u l=44.1u                     $ 22.8 kohm
+
+* unit 6
+xc6 t d6 cap_cmim w=3.535u l=3.54u                      $ 19.3 ff
+xs6 d6 th6 vss vss sg13_lv_nmos w=30.96u l=0.13u ng=8   $ 1.6 um a ff
+xr6 d6 vmid vss rppd w=0.5u l=42.5u                     $ 22.0 kohm
+
+* unit 7
+xc7 t d7 cap_cmim w=3.6u l=3.605u                       $ 20.0 ff
+xs7 d7 th7 vss vss sg13_lv_nmos w=32.08u l=0.13u ng=8   $ 1.6 um a ff
+xr7 d7 vmid vss rppd w=0.5u l=41.2u                     $ 21.3 kohm
 .ends trim_bank

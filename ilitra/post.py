@@ -45,8 +45,9 @@ def off_drains(columns, code):
     return float(min(np.min(values) for values in off)), float(max(np.max(values) for values in off))
 
 
-def lock(run_folder):
-    columns = waveform.read(run_folder / "lock_run.txt")
+def locked_window(run_folder, run_name):
+    """Lock figures of a run and the trim code it chose, with the columns for further figures."""
+    columns = waveform.read(run_folder / run_name)
     figures = waveform.lock_figures(columns, parameter("fin", 5e9))
     # The phase error is a figure of a locked circuit only; unlocked, it is left unprinted, so a
     # row on it fails as not measured.
@@ -55,18 +56,18 @@ def lock(run_folder):
     code, f_free = trim.chosen_free(run_folder / "trim_table.txt")
     figures["trim_code_chosen"] = code
     figures["f_free_ghz"] = f_free / 1e9
+    figures["residual_pct"] = trim.residual_pct(f_free)
+    return columns, code, figures
+
+
+def lock(run_folder):
+    _, _, figures = locked_window(run_folder, "lock_run.txt")
     for name, value in figures.items():
         say(name, value)
 
 
 def core(run_folder):
-    columns = waveform.read(run_folder / "core_run.txt")
-    figures = waveform.lock_figures(columns, parameter("fin", 5e9))
-    if not figures["locked"]:
-        del figures["phase_error_deg"]
-    code, f_free = trim.chosen_free(run_folder / "trim_table.txt")
-    figures["trim_code_chosen"] = code
-    figures["f_free_ghz"] = f_free / 1e9
+    columns, code, figures = locked_window(run_folder, "core_run.txt")
     figures["vdg_max_v"], figures["vds_max_v"] = stress(columns)
     # with every unit on there is no off drain to report
     off = off_drains(columns, code)
@@ -77,11 +78,16 @@ def core(run_folder):
 
 
 def trim_codes(run_folder):
-    frequencies = [trim.free_frequency(run_folder / f"trim_code_{code}") for code in range(trim.CODES)]
+    runs = [run_folder / f"trim_code_{code}" for code in range(trim.CODES)]
+    frequencies = [trim.free_frequency(run) for run in runs]
+    vmid = [waveform.mean_level(waveform.read(run), "v(xdut.vmid)") for run in runs]
     for code, value in enumerate(frequencies):
         say(f"f_code{code}_ghz", value / 1e9)
     for name, value in waveform.trim_figures(frequencies).items():
         say(name, value)
+    say("vmid_code0_v", vmid[0])
+    say("vmid_code7_v", vmid[-1])
+    say("vmid_spread_mv", (max(vmid) - min(vmid)) * 1e3)
 
 
 def startup(run_folder):

@@ -3,10 +3,10 @@
 Ilitra is a 10 GHz three-phase injection-locked LC ring oscillator on IHP SG13G2, for the
 transmit clock of an optical-link transceiver. A three-phase 5 GHz reference from the host PLL
 drives three push-push doublers, and their 10 GHz drain currents lock a three-stage LC ring at
-0, 120 and 240 degrees. Three CML buffers deliver the phases to the serializer. A
-thermometer-coded capacitor bank, driven from a 3-bit code through a decoder, trims the
-free-running frequency once per corner, and a self-biased cascode
-reference sets every tail current from the one 1.2 V supply.
+0, 120 and 240 degrees. Three CML buffers deliver the phases to the serializer. A 3-bit
+trim code trims the free-running frequency once per corner: a static decoder turns it into
+seven thermometer lines, which switch seven capacitor units at each ring node. A self-biased
+cascode reference sets every tail current from the one 1.2 V supply.
 
 ```
  ref0 ±   ──► doubler A ──► n1 ──► cml_buffer ──► clk0 ±
@@ -37,17 +37,17 @@ is SIGNOFF OPEN: the rows below that are missed or not built stand in signoff/pe
 | phase_error at 9.7, 10.0, 10.3 GHz (deg) | at most 2 | 0.0009 | 0.016 | 0.0001 | met |
 | yield_lock, 20 samples at 9.75 and 10.25 GHz | 1 | | 1 in all 40 | | met |
 | yield_phase, 20 samples at 9.75 and 10.25 GHz (deg) | at most 3 | | 2.07 | | met |
-| lock_low (GHz) | at most 9.7 | 9.4375 | 9.4 | 9.2875 | met |
-| lock_high (GHz) | at least 10.3 | 10.6375 | 10.375 | 10.825 | met |
-| startup (ns) | at most 10 | 6.1 | 15.9 | 5.8 | missed at ss, pending |
+| lock_low (GHz) | at most 9.7 | 9.4375 | 9.5125 | 9.5875 | met |
+| lock_high (GHz) | at least 10.3 | 10.6 | 10.45 | 10.975 | met |
+| startup (ns) | at most 10 | 5.9 | not in lock by 21 ns | 4.5 | missed at ss, pending |
 | relock, worst of 9.7 and 10.3 GHz (ns) | at most 20 | 1.9 | 8.3 | 1.5 | met |
 | bias_startup, 1 ns and 10 us ramps (uA) | at least 50 | 97.8 | 70.5 | 144.9 | met |
-| power at 10.0 GHz (mW) | at most 45 (tt) | 17.9 | 11.4 | 28.9 | met |
-| trim_span (%) | at least 12 | 14.39 | 12.97 | 14.91 | met |
-| trim_step (%) | at most 2 | 2.70 | 2.46 | 2.69 | missed, pending |
+| power at 10.0 GHz (mW) | at most 45 (tt) | 26.5 | 17.7 | 40.4 | met |
+| trim_span (%) | at least 12 | 13.22 | 12.84 | 12.95 | met |
+| trim_step (%) | at most 2 | 1.90 | 1.86 | 1.88 | met |
 | model_agreement | within 20% | | | | model not built, pending |
 | noise | within 1 dB | | | | bench not built, pending |
-| stretch_range, lock range at tt (%) | at least 10 | 11.96 | | | met (stretch) |
+| stretch_range, lock range at tt (%) | at least 10 | 11.60 | | | met (stretch) |
 | stretch_single_phase, range ratio at tt | at least 1.3 | 1.59 | | | see below (stretch) |
 
 The single-phase comparison is not at equal total injection current. One doubler saturates
@@ -56,11 +56,29 @@ nominal drive, so the single-phase run uses 0.90 mA against 1.76 mA (bench singl
 figures i2f_single_ma and i2f_sum_ma). Its range ratio of 1.59 is therefore no measure of the
 stretch row's claim.
 
-Other figures from the same runs: the trim search chooses code 3 at tt (free-running
-9.903 GHz), 1 at ss (9.789 GHz) and 7 at ff (9.914 GHz). The clocks swing 421 to 698 mV
-peak-to-peak differential while locked. The largest ring drain-gate voltage was 0.78 V and
-drain-source voltage 1.29 V (lock, ff, 9.7 GHz); these figures now come from the core bench
-(see Layout). The bias reference reaches 50 uA 2.6 to
+The power, lock-range, start-up and trim rows, and the figures of the decoded trim bank below,
+come from single `signoff sim` runs of the lock (10.0 GHz), lockrange, startup and trim benches
+on the decoded bank. The other rows are from the first circuit's binary bank and are redone at
+the next whole run.
+
+| Trim bench (schematic) | tt | ss | ff |
+|---|---|---|---|
+| f_code0 to f_code7 (GHz) | 10.673, 10.474, 10.277, 10.083, 9.893, 9.708, 9.526, 9.349 | 10.084, 9.898, 9.716, 9.539, 9.366, 9.196, 9.030, 8.868 | 11.511, 11.304, 11.101, 10.897, 10.696, 10.499, 10.303, 10.111 |
+| Steps (%) | 1.88 to 1.90 | 1.82 to 1.86 | 1.81 to 1.88 |
+| monotonic | 1 | 1 | 1 |
+| switched_pct | 30.3 | 29.3 | 29.6 |
+| vmid at code 0 and 7 (V), spread (mV) | 0.595, 0.573, 21 | 0.536, 0.517, 19 | 0.652, 0.629, 23 |
+| Chosen code, free-running (GHz), residual (%) | 4, 9.893, +0.44 | 1, 9.898, +0.49 | 7, 10.111, +2.65 |
+
+The bank is centred so that ss, whose lock band is the narrowest, sits one code above code 0.
+At a fixed code the free-running frequency still spreads 14.2% from ss to ff, more than the
+bank's span, so ff takes the larger residual. The capacitor corners give about half of it:
+with typical capacitors at both corners the spread at code 0 is 7.7%. The mid-rail divider
+(82 ohm a side) adds 8.8 mW at tt.
+
+Other figures from the first circuit's runs: the clocks swing 421 to 698 mV peak-to-peak
+differential while locked. The largest ring drain-gate voltage is 0.78 V and
+drain-source voltage 1.29 V (lock, ff, 9.7 GHz). The bias reference reaches 50 uA 2.6 to
 4.4 ns after a 1 ns supply ramp.
 
 ## Blocks
@@ -86,7 +104,7 @@ cascode gate is tied to vdd, so there is no vcas pin. The trim bank needs no vdd
 | Pin | Direction | Description |
 |---|---|---|
 | ref0_p/n, ref120_p/n, ref240_p/n | input | 4.85 to 5.15 GHz differential reference, 0.9 V common mode; ref120 lags ref0 by 120 degrees, ref240 by 240 |
-| trim0, trim1, trim2 | input | static trim code, trim0 the least significant bit; a set bit adds capacitance and lowers the frequency |
+| trim0, trim1, trim2 | input | static trim code k = 4 trim2 + 2 trim1 + trim0, which switches in units 1 to k of each bank; a higher code lowers the frequency by about 1.85% a step |
 | clk0_p/n, clk120_p/n, clk240_p/n | output | 9.7 to 10.3 GHz CML clocks; clk120 lags clk0 by 120 degrees, clk240 by 240 |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -107,15 +125,22 @@ f_trim (9.85 GHz, in ilitra/trim.py).
 
 | Bench | Form | Figures |
 |---|---|---|
-| lock | deck benches/lock.sp, post ilitra/post.py | locked, phase_error_deg, power_mw, swing_mv, f_out_ghz, drift_deg, trim_code_chosen, f_free_ghz |
-| core (signoff/ilitra_core.toml) | deck benches/core.sp, post ilitra/post.py | locked, phase_error_deg, f_free_ghz, trim_code_chosen, vdg_max_v, vds_max_v, off_drain_min_v, off_drain_max_v |
-| lockrange | command ilitra/lockrange.py | f_low_ghz, f_high_ghz, range_pct, trim_code_chosen, f_free_ghz |
+| lock | deck benches/lock.sp, post ilitra/post.py | locked, phase_error_deg, power_mw, swing_mv, f_out_ghz, drift_deg, trim_code_chosen, f_free_ghz, residual_pct |
+| core (signoff/ilitra_core.toml) | deck benches/core.sp, post ilitra/post.py | locked, phase_error_deg, f_free_ghz, trim_code_chosen, residual_pct, vdg_max_v, vds_max_v, off_drain_min_v, off_drain_max_v |
+| lockrange | command ilitra/lockrange.py | f_low_ghz, f_high_ghz, range_pct, trim_code_chosen, f_free_ghz, residual_pct |
 | startup | deck benches/startup.sp, post | t_start_ns |
 | relock | deck benches/relock.sp, post | t_settle_ns |
-| trim | deck benches/trim.sp, post | span_pct, step_pct, f_code0_ghz to f_code7_ghz |
+| trim | deck benches/trim.sp, post | span_pct, step_pct, monotonic, switched_pct, f_code0_ghz to f_code7_ghz, vmid_code0_v, vmid_code7_v, vmid_spread_mv |
 | bias | deck benches/bias.sp | iref_ua and the bias voltages |
 | single_phase | command ilitra/single_phase.py | range_ratio, i2f_single_ma, i2f_sum_ma, range_multi_pct, range_single_pct |
 | doubler_block, buffer_block | decks | block figures, run by hand; no row uses them |
+
+residual_pct is the chosen code's free-running frequency against f_trim, (f_free / f_trim - 1)
+x 100. In the trim bench, monotonic is 1 when every code runs below the one before it, and
+switched_pct is the node capacitance that the bank adds from code 0 to code 7, taken from the
+frequencies as ((f_code0 / f_code7)^2 - 1) x 100. It includes the part of each step that the
+tank's loss takes back, so it measures the bank as the ring sees it. vmid is averaged over each
+code's run, and vmid_spread_mv is its range over the eight codes.
 
 The lock criterion is a swing of at least 300 mV peak-to-peak differential on each clock, an
 output frequency within 1e-4 of twice fin, less than 2 degrees of drift against the doubled
@@ -236,7 +261,7 @@ longest bench run, 615 s. The whole `signoff run` of CI took 1041 s of wall time
 | single_phase | 1 | about 590 ns and six doubler runs | 10 min |
 | relock | 6 | 70 ns | about 1.5 min |
 | startup | 3 | 51 ns | about 1 min |
-| trim | 3 | 80 ns | about 1.5 min |
+| trim | 3 | 80 ns | about 2 min with the decoder (2.1 min at tt) |
 | bias | 6 | up to 32 us, bias block alone | seconds |
 
 The plan's budget holds without shorter windows, and single_phase keeps `minutes = 60`.
