@@ -8,37 +8,37 @@
 * 0.5 mA from vmid at code 7.
 .subckt trim_bank t th1 th2 th3 th4 th5 th6 th7 vmid vss
 * unit 1
-xc1 t d1 cap_cmim w=3.2u l=3.2u                         $ 15.9 ff
-xs1 d1 th1 vss vss sg13_lv_nmos w=25.44u l=0.13u ng=8   $ 1.6 um a ff
-xr1 d1 vmid vss rppd w=0.5u l=51.1u                     $ 26.4 kohm
+xc1 t d1 cap_cmim w=3.445u l=3.445u                       $ 18.4 ff
+xs1 d1 th1 vss vss sg13_lv_nmos w=29.52u l=0.13u ng=8   $ 1.6 um a ff
+xr1 d1 vmid vss rppd w=0.5u l=44.1u                     $ 22.8 kohm
 
 * unit 2
-xc2 t d2 cap_cmim w=3.27u l=3.27u                       $ 16.6 ff
-xs2 d2 th2 vss vss sg13_lv_nmos w=26.48u l=0.13u ng=8   $ 1.6 um a ff
-xr2 d2 vmid vss rppd w=0.5u l=49.2u                     $ 25.4 kohm
+xc2 t d2 cap_cmim w=3.52u l=3.52u                       $ 19.2 ff
+xs2 d2 th2 vss vss sg13_lv_nmos w=30.8u l=0.13u ng=8   $ 1.6 um a ff
+xr2 d2 vmid vss rppd w=0.5u l=42.4u                     $ 21.9 kohm
 
 * unit 3
-xc3 t d3 cap_cmim w=3.335u l=3.34u                      $ 17.2 ff
-xs3 d3 th3 vss vss sg13_lv_nmos w=27.6u l=0.13u ng=8    $ 1.6 um a ff
-xr3 d3 vmid vss rppd w=0.5u l=47.4u                     $ 24.5 kohm
+xc3 t d3 cap_cmim w=3.59u l=3.595u                      $ 19.9 ff
+xs3 d3 th3 vss vss sg13_lv_nmos w=31.92u l=0.13u ng=8   $ 1.6 um a ff
+xr3 d3 vmid vss rppd w=0.5u l=40.9u                     $ 21.1 kohm
 
 * unit 4
-xc4 t d4 cap_cmim w=3.405u l=3.405u                     $ 17.9 ff
-xs4 d4 th4 vss vss sg13_lv_nmos w=28.72u l=0.13u ng=8   $ 1.6 um a ff
-xr4 d4 vmid vss rppd w=0.5u l=45.7u                     $ 23.6 kohm
+xc4 t d4 cap_cmim w=3.665u l=3.665u                     $ 20.7 ff
+xs4 d4 th4 vss vss sg13_lv_nmos w=33.2u l=0.13u ng=8   $ 1.6 um a ff
+xr4 d4 vmid vss rppd w=0.5u l=39.4u                     $ 20.3 kohm
 
 * unit 5
-xc5 t d5 cap_cmim w=3.465u l=3.47u                      $ 18.6 ff
-xs5 d5 th5 vss vss sg13_lv_nmos w=29.76u l=0.13u ng=8   $ 1.6 um a ff
-xr5 d5 vmid vss rppd w=0.5u l=44.1u                     $ 22.8 kohm
+xc5 t d5 cap_cmim w=3.73u l=3.735u                      $ 21.6 ff
+xs5 d5 th5 vss vss sg13_lv_nmos w=34.48u l=0.13u ng=8   $ 1.6 um a ff
+xr5 d5 vmid vss rppd w=0.5u l=38u                     $ 19.6 kohm
 
 * unit 6
-xc6 t d6 cap_cmim w=3.535u l=3.54u                      $ 19.3 ff
-xs6 d6 th6 vss vss sg13_lv_nmos w=30.96u l=0.13u ng=8   $ 1.6 um a ff
-xr6 d6 vmid vss rppd w=0.5u l=42.5u                     $ 22.0 kohm
+xc6 t d6 cap_cmim w=3.805u l=3.815u                      $ 22.4 ff
+xs6 d6 th6 vss vss sg13_lv_nmos w=35.84u l=0.13u ng=8   $ 1.6 um a ff
+xr6 d6 vmid vss rppd w=0.5u l=36.6u                     $ 18.9 kohm
 
 * unit 7
-xc7 t d7 cap_cmim w=3.6u l=3.605u                       $ 20.0 ff
-xs7 d7 th7 vss vss sg13_lv_nmos w=32.08u l=0.13u ng=8   $ 1.6 um a ff
-xr7 d7 vmid vss rppd w=0.5u l=41.2u                     $ 21.3 kohm
+xc7 t d7 cap_cmim w=3.875u l=3.885u                       $ 23.2 ff
+xs7 d7 th7 vss vss sg13_lv_nmos w=37.12u l=0.13u ng=8   $ 1.6 um a ff
+xr7 d7 vmid vss rppd w=0.5u l=35.5u                     $ 18.4 kohm
 .ends trim_bank

@@ -288,3 +288,15 @@ Extracted core six times slower
    fringe capacitance of cfrw/ng, so one-finger devices carry ng times as much as the merged
    device: 4.4 fF more at each ring drain, which ran the free-running ring 2.6% slower. The
    merged netlist is the one signed off (extracted in both configurations).
+
+Trim span after extraction
+   With the decoded bank drawn at its schematic sizes, the extracted trim bench at tt gave a span
+   of 11.43% (row: 12) and steps of 1.65%, with code 0 at 9.92 GHz against 10.67 GHz on the
+   schematic. Each ring node carries 72 fF of wiring and each gate 17 fF, against the 35 fF
+   that the schematic estimated, and each unit's bottom plate and switch drain carry 6.7 fF, so
+   the switched fraction fell from 30.3% to 25.7%. Widening the spacing of the node buses from
+   2 to 4 um took 5 fF off each node. The units and their switches are now 16% larger, the
+   hold resistors 16% shorter to keep their time constant, and the tank inductors 1.3 nH in
+   place of 1.5 nH. The extracted trim bench then gave spans of 12.8, 12.5 and 12.4% and
+   largest steps of 1.85, 1.81 and 1.82% at tt, ss and ff, with ss at code 1 (9.83 GHz) and a
+   code to spare.

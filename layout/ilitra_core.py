@@ -11,14 +11,14 @@ RING_COUPLE = (8, 8)
 RING_BIAS = (0.5, 10)
 RING_FIXED = (3.2, 3.2)
 PAIR = dict(w=48, l=0.13, ng=12)
-DOUBLER_TAIL = dict(w=48, l=0.5, ng=12)
+DOUBLER_TAIL = dict(w=80, l=0.5, ng=20)
 CASCODE = dict(w=32, l=0.13, ng=8)
 DOUBLER_BYPASS = (32, 32)
-DOUBLER_COUPLE = (16, 16)
-DOUBLER_BIAS = (0.5, 9.5)
-TRIM_UNITS = [(2.5, 2.5), (2.6, 2.6), (2.75, 2.75), (2.9, 2.9), (3.05, 3.05), (3.2, 3.2), (3.35, 3.35)]
-TRIM_SWITCHES = [dict(w=w, l=0.13, ng=2) for w in (5.2, 5.8, 6.4, 6.9, 7.6, 8.2, 9.0)]
-TRIM_HOLD = (0.5, 30)
+DOUBLER_COUPLE = (20, 20)
+DOUBLER_BIAS = (0.5, 3.8)
+TRIM_UNITS = [(3.445, 3.445), (3.52, 3.52), (3.59, 3.595), (3.665, 3.665), (3.73, 3.735), (3.805, 3.815), (3.875, 3.885)]
+TRIM_SWITCHES = [dict(w=w, l=0.13, ng=8) for w in (29.52, 30.8, 31.92, 33.2, 34.48, 35.84, 37.12)]
+TRIM_HOLDS = [(0.5, length) for length in (44.1, 42.4, 40.9, 39.4, 38, 36.6, 35.5)]
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 if db.Library.library_by_name("SG13_dev") is None:
@@ -235,37 +235,38 @@ def units(size, letters):
 stage = layout.create_cell("stage")
 STAGE_WIDTH = 58.0
 BAND_LOW = 50.0
-BAND_HIGH = 80.0
+BAND_PITCH = 6.0
+BAND_HIGH = BAND_LOW + 6.0 + 6 * BAND_PITCH
 STRIP_X = 20.5
 TH_Y = [11.0 + 0.6 * j for j in range(7)]
 TRIM_TAB_Y = 16.4
 TOP_BAR_Y = 23.5
-VMID_Y = 49.0
+VMID_Y = TRIM_TAB_Y + max(length for _, length in TRIM_HOLDS) + 2.0
 
 # bank
 box(stage, "Metal1", 0, 0, STAGE_WIDTH, 1.2)
 ptaps(stage, 2.0, STAGE_WIDTH, 0.6, step=6)
-for j, (unit, switch) in enumerate(zip(TRIM_UNITS, TRIM_SWITCHES)):
+for j, (unit, switch, hold) in enumerate(zip(TRIM_UNITS, TRIM_SWITCHES, TRIM_HOLDS)):
     x = 1.0 + 6.0 * j
     net = f"th{j + 1}"
-    row = Row(f"switch{j + 1}", "A", switch, {"A": net}, {"A": "d"})
+    row = Row(f"switch{j + 1}", units(switch, "A"), switch, {"A": net}, {"A": "d"})
     place(stage, row.cell, x, 3.0)
     for source in (x + 0.15, x + row.pitch + 0.15):
         box(stage, "Metal1", source - 0.08, 1.0, source + 0.08, 2.2)
     riser = x + 0.405
     wire(stage, "Metal2", riser, 3.0 + row.gate_y[net], riser, TH_Y[j], 0.2)
     via(stage, riser, TH_Y[j], "Metal2", "Metal3")
-    column = x + 1.8
+    column = x + row.width + 0.4
     wire(stage, "Metal2", column, 3.0 + row.drain_y["d"], column, TRIM_TAB_Y, 0.3)
     mim = capacitor(stage, unit, x, TRIM_TAB_Y + 1.6)
     tab = bottom_tab(stage, mim, "south", "Metal2")
-    low, high = resistor(stage, TRIM_HOLD, x + 4.6, TRIM_TAB_Y + 0.28)
+    low, high = resistor(stage, hold, x + 4.6, TRIM_TAB_Y + 0.28)
     via(stage, *low, "Metal1", "Metal2")
     wire(stage, "Metal2", tab[0], TRIM_TAB_Y, low[0], TRIM_TAB_Y, 0.3)
     via(stage, *high, "Metal1", "Metal3")
     wire(stage, "Metal3", high[0], high[1], high[0], VMID_Y, 0.3)
     middle = (mim[0] + mim[2]) / 2
-    box(stage, "TopMetal1", middle - 0.9, mim[3] - 0.5, middle + 0.9, TOP_BAR_Y)
+    box(stage, "TopMetal1", middle - 0.9, (mim[1] + mim[3]) / 2, middle + 0.9, TOP_BAR_Y)
 for y in TH_Y:
     box(stage, "Metal3", 0, y - 0.15, STAGE_WIDTH, y + 0.15)
 box(stage, "Metal3", 0, VMID_Y - 0.3, STAGE_WIDTH, VMID_Y + 0.3)
@@ -276,7 +277,7 @@ fixed = capacitor(stage, RING_FIXED, 44.0, 4.0)
 tab = bottom_tab(stage, fixed, "south", "Metal1")
 box(stage, "Metal1", tab[0] - 0.5, 1.0, tab[0] + 0.5, tab[1])
 middle = (fixed[0] + fixed[2]) / 2
-box(stage, "TopMetal1", middle - 0.9, fixed[3] - 0.5, middle + 0.9, TOP_BAR_Y)
+box(stage, "TopMetal1", middle - 0.9, (fixed[1] + fixed[3]) / 2, middle + 0.9, TOP_BAR_Y)
 
 # doubler rows, mirrored so that their gate lines face the band
 cascode = Row("cascode", units(CASCODE, "A"), CASCODE, {"A": "vdd"}, {"A": "out"})
@@ -337,7 +338,7 @@ box(stage, "TopMetal1", STRIP_X - 1.82, PS_Y - 0.82, bypass[0] + 1.0, PS_Y + 0.8
 y_couple = max(bypass[3], VSS_TOP) + 3.6
 VB_Y = y_couple + DOUBLER_COUPLE[1] + 2.5
 couple_p = capacitor(stage, DOUBLER_COUPLE, 2.0, y_couple)
-couple_n = capacitor(stage, DOUBLER_COUPLE, 24.0, y_couple)
+couple_n = capacitor(stage, DOUBLER_COUPLE, 27.0, y_couple)
 tab_p = bottom_tab(stage, couple_p, "south", "Metal4")
 tab_n = bottom_tab(stage, couple_n, "west", "Metal4")
 for tab, x_bias, net in ((tab_p, couple_p[2] + 1.2, "gatep"), (tab_n, couple_n[2] + 1.2, "gaten")):
@@ -436,7 +437,7 @@ BAND = ["vss", "n1", "vss", "n2", "vss", "n3", "vss"]
 band_y = {}
 RIGHT = 3 * STAGE_WIDTH + 4.0
 for i, net in enumerate(BAND):
-    y = BAND_LOW + 3.0 + 4.0 * i
+    y = BAND_LOW + 3.0 + BAND_PITCH * i
     box(top, "TopMetal2", SPINE_X - 1.0, y - 1.0, RIGHT, y + 1.0)
     if net == "vss":
         via(top, SPINE_X, y, "Metal1", "TopMetal2")
