@@ -30,7 +30,7 @@ signoff: deps extract
 CROSSINGS = slow_cold_high fast_hot_low fast_passives_slow slow_passives_fast
 CROSSING_BENCHES = bias doubler_block buffer_block trim startup lock
 
-crossings: deps
+crossings: deps extract
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim sweeps/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \

@@ -72,3 +72,95 @@ the specification was eased.
      - The search ends by comparing the two codes around f_trim and keeping the nearer.
      - ``lock``, ``startup``, ``relock`` and ``lockrange`` print trim_code_chosen and f_free_ghz;
        tests in tests/test_trim.py on known frequency tables.
+
+The first circuit was then reviewed from its netlists, its stored waveforms and one whole
+sign-off run, and the changes that followed from it were reviewed once more against the
+specification and the plan alone. Those findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 8
+     - The start-up measure passes an oscillator that is not locked: a period within 1% of
+       1/(2 fin) counted as locked, so the ss run slipping from 127 to 234 degrees counted, and
+       a ring with no injection within 1% of twice fin would pass.
+     - high
+     - Start-up is timed to a 45 degree window on the clk0 phase against the doubled
+       reference, with every clock above 300 mV in order, held from then to the end of a
+       41 ns run. A run whose phase still moves at its end gives no figure.
+     - ``startup`` at every corner; tests test_startup_fails_on_a_ring_half_a_percent_off,
+       test_startup_time_of_an_exponentially_settling_phase,
+       test_a_cycle_slip_moves_the_start_past_it, test_startup_fails_while_the_phase_still_moves
+       and the flat, late and wrong-order tests.
+   * - 9
+     - A 2 degree start-up criterion fails at every corner, because the injection strength and
+       the ring amplitude settle with time constants near 5 ns.
+     - high
+     - The row uses the 45 degree window. The 2 degree settling from power-up is printed as
+       information (t_settle_ns, target 20 ns), and the bias poles were moved (finding 10).
+     - ``startup`` prints t_settle_ns.
+   * - 10
+     - Start-up at ss misses by 6 ns: the doubler gate bias settles after the ring starts.
+     - high
+     - vb_dbl runs at 400 uA, the doubler gate resistors are 2 kohm, and every PMOS of the bias
+       has a 0.25 um gate so that the reference settles within 5 ns of its start-up kick
+       (doc/failures.rst, start-up attempts 5 and 6).
+     - ``startup`` at tt, ss and ff.
+   * - 11
+     - A binary bank cannot meet both trim rows at the three corners.
+     - high
+     - Seven thermometer units per node in a geometric progression, and a static CMOS
+       trim_decoder shared by the three banks.
+     - ``trim`` at every corner (rows trim_span, trim_step; monotonic and switched_pct
+       printed); tests test_switched_fraction_and_monotonic and
+       test_one_rising_step_is_not_monotonic.
+   * - 12
+     - Equal steps of 1.85% at tt leave the ss span at 11.9%, and ff runs out of the bank.
+     - medium
+     - Units sized with 1.6 um of switch per fF, which keeps the switched fraction within 2% of
+       tt at ss and ff, and the bank centred so that ss is trimmed at code 1 with code 0 to
+       spare. ff takes the larger residual. Each corner's residual is printed.
+     - ``trim``, ``lock`` and ``lockrange`` at every corner print the code and residual_pct;
+       tests test_residual_against_the_target and test_residual_without_a_frequency_fails.
+   * - 13
+     - vmid sags with the trim code as the on switches' hold resistors load the divider.
+     - medium
+     - The divider is 82 ohm a side, which holds vmid within 27 mV over every code at every
+       corner, for 8.8 mW at tt.
+     - ``trim`` prints vmid_code0_v, vmid_code7_v and vmid_spread_mv; test
+       test_mean_level_and_missing_node.
+   * - 14
+     - The ss lock band ends 75 MHz above its row, before extraction and the finer trim.
+     - medium
+     - Doubler tails of 2 mA at tt and 0.6 pF coupling capacitors. On the schematic with its
+       estimated wire loads every band clears its row by 2% (ss 9.44 to 10.60 GHz).
+     - ``lockrange`` at every corner.
+   * - 15
+     - Probes into the ring inside the IP break once the core is extracted.
+     - high
+     - ring, doubler and trim_bank stay listed as schematic cells beside the drawn core, and
+       the ring stress and off-switch drain figures moved to the core's own bench, where the
+       core is the top instance.
+     - Every locked row runs on the extracted core; ``core`` in signoff/ilitra_core.toml (rows
+       core_locked, ring_stress); tests test_core_stress_and_off_drains and
+       test_extracted_core_replaces_the_schematic_core.
+   * - 16
+     - The single-phase variant is not at equal current, and moving the doublers onto n1 would
+       unbalance the tanks.
+     - medium
+     - Not built in this revision: the variant with a three-fold tail on doubler A is part of
+       the model work, and the stretch row is printed as measured meanwhile.
+     - ``single_phase`` prints i2f_single_ma and i2f_sum_ma; the item stands in signoff/pending.
+   * - 17
+     - CI time after the decoder and extraction would reach about 265 CPU minutes.
+     - high
+     - Trim-search runs cut from 10 to 6 ns with a 0.5 ns seed burst, lock runs from 25 to
+       20 ns, and the extracted fingers merged into multi-finger devices. .ci/run prints its
+       CPU minutes beside the wall time.
+     - README CPU table, from the measured CI run.
