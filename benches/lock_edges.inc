@@ -11,7 +11,7 @@ let edge_fin = $next_fin
 while edge_fin > 0 & edge_runs < 14
   alterparam fin = $&edge_fin
   reset
-  tran 1p 20n 12n 2p
+  tran 1p 16n 10n 2p
   wrdata edge_run.txt v(clk0_p) v(clk0_n) v(clk120_p) v(clk120_n) v(clk240_p) v(clk240_n)
   setplot const
   unset next_fin

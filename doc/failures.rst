@@ -300,3 +300,16 @@ Trim span after extraction
    place of 1.5 nH. The extracted trim bench then gave spans of 12.8, 12.5 and 12.4% and
    largest steps of 1.85, 1.81 and 1.82% at tt, ss and ff, with ss at code 1 (9.83 GHz) and a
    code to spare.
+
+Crossed corners
+---------------
+
+Trim rows with transistors and passives crossed
+   `make crossings` (extracted core) gave a largest trim step of 2.11% (row: 2) with ff
+   transistors at 1.32 V and 85 C against wcs resistors and capacitors, and a span of 10.96%
+   (row: 12) with ss transistors at 1.08 V and -20 C against bcs ones. The MIM corner and the
+   transistor corner each move the switched fraction by 16 to 20%, and at these two crossings
+   they move it the same way (24.5% to 33.9%), while the rows allow a spread of 14/12. The
+   cause is the share of each ring node that does not follow the MIM: 67 fF of wiring and the
+   devices' own capacitance. A fix needs a fixed part of the node that follows the MIM corner,
+   or a fourth trim bit. Both cases stand in signoff/pending.

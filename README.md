@@ -14,7 +14,7 @@ cascode reference sets every tail current from the one 1.2 V supply.
  ref240 ± ──► doubler C ──► n3 ──► cml_buffer ──► clk120 ±
              ring: n3 ─► g1, n1 ─► g2, n2 ─► g3, one shared tail
              trim0..2 ──► trim_decoder ──► th1..th7 ──► trim_bank at n1, n2, n3
-             inductor_q10 (1.5 nH, Q = 10) from vdd to n1, n2, n3, outside the drawn core
+             inductor_q10 (1.3 nH, Q = 10) from vdd to n1, n2, n3, outside the drawn core
              bias ──► tail and gate bias voltages, vmid
 ```
 
@@ -118,8 +118,10 @@ simulated as extracted (see Layout), and the other schematics carry cparasitic w
 benches/ilitra_bench.inc.
 
 A bench that needs trim runs the search of benches/trim_search.inc first. Each step is a
-free-running run of 10 ns, seeded by a reference burst that decays with a 1 ns time constant,
-and ilitra/trim.py measures its frequency and names the next code. The search is a successive
+free-running run of 5 ns, seeded by a reference burst that decays with a 0.5 ns time constant,
+and ilitra/trim.py measures its frequency over the last 3 ns and names the next code. At ss
+these runs gave every code's frequency within 0.1% of 10 ns runs with a 1 ns burst, against
+steps of 1.8%. The search is a successive
 approximation over the three bits that ends by keeping the nearer of the two codes around
 f_trim (9.85 GHz, in ilitra/trim.py).
 
@@ -128,7 +130,7 @@ f_trim (9.85 GHz, in ilitra/trim.py).
 | lock | deck benches/lock.sp, post ilitra/post.py | locked, phase_error_deg, power_mw, swing_mv, f_out_ghz, drift_deg, trim_code_chosen, f_free_ghz, residual_pct |
 | core (signoff/ilitra_core.toml) | deck benches/core.sp, post ilitra/post.py | locked, phase_error_deg, f_free_ghz, trim_code_chosen, residual_pct, vdg_max_v, vds_max_v, off_drain_min_v, off_drain_max_v |
 | lockrange | command ilitra/lockrange.py | f_low_ghz, f_high_ghz, range_pct, trim_code_chosen, f_free_ghz, residual_pct |
-| startup | deck benches/startup.sp, post | t_start_ns |
+| startup | deck benches/startup.sp, post | t_start_ns, t_settle_ns |
 | relock | deck benches/relock.sp, post | t_settle_ns |
 | trim | deck benches/trim.sp, post | span_pct, step_pct, monotonic, switched_pct, f_code0_ghz to f_code7_ghz, vmid_code0_v, vmid_code7_v, vmid_spread_mv |
 | bias | deck benches/bias.sp | iref_ua and the bias voltages |
@@ -144,12 +146,16 @@ code's run, and vmid_spread_mv is its range over the eight codes.
 
 The lock criterion is a swing of at least 300 mV peak-to-peak differential on each clock, an
 output frequency within 1e-4 of twice fin, less than 2 degrees of drift against the doubled
-reference between the two halves of the 10 ns window, and clk120 lagging clk0 by 120 ± 60
-degrees. The adjacent-phase error is averaged over whole reference periods. Start-up is timed
-from vdd reaching 90% to the first of at least 20 output cycles that all meet the lock
-criterion to the end of the run. Settling is the last time after the reference phase step at
-which the clk0 phase, averaged over one reference period, lies more than 2 degrees from its
-final value.
+reference between the two halves of the 6 ns window that follows 10 ns of settling, and
+clk120 lagging clk0 by 120 ± 60 degrees. The adjacent-phase error is averaged over whole
+reference periods. Start-up is timed from vdd reaching 90% in a 41 ns run to the time after
+which every clock swings at least 300 mV in the right order and the clk0 phase against the
+doubled reference stays within 45 degrees of its final value, taken over the last 20 reference
+periods. A run whose phase still drifts by more than 2 degrees across those periods gives no
+figure, and neither a cycle slip nor a free-running ring passes. The startup bench also prints
+t_settle_ns, the same run's 2 degree settling from power-up, as information. Settling after a
+reference phase step (relock) is the last time after the step at which the clk0 phase,
+averaged over one reference period, lies more than 2 degrees from its final value.
 
 ## Layout
 
@@ -157,72 +163,82 @@ final value.
 klayout.db script that places the kit's PCells (nmos, cmim, rppd, ptap1, via_stack) and draws
 the wires by hand. Every device size is in the table at the top of the script, copied from the
 schematic cells. `make layout` writes build/gds/ilitra_core.gds, and `make extract` writes the
-netlist that the benches simulate. The core measures 224 um by 140 um.
+netlist that the benches simulate. The core measures 224 um by 152 um.
 
 ![ilitra_core](doc/ilitra_core.png)
 
 The three stages are one cell placed side by side, each with its trim bank below and its
 doubler above a band of seven top-metal lines. The band holds the three node buses between
-vss shields, all of one length, with the pins n1, n2 and n3 at their right-hand ends towards
-the inductors. Each stage joins its bus through one TopMetal1 strip that crosses the whole
-band, and so does each ring drain, so every bus crosses the other lines equally. The ring
-sits at the left: its three devices are interdigitated in one row on the shared source, with
-shorted dummies at the ends and between three sections, and the drain bars and gate lines
-move one place at each section so that no node is always the middle one. Each doubler pair
-is drawn as ABBA units, three times, with dummies at the ends. Every port is labelled on metal
-in the top cell: the references on the coupling capacitors' top plates, the thermometer lines
-and biases on Metal3, vss on Metal1 and the nodes on TopMetal2.
+vss shields, 4 um apart and all of one length, with the pins n1, n2 and n3 at their right-hand
+ends towards the inductors. Each stage joins its bus through one TopMetal1 strip that crosses
+the whole band, and so does each ring drain, so every bus crosses the other lines equally. The
+ring sits at the left: its three devices are interdigitated in one row on the shared source,
+with shorted dummies at the ends and between three sections, and the drain bars and gate lines
+move one place at each section so that no node is always the middle one. Each doubler pair is
+drawn as ABBA units, three times, with dummies at the ends. Every port is labelled on metal in
+the top cell: the references on the coupling capacitors' top plates, the thermometer lines and
+biases on Metal3, vss on Metal1 and the nodes on TopMetal2.
 
 signoff/ilitra_core.toml checks the core alone: DRC with the kit's KLayout deck, LVS, the
 extraction, a bench and a planted layout fault. Magic writes each finger as a device of its
 own, so `make extract` merges the fingers of each device into one multi-finger device, as the
-schematic has them, which runs the lock bench in 106 CPU s instead of about 260 s. The kit's
-model gives every device an outer fringe capacitance of cfrw/ng, so Magic's one-finger devices
-carry more of it than the multi-finger device (4.4 fF more at each ring drain, 2.6% in
-frequency). The merged netlist is the one both configurations simulate (`extracted` in their
-[[cell]] entries).
+schematic has them (ilitra/fingers.py), which cuts the extracted lock run from about 260 to
+about 100 CPU s. The kit's model gives every device an outer fringe capacitance of cfrw/ng, so
+Magic's one-finger devices carry more of it than the multi-finger device (4.4 fF more at each
+ring drain, 2.6% in frequency). The merged netlist is the one both configurations simulate
+(`extracted` in their [[cell]] entries).
 
-| Check (extracted core, `signoff run signoff/ilitra_core.toml`) | Result |
+| Check (`signoff run signoff/ilitra_core.toml`, extracted core) | Result |
 |---|---|
 | DRC, KLayout deck | no violation |
-| LVS | 104 devices and 22 ports match |
-| Wiring, whole core | 909 fF |
-| Wiring at n1, n2, n3 | 71.7, 71.3, 71.4 fF |
-| Wiring at the ring gates g1, g2, g3 | 17.4, 17.4, 17.1 fF |
+| LVS | match |
+| Wiring, whole core | 1060 fF |
+| Wiring at n1, n2, n3 | 67.6, 66.8, 66.7 fF |
+| Wiring at the ring gates g1, g2, g3 | 18.2, 18.2, 18.0 fF |
 | Fault tests/faults/open_stage_strip.patch | caught by LVS |
+
+The wiring at each ring node is about twice the 35 fF that the schematic estimated before the
+core was drawn, so the drawn design has 16 fF fixed tank capacitors in place of 27 fF, trim
+units 16% larger than the schematic design's, and 1.3 nH tank inductors in place of 1.5 nH
+(doc/failures.rst, Layout). The core's schematic carries no wire loads, so it runs far above
+10 GHz on its own: every bench of the IP simulates the extracted core.
 
 The core bench (benches/core.sp) instantiates the core at its top level with the three tanks,
 the bias block, 20 pF of supply decoupling, static thermometer lines through 1 kohm and the
 buffers' input networks, runs the trim search and a 10 ns lock window, and prints the stress
-figures of the ring devices and the off trim switches.
+figures of the ring devices and the off trim switches. Its rows (core_locked, ring_stress at
+most 1.5 V) are the configuration's own.
 
-| Figure (core bench, extracted) | tt | ss | ff |
+| Figure (core bench, extracted, `signoff run signoff/ilitra_core.toml`) | tt | ss | ff |
 |---|---|---|---|
 | locked at 10 GHz | 1 | 1 | 1 |
-| chosen code, free-running (GHz) | 6, 9.774 | 4, 9.786 | 7, 10.181 |
-| phase error (deg) | 0.16 | 0.15 | 0.17 |
-| ring vdg_max_v, vds_max_v (V) | 0.68, 1.19 | 0.62, 1.13 | 0.79, 1.33 |
-| off switch drains (V) | -0.18 to 0.47 | -0.12 to 0.47 | all on |
+| chosen code, free-running (GHz) | 3, 9.923 | 1, 9.882 | 7, 9.802 |
+| adjacent-phase error (deg) | 0.29 | 0.35 | 0.21 |
+| ring vdg_max_v, vds_max_v (V) | 0.82, 1.29 | 0.78, 1.22 | 0.76, 1.30 |
+| off trim switch drains (V) | 0.29 to 0.88 | 0.24 to 0.81 | all on |
 
-The lock bench of the whole IP simulates the extracted core with the schematic decoder, bias
-and buffers (`signoff sim signoff/ilitra.toml lock --corner C --samples 0 --at fin=5e9`).
+## Crossed corners
 
-| Figure (lock bench, extracted core) | tt | ss | ff |
-|---|---|---|---|
-| locked at 10 GHz | 1 | 1 | 1 |
-| chosen code, free-running (GHz) | 5, 9.918 | 3, 9.884 | 7, 10.125 |
-| phase error (deg) | 0.19 | 0.19 | 0.17 |
-| power (mW) | 17.97 | 11.41 | 28.87 |
-| CPU s | 106 | 112 | 96 |
+The locked corners pair slow transistors with low supply, cold and worst-case passives, and fast
+ones with the opposite. `make crossings` runs each block's shortest bench once at the crossings
+that the specification's ranges also allow, with the extracted core (sweeps/crossings.toml,
+logs in build/crossings). It is not part of CI. The last run gave:
 
-lockrange, which now lists ilitra_core among its cells, runs the extracted core as well: at tt
-it found 9.4375 to 10.75 GHz (13.0%) after choosing code 5, in 496 CPU s against 345 to 366 s
-on the schematic before the decoder.
+| Crossing | bias iref (uA) | doubler 2f current (mA) | buffer swing (mV) | trim span, largest step (%) | start-up (ns) | lock at 10 GHz, phase error (deg), power (mW) |
+|---|---|---|---|---|---|---|
+| ss, 1.32 V, -20 C, res and cap wcs | 75.2 | 0.93 | 564 | 13.34, 1.94 | 7.5 | 1, 0.35, 26.7 |
+| ff, 1.08 V, 85 C, res and cap bcs | 140.0 | 0.68 | 417 | 12.02, 1.76 | 6.4 | 1, 0.23, 30.5 |
+| ff, 1.32 V, 85 C, res and cap wcs | 112.6 | 0.80 | 523 | 14.58, **2.11** | 1.8 | 1, 0.23, 34.8 |
+| ss, 1.08 V, -20 C, res and cap bcs | 90.9 | 0.61 | 446 | **10.96**, 1.58 | 5.5 | 1, 0.29, 23.6 |
 
-The wiring at each ring node is more than twice the 30 fF that the schematic once estimated,
-so the fixed tank capacitors are 16 fF instead of 66 fF. The schematic of the core now lacks
-those 71 fF at each node: with `--schematic` the lock bench runs free at 11.44 GHz at code 7
-and does not lock, and a bench that runs the ring cell on its own must add the wiring.
+Every block works at every crossing and the IP locks at 10 GHz with its start-up within 10 ns.
+The trim bank misses trim_step with fast transistors and slow passives, and trim_span with slow
+transistors and fast passives. The MIM corner moves the bank's switched fraction by 16 to 20%,
+and the transistor corner by as much in the same direction, because the node's wiring and
+device capacitance do not follow the MIM. At the locked corners the two cancel, at these
+crossings they add, and the switched fraction spreads from 24.5% to 33.9%. Seven steps of at
+most 2% and a span of at least 12% allow a spread of 14/12, so no sizing of this bank meets
+both rows at both crossings. Both cases stand in signoff/pending with their figures.
 
 ## Sign-off
 
