@@ -52,13 +52,15 @@ xmb4 0 gb4 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
 xmb5 0 gb5 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
 xmb6 0 gb6 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
 
-* trim switch hold resistors, one bit on in each bank
-xrt1 vmid td1 0 rppd w=0.5u l=30u
-xrt2 vmid td2 0 rppd w=0.5u l=30u
-xrt3 vmid td3 0 rppd w=0.5u l=30u
-xst1 td1 vload 0 0 sg13_lv_nmos w=26.4u l=0.13u ng=8
-xst2 td2 vload 0 0 sg13_lv_nmos w=26.4u l=0.13u ng=8
-xst3 td3 vload 0 0 sg13_lv_nmos w=26.4u l=0.13u ng=8
+* trim switch hold resistors at code 7
+* Each resistor stands for the seven holds of one bank in parallel (about 3.2 kohm), and each
+* switch for its seven on switches.
+xrt1 vmid td1 0 rppd w=3.5u l=43.4u
+xrt2 vmid td2 0 rppd w=3.5u l=43.4u
+xrt3 vmid td3 0 rppd w=3.5u l=43.4u
+xst1 td1 vload 0 0 sg13_lv_nmos w=232.88u l=0.13u ng=56
+xst2 td2 vload 0 0 sg13_lv_nmos w=232.88u l=0.13u ng=56
+xst3 td3 vload 0 0 sg13_lv_nmos w=232.88u l=0.13u ng=56
 
 .tran {tstop/2000} {tstop}
 .save i(vmon) i(vidd) v(vtail_ring) v(vtail_dbl) v(vb_tail) v(vb_dbl) v(vb_buf) v(vmid)
