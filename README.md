@@ -23,63 +23,64 @@ Doubling reverses the phase order. The ring node n2 lags n1 by 240 degrees and n
 
 ## Results
 
-Every figure below comes from the schematic, before the core was drawn and before the
-decoded trim bank, from one
-`signoff sim signoff/ilitra.toml BENCH --corner C` run of each bench on this design. Corners are
-tt (1.2 V, 27 C), ss (1.08 V, -20 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs).
-`bash .ci/run` repeats every run in one `signoff run`, which gave the same figures on a clean
-clone of this design and leaves its table in build/signoff/ilitra/spec/table.md. Its last line
-is SIGNOFF OPEN: the rows below that are missed or not built stand in signoff/pending.
+Every figure in the first table comes from one `bash .ci/run` on a clean clone, whose
+`signoff run signoff/ilitra.toml` simulated the extracted drawn core (ring, doublers and trim
+banks, see Layout) with the bias, decoder, buffers and inductors as schematics. signoff labels
+these rows "on the schematic" because not every cell is extracted. Corners are tt (1.2 V,
+27 C), ss (1.08 V, -20 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs). The run
+leaves its table in build/signoff/ilitra/spec/table.md. Its last line is SIGNOFF OPEN: the rows
+that are not built yet stand in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | function_tt, function: locked at 10.0 GHz | 1 | 1 | 1 | 1 | met |
-| phase_error at 9.7, 10.0, 10.3 GHz (deg) | at most 2 | 0.0009 | 0.016 | 0.0001 | met |
+| phase_error at 9.7, 10.0, 10.3 GHz (deg) | at most 2 | 0.31 | 0.40 | 0.25 | met |
 | yield_lock, 20 samples at 9.75 and 10.25 GHz | 1 | | 1 in all 40 | | met |
-| yield_phase, 20 samples at 9.75 and 10.25 GHz (deg) | at most 3 | | 2.07 | | met |
-| lock_low (GHz) | at most 9.7 | 9.4375 | 9.5125 | 9.5875 | met |
-| lock_high (GHz) | at least 10.3 | 10.6 | 10.45 | 10.975 | met |
-| startup (ns) | at most 10 | 5.9 | not in lock by 21 ns | 4.5 | missed at ss, pending |
-| relock, worst of 9.7 and 10.3 GHz (ns) | at most 20 | 1.9 | 8.3 | 1.5 | met |
-| bias_startup, 1 ns and 10 us ramps (uA) | at least 50 | 97.8 | 70.5 | 144.9 | met |
-| power at 10.0 GHz (mW) | at most 45 (tt) | 26.5 | 17.7 | 40.4 | met |
-| trim_span (%) | at least 12 | 13.22 | 12.84 | 12.95 | met |
-| trim_step (%) | at most 2 | 1.90 | 1.86 | 1.88 | met |
+| yield_phase, 20 samples at 9.75 and 10.25 GHz (deg) | at most 3 | | 1.48 | | met |
+| lock_low (GHz) | at most 9.7 | 9.3625 | 9.3625 | 9.2875 | met |
+| lock_high (GHz) | at least 10.3 | 10.7125 | 10.4125 | 10.8625 | met |
+| startup (ns) | at most 10 | 2.97 | 5.81 | 1.99 | met |
+| relock, worst of 9.7 and 10.3 GHz (ns) | at most 20 | 1.38 | 3.24 | 1.17 | met |
+| bias_startup, 1 ns and 10 us ramps (uA) | at least 50 | 98.3 | 70.7 | 147.4 | met |
+| power at 10.0 GHz (mW) | at most 45 (tt) | 28.5 | 19.1 | 43.5 | met |
+| trim_span (%) | at least 12 | 12.83 | 12.50 | 12.43 | met |
+| trim_step (%) | at most 2 | 1.85 | 1.82 | 1.82 | met |
 | model_agreement | within 20% | | | | model not built, pending |
 | noise | within 1 dB | | | | bench not built, pending |
-| stretch_range, lock range at tt (%) | at least 10 | 11.60 | | | met (stretch) |
-| stretch_single_phase, range ratio at tt | at least 1.3 | 1.59 | | | see below (stretch) |
+| stretch_range, lock range at tt (%) | at least 10 | 13.45 | | | met (stretch) |
+| stretch_single_phase, range ratio at tt | at least 1.3 | 1.63 | | | see below (stretch) |
 
-The single-phase comparison is not at equal total injection current. One doubler saturates
-near 0.9 mA of 2f current at 0.5 V per side, while the three together give 1.76 mA at the
-nominal drive, so the single-phase run uses 0.90 mA against 1.76 mA (bench single_phase,
-figures i2f_single_ma and i2f_sum_ma). Its range ratio of 1.59 is therefore no measure of the
-stretch row's claim.
+The single-phase comparison is not at equal total injection current. One doubler gives at most
+1.29 mA of 2f current at 0.5 V per side, while the three together give 2.45 mA at the nominal
+drive, so the single-phase run compares 1.29 mA against 2.45 mA (bench single_phase, figures
+i2f_single_ma and i2f_sum_ma). Its range ratio of 1.63 is therefore no measure of the stretch
+row's claim, and the variant at equal current stands in signoff/pending.
 
-The power, lock-range, start-up and trim rows, and the figures of the decoded trim bank below,
-come from single `signoff sim` runs of the lock (10.0 GHz), lockrange, startup and trim benches
-on the decoded bank. The other rows are from the first circuit's binary bank and are redone at
-the next whole run.
+Other figures from the same run:
 
-| Trim bench (schematic) | tt | ss | ff |
+| Figure (CI run, extracted core) | tt | ss | ff |
 |---|---|---|---|
-| f_code0 to f_code7 (GHz) | 10.673, 10.474, 10.277, 10.083, 9.893, 9.708, 9.526, 9.349 | 10.084, 9.898, 9.716, 9.539, 9.366, 9.196, 9.030, 8.868 | 11.511, 11.304, 11.101, 10.897, 10.696, 10.499, 10.303, 10.111 |
-| Steps (%) | 1.88 to 1.90 | 1.82 to 1.86 | 1.81 to 1.88 |
-| monotonic | 1 | 1 | 1 |
-| switched_pct | 30.3 | 29.3 | 29.6 |
-| vmid at code 0 and 7 (V), spread (mV) | 0.595, 0.573, 21 | 0.536, 0.517, 19 | 0.652, 0.629, 23 |
-| Chosen code, free-running (GHz), residual (%) | 4, 9.893, +0.44 | 1, 9.898, +0.49 | 7, 10.111, +2.65 |
+| chosen code, free-running (GHz), residual against f_trim (%) | 3, 9.877, +0.27 | 1, 9.830, -0.20 | 6, 9.934, +0.86 |
+| lock band after trim (GHz), range (%) | 9.3625 to 10.7125, 13.4 | 9.3625 to 10.4125, 10.6 | 9.2875 to 10.8625, 15.6 |
+| trim codes 0 to 7 (GHz) | 10.435 to 9.178 | 10.011 to 8.833 | 11.050 to 9.757 |
+| switched_pct, all units against none (%) | 29.3 | 28.5 | 28.3 |
+| vmid at codes 0 and 7 (V) | 0.594, 0.570 | 0.536, 0.514 | 0.652, 0.625 |
+| clock swing while locked at 10 GHz (mV peak-to-peak differential) | 657 | 539 | 720 |
+| t_settle_ns, 2 degree settling from power-up (information, target 20) | 15.4 | 12.6 | 20.6 |
 
-The bank is centred so that ss, whose lock band is the narrowest, sits one code above code 0.
-At a fixed code the free-running frequency still spreads 14.2% from ss to ff, more than the
-bank's span, so ff takes the larger residual. The capacitor corners give about half of it:
-with typical capacitors at both corners the spread at code 0 is 7.7%. The mid-rail divider
-(82 ohm a side) adds 8.8 mW at tt.
+The bank is centred so that ss, whose lock band is the narrowest, is trimmed at code 1 with
+code 0 to spare. The mid-rail divider (82 ohm a side) holds vmid within 27 mV over every code
+and costs 8.8 mW at tt.
 
-Other figures from the first circuit's runs: the clocks swing 421 to 698 mV peak-to-peak
-differential while locked. The largest ring drain-gate voltage is 0.78 V and
-drain-source voltage 1.29 V (lock, ff, 9.7 GHz). The bias reference reaches 50 uA 2.6 to
-4.4 ns after a 1 ns supply ramp.
+Before the core was drawn, the schematic with estimated wire loads (30 fF at each ring node,
+5 fF at each gate, 27 fF fixed tank capacitors and 1.5 nH tanks) gave these lock bands and
+start-up times, one `signoff sim` run each. Every band edge clears its row by at least 2%.
+
+| Figure (schematic before layout) | tt | ss | ff |
+|---|---|---|---|
+| lock band after trim (GHz) | 9.2875 to 10.7875 | 9.4375 to 10.6 | 9.25 to 11.1625 |
+| t_start_ns | 2.88 | 5.60 | 1.89 |
+| trim span, largest step (%) | 13.22, 1.90 | 12.84, 1.86 | 12.95, 1.88 |
 
 ## Blocks
 
@@ -119,9 +120,10 @@ benches/ilitra_bench.inc.
 
 A bench that needs trim runs the search of benches/trim_search.inc first. Each step is a
 free-running run of 5 ns, seeded by a reference burst that decays with a 0.5 ns time constant,
-and ilitra/trim.py measures its frequency over the last 3 ns and names the next code. At ss
-these runs gave every code's frequency within 0.1% of 10 ns runs with a 1 ns burst, against
-steps of 1.8%. The search is a successive
+and ilitra/trim.py measures its frequency over the last 3 ns and names the next code. Two
+trim bench runs at ss compared the run lengths: 6 ns runs with the 0.5 ns burst against 10 ns
+runs with a 1 ns burst (first circuit's binary bank), then 5 ns runs against 6 ns runs
+(extracted core). Neither moved any code's frequency by more than 0.06%, against steps of 1.8%. The search is a successive
 approximation over the three bits that ends by keeping the nearer of the two codes around
 f_trim (9.85 GHz, in ilitra/trim.py).
 
@@ -245,45 +247,46 @@ both rows at both crossings. Both cases stand in signoff/pending with their figu
 The project needs the `signoff` command, which is installed on the machine and is the
 project's sign-off. Only a last line of SIGNOFF PASS is signed off. Its configuration is
 signoff/ilitra.toml, which includes the specification's rows and corners from
-signoff/ilitra.limits.toml. Every figure that is not met yet, and every part of the
-specification that is not built yet, stands in signoff/pending with its reason.
+signoff/ilitra.limits.toml. signoff/ilitra_core.toml, of kind analog, checks the drawn core
+alone (DRC, LVS, extraction, the core bench and the layout fault). Every figure that is not met
+yet, and every part of the specification that is not built yet, stands in signoff/pending with
+its reason.
 
 ## Set-up and use
 
-On a fresh machine of this kind (ngspice 45, signoff and the IHP SG13G2 kit installed):
+On a fresh machine of this kind (ngspice 45, KLayout with its Python module in $PYTHON_EXE,
+Magic, Netgen, signoff and the IHP SG13G2 kit installed), the main job and the tests are:
 
 ```
-make layout   # draws build/gds/ilitra_core.gds
-make extract  # extracts the drawn core and merges its fingers
-make lock     # installs the Python packages, extracts, then runs the lock bench at typical
+make lock     # installs the Python packages, draws and extracts the core, then runs the lock bench at typical
 make test     # installs the Python packages, then runs the tests of the measurement code
 ```
 
-`make signoff` runs the whole sign-off, and `bash .ci/run` runs what CI runs.
+`make layout` draws build/gds/ilitra_core.gds and `make extract` extracts it and merges its
+fingers, both of which `make lock` does first. `make signoff` runs the whole sign-off (the
+core's configuration, then the IP's), `make crossings` the crossed corners, and `bash .ci/run`
+runs what CI runs.
 
 ## CPU
 
-Measured on this machine (8 cores) with the schematic. One lock run at tt (three 10 ns
-trim runs and a 25 ns lock run) took 49 CPU seconds, about 0.9 CPU s per ns of transient with
-model loading included, against the 2 s per ns that the architecture estimated. A lockrange
-run (four trim runs and eleven 25 ns edge runs) took 345 to 366 s, and single_phase, the
-longest bench run, 615 s. The whole `signoff run` of CI took 1041 s of wall time on 8 cores
-(`bash .ci/run` on a clean clone, which prints it at its end).
+The whole of `bash .ci/run` on a clean clone took 1468 s of wall time and 112.1 CPU minutes on
+this machine (8 cores), as the script prints at its end. CI may run on 2 cores, where the same
+work takes about an hour. The CPU budget of .ci/run is 150 minutes. Each bench run's time below
+is from the same run, taken from the times of the files in its folder, with eight runs sharing
+the machine, and includes about 12 s of model loading.
 
-| Bench | Runs in a whole sign-off | Transient a run | Wall time a run |
-|---|---|---|---|
-| lock | 9 at the corners, 40 mismatch samples | 55 to 65 ns | about 1 min |
-| lockrange | 3 | about 315 ns | 6 min |
-| single_phase | 1 | about 590 ns and six doubler runs | 10 min |
-| relock | 6 | 70 ns | about 1.5 min |
-| startup | 3 | 51 ns | about 1 min |
-| trim | 3 | 80 ns | about 2 min with the decoder (2.1 min at tt) |
-| bias | 6 | up to 32 us, bias block alone | seconds |
+| Bench | Runs in a whole sign-off | Transient a run | CPU a run | CPU in all |
+|---|---|---|---|---|
+| lock | 9 at the corners, 40 mismatch samples | four or five 5 ns trim runs, 16 ns | 50 to 104 s | 58.4 min |
+| lockrange | 3 | trim runs, then eleven to fourteen 16 ns edge runs | 377 to 428 s | 19.8 min |
+| single_phase | 1 | six doubler runs and two edge searches | 727 s | 12.1 min |
+| relock | 6 | trim runs, 36 ns | 76 to 113 s | 9.4 min |
+| trim | 3 | eight 5 ns runs | 96 to 104 s | 5.0 min |
+| startup | 3 | trim runs, 41 ns | 78 to 95 s | 4.3 min |
+| core (signoff/ilitra_core.toml) | 3 | trim runs, 25 ns | 48 to 55 s | 2.5 min |
+| bias | 6 | up to 32 us, bias block alone | 1 to 2 s | 0.1 min |
 
-The plan's budget holds without shorter windows, and single_phase keeps `minutes = 60`.
-
-The decoded bank, its decoder and the drawn core have since raised that cost. The same lock
-run at tt (`signoff sim signoff/ilitra.toml lock --corner tt --samples 0 --at fin=5e9`) took
-93 CPU s with the decoder and the schematic core, 106 s with the extracted core as merged by
-`make extract`, and about 260 s with Magic's netlist as written. The table above has not been
-measured again.
+DRC, LVS, the extraction and the layout fault add under a minute. The trim-search runs were
+cut from 10 to 5 ns and the lock runs from 25 to 16 ns when the decoder and the extracted core
+raised the cost: the lock run at tt took 49 CPU s on the first circuit's schematic, 93 s with
+the decoder, and 106 s on the extracted core before the cut. single_phase keeps `minutes = 60`.
