@@ -2,7 +2,7 @@ ilitra_core with its tanks, bias, supply, thermometer lines and buffer input loa
 .include ../cells/ilitra_core.spice
 .include ../cells/bias.spice
 
-.param fin=5e9 amp=0.25 vcm=0.9 damp=0 b0=0 b1=0 b2=0
+.param b0=0 b1=0 b2=0
 
 * supply through 0.5 ohm with the 20 pf of decoupling that ilitra carries
 vsup sup 0 {vdd}
@@ -12,19 +12,7 @@ xdecap2 vdd 0 cap_cmim w=58u l=58u
 xdecap3 vdd 0 cap_cmim w=58u l=58u
 xdecap4 vdd 0 cap_cmim w=58u l=58u
 
-* reference through 50 ohm; damp decays it for the free-running trim runs
-bref0p s0p 0 v={vcm} + {amp}*exp(-{damp}*time)*sin(2*pi*{fin}*time)
-bref0n s0n 0 v={vcm} - {amp}*exp(-{damp}*time)*sin(2*pi*{fin}*time)
-bref120p s120p 0 v={vcm} + {amp}*exp(-{damp}*time)*sin(2*pi*{fin}*time - 2*pi/3)
-bref120n s120n 0 v={vcm} - {amp}*exp(-{damp}*time)*sin(2*pi*{fin}*time - 2*pi/3)
-bref240p s240p 0 v={vcm} + {amp}*exp(-{damp}*time)*sin(2*pi*{fin}*time - 4*pi/3)
-bref240n s240n 0 v={vcm} - {amp}*exp(-{damp}*time)*sin(2*pi*{fin}*time - 4*pi/3)
-rref0p s0p ref0_p 50
-rref0n s0n ref0_n 50
-rref120p s120p ref120_p 50
-rref120n s120n ref120_n 50
-rref240p s240p ref240_p 50
-rref240n s240n ref240_n 50
+.include reference.inc
 
 * thermometer lines from a static driver, code k = b0 + 2 b1 + 4 b2 asserts th1 to thk
 vth1 t1 0 {vdd*((b0 + 2*b1 + 4*b2) >= 1 ? 1 : 0)}

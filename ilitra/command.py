@@ -26,7 +26,7 @@ def circuit():
     schematic's copy is left out.
     """
     parts = kit_and_cells()
-    names = ["cells/ilitra.spice", "benches/ilitra_bench.inc"]
+    names = ["cells/ilitra.spice", "benches/reference.inc", "benches/ilitra_bench.inc"]
     if not re.search(r"(?im)^\.subckt\s+ilitra_core\b", Path(os.environ["SIGNOFF_NETLIST"]).read_text()):
         names.insert(0, "cells/ilitra_core.spice")
     parts += [without_includes(ROOT / name) for name in names]
