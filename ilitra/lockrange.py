@@ -1,11 +1,40 @@
-"""Lock range after trim at one corner: the lockrange bench's command."""
+"""Lock range after trim at one corner, and the model's band from block runs at that corner."""
 
-from ilitra import command, edges, trim
+import math
+from dataclasses import replace
+
+from ilitra import command, edges, model, parameters, trim
+
+FREE_RUN = """save v(xdut.n1) v(xdut.n2) v(xdut.n3)
+alterparam damp = 2e9
+reset
+tran 1p 5n 1.5n 2p
+wrdata free_run.txt v(xdut.n1) v(xdut.n2) v(xdut.n3)
+alterparam damp = 0"""
+
+
+def model_figures(folder, code, f_free):
+    """The model's band from the stage and doubler blocks at this corner and code."""
+    swing = parameters.node_amplitude(folder / "free_run.txt", f_free)
+    tank = parameters.run_tank(folder, code, f_free)
+    stage, stages, band = parameters.run_model(folder, code, f_free, swing)
+    i_inj = parameters.run_doubler(folder, parameters.NOMINAL_DRIVE, swing, "doubler_block") * 1e-3
+    hard = model.lock_band([replace(each, gain_margin=math.inf) for each in stages])
+    return {"v_node": swing, "q_small_signal": tank["q"], "stage_turn_deg": stage["turn_deg"],
+            "stage_gain": stage["gain"], "f0_tank_ghz": stage["f0_hz"] / 1e9, "q_loaded": stage["q"],
+            "excess_deg": math.degrees(stage["excess_rad"]), "turn_fit_rms_deg": stage["fit_rms_deg"],
+            "probe_gain_full": stage["probe_gains"][0], "probe_gain_reduced": stage["probe_gains"][1],
+            "holding_share": stage["holding_share"], "gain_margin": stage["gain_margin"],
+            "injection_ratio": stage["ratio"],
+            "i_inj_ma": i_inj * 1e3, "i_osc_ma": i_inj / stage["ratio"] * 1e3,
+            "model_f_free_ghz": model.free_running(stages) / 1e9,
+            "model_f_low_ghz": band[0] / 1e9, "model_f_high_ghz": band[1] / 1e9,
+            "model_range_pct": model.range_pct(band), "model_hard_range_pct": model.range_pct(hard)}
 
 
 def main():
     folder = command.folder()
-    body = "\n".join([command.circuit(), ".control", command.control("trim_search.inc"),
+    body = "\n".join([command.circuit(), ".control", command.control("trim_search.inc"), FREE_RUN,
                       "set edge_state = edges_state.json",
                       command.control("lock_edges.inc"), ".endc"])
     command.run("ilitra lock edges after trim", body, folder, "lockrange")
@@ -13,8 +42,14 @@ def main():
     command.say("trim_code_chosen", code)
     command.say("f_free_ghz", f_free / 1e9)
     command.say("residual_pct", trim.residual_pct(f_free))
-    for name, value in edges.figures(edges.load(folder / "edges_state.json")).items():
+    measured = edges.figures(edges.load(folder / "edges_state.json"))
+    for name, value in measured.items():
         command.say(name, value)
+
+    figures = model_figures(folder, code, f_free)
+    for name, value in figures.items():
+        command.say(name, value)
+    command.say("model_error_pct", (figures["model_range_pct"] / measured["range_pct"] - 1) * 100)
 
 
 if __name__ == "__main__":
