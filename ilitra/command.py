@@ -19,15 +19,17 @@ def kit_and_cells():
     return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
 
 
-def circuit():
+def circuit(core=None):
     """The compositions and the application bench over the signoff kit header and leaf cells.
 
     Where the bench lists ilitra_core, signoff's netlist holds the extracted core, and the
-    schematic's copy is left out.
+    schematic's copy is left out. A core file given here stands in for the schematic's copy.
     """
     parts = kit_and_cells()
     names = ["cells/ilitra.spice", "benches/reference.inc", "benches/ilitra_bench.inc"]
-    if not re.search(r"(?im)^\.subckt\s+ilitra_core\b", Path(os.environ["SIGNOFF_NETLIST"]).read_text()):
+    if core is not None:
+        parts.append(f'.include "{Path(core).resolve()}"')
+    elif not re.search(r"(?im)^\.subckt\s+ilitra_core\b", Path(os.environ["SIGNOFF_NETLIST"]).read_text()):
         names.insert(0, "cells/ilitra_core.spice")
     parts += [without_includes(ROOT / name) for name in names]
     return "\n".join(parts)
