@@ -196,6 +196,28 @@ Pair in triode under the cascode
    and a 16 um cascode needed 0.8 V of Vgs. The gate bias is now one diode above vss and the
    cascode 32 um.
 
+Three-fold tail short of equal current
+   The single-phase variant gives doubler A a three-fold tail (240 um in 60 fingers) so that it
+   alone carries the 2f current of all three doublers. Doubler block runs at tt with the wired
+   copy of the doubler (single_phase bench, run build/sp1) gave 1.03 mA at 0.25 V a side and
+   1.90 mA at 0.6 V, against 3 x 0.83 = 2.49 mA for three doublers at 0.25 V. The DC current
+   rose only from 1.59 to 3.2 to 4.4 mA, because the pair's source fell to 0.09 to 0.14 V and
+   the tail ran in triode. Further doubler block runs by hand, on the schematic doubler without
+   wire loads, tried other variants:
+
+   1. The bench's tail reference at 300 uA into its 4 um diode: 1.76 mA at 0.5 V, against
+      1.81 mA with the 100 uA reference. The higher vtail only deepens the triode, and a 12 um
+      diode at 300 uA gives the bench's own vtail.
+   2. The pair three-fold as well, under the same cascode: at most 1.35 mA (0.5 V), and less
+      at 0.6 V, because the cascode then sets the drain.
+   3. The cascode two-fold: 2.66 mA at 0.5 V, but the cascode adds 20 fF at n1 (43 against
+      22 fF of output capacitance).
+   4. The whole doubler three-fold: 2.93 mA at 0.35 V, with 66 fF at n1.
+
+   Only a wider cascode reaches the current, and it loads n1 more than B and C load n2 and n3.
+   The comparison therefore runs at the largest current that the three-fold tail gives, with
+   the three-phase drive lowered until the three doublers give the same total.
+
 Output buffer
 -------------
 

@@ -23,13 +23,13 @@ Doubling reverses the phase order. The ring node n2 lags n1 by 240 degrees and n
 
 ## Results
 
-Every figure in the first table comes from one `bash .ci/run` on a clean clone, whose
-`signoff run signoff/ilitra.toml` simulated the extracted drawn core (ring, doublers and trim
-banks, see Layout) with the bias, decoder, buffers and inductors as schematics. signoff labels
-these rows "on the schematic" because not every cell is extracted. Corners are tt (1.2 V,
-27 C), ss (1.08 V, -20 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs). The run
-leaves its table in build/signoff/ilitra/spec/table.md. Its last line is SIGNOFF OPEN: the rows
-that are not built yet stand in signoff/pending.
+Every figure in the first table but the last row comes from one `bash .ci/run` on a clean
+clone, whose `signoff run signoff/ilitra.toml` simulated the extracted drawn core (ring,
+doublers and trim banks, see Layout) with the bias, decoder, buffers and inductors as
+schematics. signoff labels these rows "on the schematic" because not every cell is extracted.
+Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, res and cap wcs) and ff (1.32 V, 85 C, res
+and cap bcs). The run leaves its table in build/signoff/ilitra/spec/table.md. Its last line is
+SIGNOFF OPEN: the rows that are not built yet stand in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -48,15 +48,12 @@ that are not built yet stand in signoff/pending.
 | model_agreement | within 20% | | | | model not built, pending |
 | noise | within 1 dB | | | | bench not built, pending |
 | stretch_range, lock range at tt (%) | at least 10 | 13.45 | | | met (stretch) |
-| stretch_single_phase, range ratio at tt | at least 1.3 | 1.63 | | | see below (stretch) |
+| stretch_single_phase, range ratio at tt, schematic with estimated wire loads | at least 1.3 | 0.862 | | | missed (stretch) |
 
-The single-phase comparison is not at equal total injection current. One doubler gives at most
-1.29 mA of 2f current at 0.5 V per side, while the three together give 2.45 mA at the nominal
-drive, so the single-phase run compares 1.29 mA against 2.45 mA (bench single_phase, figures
-i2f_single_ma and i2f_sum_ma). Its range ratio of 1.63 is therefore no measure of the stretch
-row's claim, and the variant at equal current stands in signoff/pending.
+The last row comes from one `signoff sim signoff/ilitra.toml single_phase --corner tt` run
+(build/sp1) on the schematic cells with estimated wire loads (see Single-phase comparison).
 
-Other figures from the same run:
+Other figures from the same CI run:
 
 | Figure (CI run, extracted core) | tt | ss | ff |
 |---|---|---|---|
@@ -81,6 +78,53 @@ start-up times, one `signoff sim` run each. Every band edge clears its row by at
 | lock band after trim (GHz) | 9.2875 to 10.7875 | 9.4375 to 10.6 | 9.25 to 11.1625 |
 | t_start_ns | 2.88 | 5.60 | 1.89 |
 | trim span, largest step (%) | 13.22, 1.90 | 12.84, 1.86 | 12.95, 1.88 |
+
+### Single-phase comparison
+
+The stretch row compares the lock range with three-phase injection against single-phase
+injection at equal total 2f injection current. In the single-phase variant, doubler A (on n1)
+has a three-fold tail (240 um in 60 fingers), and doublers B and C stay in place with ref120
+and ref240 held at their common mode, so every ring node keeps its doubler's loading. Because
+the variant changes a device inside the drawn core, both circuits run on the schematic cells.
+The bench copies the ring, doubler and trim bank that signoff gives for the corner into its
+run folder, with the extracted core's wiring added as cap_cmim and with the devices on the
+kit's post-layout model (pre_layout=0), as extracted devices are. The loads, derived from
+build/extracted/ilitra_core_merged.spice and listed in ilitra/single_phase.py, come to 67 fF
+at each ring node and 18 fF at each ring gate (couplings between the nodes included), 17.5 fF
+at each doubler drain, 16 and 21 fF at its gates and 6.7 to 7.9 fF at each trim switch drain.
+
+Doubler block runs at the corner give the 2f currents. The three-fold tail does not triple
+doubler A's current, because its tail runs in triode (doc/failures.rst, Doubler): its 2f
+current reaches 1.90 mA at 0.6 V a side, short of the three doublers' 2.49 mA at the nominal
+0.25 V. The comparison is therefore made at the largest current doubler A gives, and the drive
+search lowers the three-phase drive until the three doublers give the same total. Both
+injections then lock at the trim code that the three-phase trim search chose.
+
+| Figure (single_phase, tt, schematic with estimated wire loads, build/sp1) | three-phase | single-phase |
+|---|---|---|
+| drive (V a side) | 0.205 | 0.6 on ref0 alone |
+| total 2f current (mA), i2f_sum_ma and i2f_single_ma | 1.906 | 1.903 |
+| DC current of each driven doubler (mA) | 1.53 | 4.36 |
+| free-running frequency at code 3 (GHz) | 9.852 | 9.850 |
+| lock band (GHz) | 9.4 to 10.525 | 9.3625 to 10.675 |
+| range (%) | 11.29 | 13.10 |
+
+range_ratio is 0.862: at equal current, single-phase injection locks over a wider band than
+three-phase injection on this circuit, and the stretch row is missed. The closed-form ratio at
+equal current and at equal power is left to the model.
+
+The same bench with `--at baseline=1` also searches the three-phase band at the nominal drive,
+which holds the wired schematic against the extracted core (run build/sp2, whose other figures
+equal build/sp1's):
+
+| Figure at tt | schematic with estimated wire loads (single_phase, build/sp2) | extracted core (lockrange, CI run) |
+|---|---|---|
+| chosen code, free-running (GHz) | 3, 9.852 | 3, 9.877 |
+| lock band at 0.25 V a side (GHz) | 9.25 to 10.6375 | 9.3625 to 10.7125 |
+| range (%) | 13.95 | 13.45 |
+
+The wired schematic runs 0.26% slow, its band edges sit 113 MHz (low) and 75 MHz (high)
+lower, and its range is 0.5 point wider.
 
 ## Blocks
 
@@ -114,7 +158,7 @@ cascode gate is tied to vdd, so there is no vcas pin. The trim bank needs no vdd
 Every bench feeds the reference through 50 ohm as 250 mV-per-side sinusoids, supplies vdd
 through 0.5 ohm, drives the trim bits through 1 kohm and loads each clock pin with the
 serializer input it drives (an sg13_lv NMOS gate of 4 um / 0.13 um). The drawn core is
-simulated as extracted (see Layout), and the other schematics carry cparasitic wire loads of
+simulated as extracted (see Layout), except in single_phase, and the other schematics carry cparasitic wire loads of
 20 fF at each clock output and a few fF inside the buffers. The common circuit is
 benches/ilitra_bench.inc.
 
@@ -136,7 +180,7 @@ f_trim (9.85 GHz, in ilitra/trim.py).
 | relock | deck benches/relock.sp, post | t_settle_ns |
 | trim | deck benches/trim.sp, post | span_pct, step_pct, monotonic, switched_pct, f_code0_ghz to f_code7_ghz, vmid_code0_v, vmid_code7_v, vmid_spread_mv |
 | bias | deck benches/bias.sp | iref_ua and the bias voltages |
-| single_phase | command ilitra/single_phase.py | range_ratio, i2f_single_ma, i2f_sum_ma, range_multi_pct, range_single_pct |
+| single_phase | command ilitra/single_phase.py | range_ratio, i2f_single_ma, i2f_sum_ma, drive_single_v, drive_multi_v, idc_single_ma, idc_multi_ma, trim_code_chosen, f_free_ghz, f_free_single_ghz, f_low_multi_ghz, f_high_multi_ghz, f_low_single_ghz, f_high_single_ghz, range_multi_pct, range_single_pct; with `--at baseline=1` also f_low_nominal_ghz, f_high_nominal_ghz, range_nominal_pct |
 | doubler_block, buffer_block | decks | block figures, run by hand; no row uses them |
 
 residual_pct is the chosen code's free-running frequency against f_trim, (f_free / f_trim - 1)
@@ -203,7 +247,8 @@ The wiring at each ring node is about twice the 35 fF that the schematic estimat
 core was drawn, so the drawn design has 16 fF fixed tank capacitors in place of 27 fF, trim
 units 16% larger than the schematic design's, and 1.3 nH tank inductors in place of 1.5 nH
 (doc/failures.rst, Layout). The core's schematic carries no wire loads, so it runs far above
-10 GHz on its own: every bench of the IP simulates the extracted core.
+10 GHz on its own: every bench of the IP simulates the extracted core, except single_phase,
+which adds the extracted wiring to copies of the schematic cells (see Results).
 
 The core bench (benches/core.sp) instantiates the core at its top level with the three tanks,
 the bias block, 20 pF of supply decoupling, static thermometer lines through 1 kohm and the
@@ -279,7 +324,7 @@ the machine, and includes about 12 s of model loading.
 |---|---|---|---|---|
 | lock | 9 at the corners, 40 mismatch samples | four or five 5 ns trim runs, 16 ns | 50 to 104 s | 58.4 min |
 | lockrange | 3 | trim runs, then eleven to fourteen 16 ns edge runs | 377 to 428 s | 19.8 min |
-| single_phase | 1 | six doubler runs and two edge searches | 727 s | 12.1 min |
+| single_phase | 1 | eleven doubler block runs, trim runs, one 5 ns run and two edge searches | 681 s | 11.4 min |
 | relock | 6 | trim runs, 36 ns | 76 to 113 s | 9.4 min |
 | trim | 3 | eight 5 ns runs | 96 to 104 s | 5.0 min |
 | startup | 3 | trim runs, 41 ns | 78 to 95 s | 4.3 min |
@@ -290,3 +335,6 @@ DRC, LVS, the extraction and the layout fault add under a minute. The trim-searc
 cut from 10 to 5 ns and the lock runs from 25 to 16 ns when the decoder and the extracted core
 raised the cost: the lock run at tt took 49 CPU s on the first circuit's schematic, 93 s with
 the decoder, and 106 s on the extracted core before the cut. single_phase keeps `minutes = 60`.
+Its figure is from the schematic run build/sp1 (`signoff sim`, user and system time with three
+other runs sharing the machine), where the CI run of the earlier bench took 727 s. With
+`--at baseline=1` it takes 960 s.
