@@ -335,6 +335,6 @@ DRC, LVS, the extraction and the layout fault add under a minute. The trim-searc
 cut from 10 to 5 ns and the lock runs from 25 to 16 ns when the decoder and the extracted core
 raised the cost: the lock run at tt took 49 CPU s on the first circuit's schematic, 93 s with
 the decoder, and 106 s on the extracted core before the cut. single_phase keeps `minutes = 60`.
-Its figure is from the schematic run build/sp1 (`signoff sim`, user and system time with three
+Its figure is the user and system time of the schematic run build/sp1 (`signoff sim`, with
 other runs sharing the machine), where the CI run of the earlier bench took 727 s. With
 `--at baseline=1` it takes 960 s.
