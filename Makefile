@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/ilitra.toml
 
-.PHONY: deps layout extract lock test signoff crossings pending clean
+.PHONY: deps layout extract lock test signoff datasheet crossings pending clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -25,6 +25,10 @@ test: deps
 # the drawn core's own checks first; the IP's run prints the last line either way
 signoff: deps extract
 	signoff run signoff/ilitra_core.toml; core=$$?; signoff run $(CONFIG) && exit $$core
+
+# doc/datasheet.rst and its plots from the last sign-off run of signoff/ilitra.toml
+datasheet: deps
+	$(PYTHON) -m ilitra.datasheet build/signoff/ilitra/spec doc/datasheet.rst
 
 # each block's shortest bench at the crossed corners, outside CI; logs in build/crossings
 CROSSINGS = slow_cold_high fast_hot_low fast_passives_slow slow_passives_fast

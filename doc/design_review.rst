@@ -21,8 +21,8 @@ the specification was eased.
      - high
      - The ring runs from one shared tail and each doubler from its own tail, all mirrored from
        the one reference, so amplitude and injection current are set by current ratios.
-     - ``lockrange`` at every corner (rows lock_low, lock_high). The model rows that print the
-       injection ratio and loaded Q are not built yet and stand in signoff/pending.
+     - ``lockrange`` at every corner (rows lock_low, lock_high, model_agreement). It prints the
+       injection ratio, loaded Q and gain margin from block runs of the extracted core.
    * - 2
      - Device stress at 1.32 V, fast. Without tails a ring drain-gate voltage reaches 1.6 to
        2.0 V, the doubler 1.65 V and an off trim switch 1.57 to 1.82 V.
@@ -154,9 +154,13 @@ specification and the plan alone. Those findings are below.
      - The single-phase variant is not at equal current, and moving the doublers onto n1 would
        unbalance the tanks.
      - medium
-     - Not built in this revision: the variant with a three-fold tail on doubler A is part of
-       the model work, and the stretch row is printed as measured meanwhile.
-     - ``single_phase`` prints i2f_single_ma and i2f_sum_ma; the item stands in signoff/pending.
+     - Doubler A gets a three-fold tail in a schematic variant and both cores run as schematics
+       with wire loads from the extraction. The three-fold tail reaches only 1.90 mA of 2f
+       current against the three doublers' 2.49 mA, because the tail runs in triode, so both
+       sides are compared at 1.90 mA, with the three-phase drive lowered to match
+       (doc/failures.rst, Doubler).
+     - ``single_phase`` prints both 2f currents, both ranges, their ratio and the model's ratio
+       at equal current and at equal power.
    * - 17
      - CI time after the decoder and extraction would reach about 265 CPU minutes.
      - high

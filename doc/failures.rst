@@ -335,3 +335,31 @@ Trim rows with transistors and passives crossed
    cause is the share of each ring node that does not follow the MIM: 67 fF of wiring and the
    devices' own capacitance. A fix needs a fixed part of the node that follows the MIM corner,
    or a fourth trim bit. Both cases stand in signoff/pending.
+
+Model
+-----
+
+Model lock range (row model_agreement), attempts
+   Each attempt ran the lockrange bench on the extracted core. The transistors' ranges are
+   13.45, 10.62 and 15.63% at tt, ss and ff.
+
+   1. The thesis' equations (7) to (11), with the tank from an ac run of one loaded ring node
+      (8.21 GHz, Q = 3.26 at tt) and I_osc taken as the free-running node swing over |Z|
+      (r = 0.32). The model gave 26.4% at tt, 96% too wide.
+   2. The stage block (n1 driven from a replica of n3 at the free-running swing, with and
+      without injection). r was taken from the node's move under injection (0.269 at tt), and
+      the loaded Q from the stage's large-signal turn at five frequencies (4.06). The model gave
+      20.6, 18.5 and 22.4%, which is 54, 74 and 43% too wide. The low edges fell within 50 MHz of
+      the transistors' at every corner, and the high edges lay 0.2 to 0.4 GHz above them.
+   3. The stage block showed that above f_free the stage's gain at the free-running swing falls
+      below one (0.83 at 10.7 GHz, tt). The ring therefore runs out of amplitude before it runs
+      out of phase, while the thesis takes I_osc as fixed whatever the swing. An amplitude
+      condition was added, so that each node keeps 1/g of its free-running swing, with g taken
+      as the gain at a quarter of the swing over the gain at full swing (1.29 at tt). The model
+      gave 16.7, 15.2 and 17.2%, which is 24, 43 and 10% too wide.
+   4. g is now taken from the swing below which the free-running mode grows again. A small probe
+      tone at f_free rides on a lock tone at 1.06 f_free, at the full and at 0.8 of the
+      free-running swing, and the probe's gain reaches one at 0.85, 0.95 and 0.80 of the swing
+      at tt, ss and ff. The model gives 15.1, 11.6 and 17.6%, which is 12.1, 9.7 and 12.5% too
+      wide, and the row is met. The high edges still lie 0.05 to 0.22 GHz above the
+      transistors'.

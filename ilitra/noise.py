@@ -134,7 +134,8 @@ def main():
     cautious = locked(OFFSET, LOCK_HALF, reference + doubler, free_flicker)
 
     for name, value in (("trim_code_chosen", code), ("f_free_ghz", f_free / 1e9), ("v_node", swing),
-                        ("noise_factor", white * loss / (4 * BOLTZMANN * kelvin)), ("q_phase_slope", q_loaded),
+                        ("loss_ohm", loss), ("noise_factor", white * loss / (4 * BOLTZMANN * kelvin)),
+                        ("q_phase_slope", q_loaded),
                         ("flicker_corner_mhz", corner / 1e6), ("lock_half_ghz", lock_half / 1e9),
                         ("pn_free_thermal_dbc", dbc(free)), ("pn_free_dbc", dbc(free_flicker)),
                         ("pn_reference_dbc", dbc(reference)), ("pn_doubler_dbc", dbc(doubler)),

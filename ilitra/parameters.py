@@ -4,6 +4,7 @@ import cmath
 import math
 import os
 import re
+from pathlib import Path
 
 import numpy as np
 from scipy import optimize
@@ -137,10 +138,15 @@ PROBE_PERIODS = 80                    # of the lock tone, so the two tones part 
 TURN_POINTS = (0.92, 0.96, 1.04, 1.08)  # of the free-running frequency, besides itself
 
 
-def run_stage(folder, code, f_hz, swing, drive, refphase, name):
+def core_parts(core):
+    """The drawn core that signoff gives, or the given core file, or the schematic core."""
+    return [f'.include "{Path(core).resolve()}"'] if core is not None else core_schematic()
+
+
+def run_stage(folder, code, f_hz, swing, drive, refphase, name, core=None):
     """n1 against its driving replica of n3, as a phasor, from one stage block run."""
     deck = block_deck("stage_block.sp", fdrive=f_hz, swing=swing, amp=drive, refphase=refphase, code=code)
-    command.run("stage block", "\n".join(command.kit_and_cells() + core_schematic() + [deck]), folder, name)
+    command.run("stage block", "\n".join(command.kit_and_cells() + core_parts(core) + [deck]), folder, name)
     out, drive_node, time = stage_columns(folder / "stage_run.txt")
     amplitude_out, phase_out = fundamental(time, out, f_hz)
     amplitude_in, phase_in = fundamental(time, drive_node, f_hz)
@@ -155,13 +161,13 @@ def stage_columns(path):
         raise waveform.MeasureError(f"{path}: no column {missing}") from None
 
 
-def run_probe_gain(folder, code, f_free, swing, share):
+def run_probe_gain(folder, code, f_free, swing, share, core=None):
     """Gain of stage 1 for a small tone at f_free while it carries share of the free-running swing
     at LOCK_SIDE f_free, the side where the amplitude runs out."""
     f_lock = LOCK_SIDE * f_free
     deck = block_deck("stage_block.sp", fdrive=f_lock, swing=share * swing, amp=0, refphase=0, code=code,
                       probe=PROBE * swing, fprobe=f_free, t2=PROBE_PERIODS / f_lock)
-    command.run("stage block", "\n".join(command.kit_and_cells() + core_schematic() + [deck]), folder,
+    command.run("stage block", "\n".join(command.kit_and_cells() + core_parts(core) + [deck]), folder,
                 f"stage_probe_{share:g}")
     out, drive_node, time = stage_columns(folder / "stage_run.txt")
     return tones(time, out, [f_lock, f_free])[1][0] / tones(time, drive_node, [f_lock, f_free])[1][0]
@@ -218,18 +224,18 @@ def turn_fit(frequencies, turns_deg):
             "fit_rms_deg": math.degrees(float(np.sqrt(np.mean(fit.fun ** 2))))}
 
 
-def run_stage_figures(folder, code, f_free, swing):
-    idle = run_stage(folder, code, f_free, swing, 0, 0, "stage_idle")
-    injected = [run_stage(folder, code, f_free, swing, NOMINAL_DRIVE, phase, f"stage_{phase}")
+def run_stage_figures(folder, code, f_free, swing, core=None, drive=NOMINAL_DRIVE):
+    idle = run_stage(folder, code, f_free, swing, 0, 0, "stage_idle", core)
+    injected = [run_stage(folder, code, f_free, swing, drive, phase, f"stage_{phase}", core)
                 for phase in INJECTION_PHASES]
     figures = stage_figures(idle, injected)
-    gains = [abs(run_probe_gain(folder, code, f_free, swing, share)) for share in PROBE_SHARES]
+    gains = [abs(run_probe_gain(folder, code, f_free, swing, share, core)) for share in PROBE_SHARES]
     figures["probe_gains"] = gains
     figures["holding_share"] = holding_share(PROBE_SHARES, gains)
     figures["gain_margin"] = 1 / figures["holding_share"]
     points = {f_free: idle}
     for share in TURN_POINTS:
-        points[share * f_free] = run_stage(folder, code, share * f_free, swing, 0, 0, f"stage_turn_{share:g}")
+        points[share * f_free] = run_stage(folder, code, share * f_free, swing, 0, 0, f"stage_turn_{share:g}", core)
     frequencies = sorted(points)
     figures.update(turn_fit(frequencies, [math.degrees(cmath.phase(points[f])) % 360 for f in frequencies]))
     return figures

@@ -12,7 +12,9 @@ import os
 import re
 from pathlib import Path
 
-from ilitra import command, edges, fingers, trim
+from dataclasses import replace
+
+from ilitra import command, edges, fingers, lockrange, model, parameters, trim
 
 NOMINAL = 0.25
 SINGLE_DRIVES = (0.25, 0.3, 0.35, 0.4, 0.5, 0.6)
@@ -232,7 +234,7 @@ def write_cores(folder):
 
 def three_phase(folder, core, drive, baseline):
     """Trim search, then the lock edges at drive; with baseline, at the nominal drive as well."""
-    steps = [command.control("trim_search.inc"), f"alterparam amp = {drive:.6g}",
+    steps = [command.control("trim_search.inc"), lockrange.FREE_RUN, f"alterparam amp = {drive:.6g}",
              "set edge_state = multi_state.json", command.control("lock_edges.inc")]
     if baseline:
         steps += [f"alterparam amp = {NOMINAL}", "set edge_state = nominal_state.json", command.control("lock_edges.inc")]
@@ -279,10 +281,25 @@ def measure():
         "range_multi_pct": multi["range_pct"], "range_single_pct": lone["range_pct"],
         "range_ratio": multi["range_pct"] / lone["range_pct"],
     })
+    figures.update(model_ratios(folder, cores["three"], code, f_free, figures["drive_multi_v"]))
     if baseline:
         band = edges.figures(edges.load(folder / "nominal_state.json"))
         figures.update({"f_low_nominal_ghz": band["f_low_ghz"], "f_high_nominal_ghz": band["f_high_ghz"],
                         "range_nominal_pct": band["range_pct"]})
+    return figures
+
+
+def model_ratios(folder, core, code, f_free, drive):
+    """The model's three-phase range over its single-phase range, with the whole injection at one
+    node at equal current (3 r) and at equal power (sqrt(3) r), from stage runs of the wired core."""
+    swing = parameters.node_amplitude(folder / "free_run.txt", f_free)
+    stage = parameters.run_stage_figures(folder, code, f_free, swing, core=core, drive=drive)
+    three = parameters.ring_stages(stage)
+    figures = {"model_injection_ratio": stage["ratio"], "model_range_multi_pct": model.range_pct(model.lock_band(three))}
+    for name, share in (("current", 3.0), ("power", math.sqrt(3))):
+        single = [replace(three[0], ratio=share * stage["ratio"]), replace(three[1], ratio=0.0), replace(three[2], ratio=0.0)]
+        figures[f"model_range_single_{name}_pct"] = model.range_pct(model.lock_band(single))
+        figures[f"model_ratio_equal_{name}"] = figures["model_range_multi_pct"] / figures[f"model_range_single_{name}_pct"]
     return figures
 
 

@@ -1,0 +1,500 @@
+"""doc/datasheet.rst and its plots, from a sign-off run's spec folder and the model."""
+
+import csv
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from ilitra import model, noise, waveform
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff/ilitra.limits.toml"
+CORNERS = ("tt", "ss", "ff")
+TARGET = (9.7, 10.3)
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.M)
+
+PINS = [
+    ("ref0_p/n, ref120_p/n, ref240_p/n", "input",
+     "4.85 to 5.15 GHz differential reference through 50 ohm, 0.9 V common mode, 250 mV a side; "
+     "ref120 lags ref0 by 120 degrees and ref240 by 240"),
+    ("trim0, trim1, trim2", "input", "static trim code k = 4 trim2 + 2 trim1 + trim0; a higher code lowers the "
+     "free-running frequency by about 1.85% a step"),
+    ("clk0_p/n, clk120_p/n, clk240_p/n", "output", "9.7 to 10.3 GHz CML clocks; clk120 lags clk0 by 120 degrees "
+     "and clk240 by 240"),
+    ("vdd, vss", "supply", "1.08 to 1.32 V"),
+]
+
+
+class RunError(ValueError):
+    """The sign-off run lacks a file, a row or a figure that the datasheet needs."""
+
+
+def read_rows(path):
+    """Rows of spec/values.csv as dicts, with the value as a float."""
+    try:
+        with open(path, newline="") as stream:
+            rows = list(csv.DictReader(stream))
+    except OSError as error:
+        raise RunError(f"{path}: {error}") from None
+    if not rows or set(rows[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise RunError(f"{path}: not a values table")
+    for row in rows:
+        try:
+            row["value"] = float(row["value"])
+        except (TypeError, ValueError):
+            raise RunError(f"{path}: row {row['row']} at {row['where']} has no number") from None
+    return rows
+
+
+def printed(folder):
+    """Every "name = value" figure that the logs of one run folder print, the last one winning."""
+    figures = {}
+    logs = sorted(Path(folder).glob("*.log"))
+    if not logs:
+        raise RunError(f"{folder}: no logs")
+    for log in logs:
+        for name, value in FIGURE.findall(log.read_text(errors="replace")):
+            figures[name] = float(value)
+    return figures
+
+
+def bench_runs(spec, bench):
+    """{where: figures} for every run folder of a bench."""
+    base = Path(spec) / bench
+    if not base.is_dir():
+        raise RunError(f"{base}: the sign-off run has no {bench} bench")
+    return {folder.name: printed(folder) for folder in sorted(base.iterdir()) if folder.is_dir()}
+
+
+def corner_of(where):
+    for corner in CORNERS:
+        if where == corner or where.startswith(f"{corner}_") or where.startswith(f"{corner} "):
+            return corner
+    raise RunError(f"no corner in {where!r}")
+
+
+def need(figures, name, where):
+    if name not in figures:
+        raise RunError(f"{where} printed no {name}")
+    return figures[name]
+
+
+def worst(rows, name, pick=max):
+    values = [row["value"] for row in rows if row["row"] == name]
+    if not values:
+        raise RunError(f"no row {name} in the run")
+    return pick(values)
+
+
+def cells(rows, name, digits):
+    """The worst (largest) value of a row at each corner, blank where the row does not run."""
+    out = []
+    for corner in CORNERS:
+        found = [row["value"] for row in rows if row["row"] == name and corner_of(row["where"]) == corner]
+        out.append(fmt(max(found), digits) if found else "")
+    return out
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    return ", ".join(parts)
+
+
+def status(spec, value):
+    ok = spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)
+    return ("met" if ok else "missed") + (" (stretch)" if spec.get("stretch") else "")
+
+
+def source(name):
+    if name in ("model_agreement", "noise"):
+        return "model, from block runs of the extracted core"
+    if name == "stretch_single_phase":
+        return "schematic with estimated wire loads"
+    return "extracted core, schematic periphery"
+
+
+def table(header, lines):
+    """An RST list-table."""
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for line in [header, *lines]:
+        out.append(f"   * - {line[0]}")
+        out += [f"     - {cell}" for cell in line[1:]]
+    return "\n".join(out)
+
+
+def fmt(value, digits=4):
+    return f"{value:.{digits}g}"
+
+
+def lock_plot(path, lockrange):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5.5, 2.4), dpi=100)
+    axes.axvspan(*TARGET, color="0.85", label="9.7 to 10.3 GHz")
+    for index, corner in enumerate(CORNERS):
+        figures = lockrange[corner]
+        axes.plot([figures["f_low_ghz"], figures["f_high_ghz"]], [index + 0.12] * 2, lw=6, color="C0",
+                  label="transistors (extracted)" if index == 0 else None)
+        axes.plot([figures["model_f_low_ghz"], figures["model_f_high_ghz"]], [index - 0.12] * 2, lw=6, color="C1",
+                  label="model" if index == 0 else None)
+    axes.set_yticks(range(len(CORNERS)), CORNERS)
+    axes.set_xlabel("output frequency (GHz)")
+    axes.set_ylim(-0.6, len(CORNERS) - 0.4)
+    axes.legend(fontsize=7, loc="upper right", ncol=3, frameon=False, bbox_to_anchor=(1, 1.22))
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def trim_plot(path, trim):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(4.5, 2.8), dpi=100)
+    for corner in CORNERS:
+        codes = range(8)
+        axes.plot(codes, [need(trim[corner], f"f_code{code}_ghz", f"trim {corner}") for code in codes], "o-",
+                  ms=3, label=corner)
+    axes.axhline(9.85, color="0.5", lw=0.8, ls="--")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("free-running (GHz)")
+    axes.legend(fontsize=7, frameon=False)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def phase_track(run_file, fin):
+    """(time in ns, clk0 phase against the doubled reference in degrees, unwrapped) per reference period."""
+    columns = waveform.read(run_file)
+    time = columns["time"]
+    signals = {clock: waveform.differential(columns, clock) for clock in waveform.CLOCKS}
+    edges = {clock: waveform.crossings(time, signals[clock]) for clock in waveform.CLOCKS}
+    periods = waveform.reference_periods(time, signals, edges, fin)
+    starts = np.array([period[0] for period in periods])
+    phases = np.unwrap(np.radians([period[1] for period in periods]))
+    return starts * 1e9, np.degrees(phases - phases[-1])
+
+
+def settle_plot(path, startup_files, relock_files):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(6.5, 2.6), dpi=100)
+    for corner, run_file in startup_files.items():
+        time, phase = phase_track(run_file, 5e9)
+        left.plot(time, phase, lw=1, label=corner)
+    left.set_ylim(-200, 200)
+    left.set_xlabel("time from supply ramp (ns)")
+    left.set_ylabel("clk0 phase from final (deg)")
+    left.set_title("start-up", fontsize=8)
+    for label, (run_file, fin, step) in relock_files.items():
+        time, phase = phase_track(run_file, fin)
+        right.plot(time - step, phase, lw=1, label=label)
+    right.set_xlim(-2, 15)
+    right.set_ylim(-40, 40)
+    right.axhspan(-2, 2, color="0.85")
+    right.set_xlabel("time from phase step (ns)")
+    right.set_title("relock", fontsize=8)
+    for axes in (left, right):
+        axes.legend(fontsize=6, frameon=False)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def mismatch_plot(path, values):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(4.5, 2.4), dpi=100)
+    axes.hist(values, bins=np.arange(0, max(3.2, max(values) + 0.2), 0.1), color="C0")
+    axes.axvline(3, color="C3", lw=1)
+    axes.set_xlabel("adjacent-phase error (deg)")
+    axes.set_ylabel("runs")
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def noise_curves(figures, temperature_k):
+    """Offsets (Hz) and the free-running, reference and locked estimates (dBc/Hz)."""
+    offsets = np.logspace(4, 9, 101)
+    free = np.array([noise.leeson(figures["f_free_ghz"] * 1e9, offset, figures["q_phase_slope"],
+                                  4 * noise.BOLTZMANN * temperature_k * figures["noise_factor"] / figures["loss_ohm"],
+                                  figures["loss_ohm"], figures["v_node"], temperature_k,
+                                  corner_hz=figures["flicker_corner_mhz"] * 1e6) for offset in offsets])
+    reference = 10 ** (figures["pn_reference_dbc"] / 10) * (noise.OFFSET / offsets) ** 2
+    injected = reference + 10 ** (figures["pn_doubler_dbc"] / 10)
+    out = np.array([noise.locked(offset, figures["lock_half_ghz"] * 1e9, inj, fr)
+                    for offset, inj, fr in zip(offsets, injected, free)])
+    return offsets, 10 * np.log10(free), 10 * np.log10(reference), 10 * np.log10(out)
+
+
+def noise_plot(path, figures, temperature_k):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    offsets, free, reference, out = noise_curves(figures, temperature_k)
+    figure, axes = pyplot.subplots(figsize=(4.5, 2.8), dpi=100)
+    axes.semilogx(offsets, free, label="free-running (Leeson, with flicker)")
+    axes.semilogx(offsets, reference, "--", label="reference + 6 dB")
+    axes.semilogx(offsets, out, label="locked output")
+    axes.axvline(noise.OFFSET, color="0.6", lw=0.8)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("dBc/Hz")
+    axes.set_ylim(-170, -20)
+    axes.legend(fontsize=6, frameon=False)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def sensitivities(figures):
+    """The model's adjacent-phase error for a unit of each stage mismatch, at the tt stage."""
+    stage = model.Stage(figures["f0_tank_ghz"] * 1e9, figures["q_loaded"], figures["injection_ratio"],
+                        excess_rad=math.radians(figures["excess_deg"]), gain_margin=figures["gain_margin"])
+    nominal = [stage] * model.STAGES
+    f_hz = 10e9
+    cases = {
+        "tank resonance of one stage, +1%": [model.Stage(stage.f0_hz * 1.01, stage.q, stage.ratio,
+                                                         excess_rad=stage.excess_rad,
+                                                         gain_margin=stage.gain_margin), stage, stage],
+        "injection of one stage, +10% in amplitude": [model.Stage(stage.f0_hz, stage.q, stage.ratio * 1.1,
+                                                                  excess_rad=stage.excess_rad,
+                                                                  gain_margin=stage.gain_margin), stage, stage],
+        "injection of one stage, +1 degree in phase": [model.Stage(stage.f0_hz, stage.q, stage.ratio, inj_deg=1.0,
+                                                                   excess_rad=stage.excess_rad,
+                                                                   gain_margin=stage.gain_margin), stage, stage],
+        "excess phase of one stage, +1 degree": [model.Stage(stage.f0_hz, stage.q, stage.ratio,
+                                                             excess_rad=stage.excess_rad + math.radians(1),
+                                                             gain_margin=stage.gain_margin), stage, stage],
+    }
+    base = np.max(np.abs(model.phase_errors_deg(nominal, f_hz)))
+    return {name: float(np.max(np.abs(model.phase_errors_deg(stages, f_hz)))) - base
+            for name, stages in cases.items()}
+
+
+def generate(spec, out, commit):
+    spec = Path(spec)
+    rows = read_rows(spec / "values.csv")
+    limits = tomllib.loads(LIMITS.read_text())
+    specs = {entry["name"]: entry for entry in limits["spec"]}
+    corners = {entry["name"]: entry for entry in limits["corner"]}
+
+    def by_corner(bench):
+        runs = bench_runs(spec, bench)
+        return {corner_of(where): figures for where, figures in runs.items()}
+
+    lockrange = by_corner("lockrange")
+    trim = by_corner("trim")
+    noise_runs = by_corner("noise")
+    single = by_corner("single_phase")
+    for corner in CORNERS:
+        for bench, runs in (("lockrange", lockrange), ("trim", trim), ("noise", noise_runs)):
+            if corner not in runs:
+                raise RunError(f"no {bench} run at {corner}")
+
+    plots = out.parent
+    lock_plot(plots / "lock_band.png", lockrange)
+    trim_plot(plots / "trim.png", trim)
+    noise_plot(plots / "phase_noise.png", noise_runs["tt"], 300.15)
+    yield_values = [row["value"] for row in rows if row["row"] == "yield_phase"]
+    if not yield_values:
+        raise RunError("no yield_phase rows in the run")
+    mismatch_plot(plots / "mismatch.png", yield_values)
+    startup_files = {corner_of(folder.name): folder / "startup_run.txt"
+                     for folder in sorted((spec / "startup").iterdir()) if folder.is_dir()}
+    relock_files = {}
+    for folder in sorted((spec / "relock").iterdir()):
+        if folder.is_dir():
+            fin = float(re.search(r"fin_([0-9.e+]+)", folder.name).group(1))
+            step = float((folder / "relock_step.txt").read_text().split()[0])
+            relock_files[f"{corner_of(folder.name)} {2 * fin / 1e9:.1f} GHz"] = (folder / "relock_run.txt", fin, step)
+    settle_plot(plots / "settling.png", startup_files, relock_files)
+
+    band = {corner: (lockrange[corner]["f_low_ghz"], lockrange[corner]["f_high_ghz"]) for corner in CORNERS}
+    text = [
+        "..",
+        "   Generated by `make datasheet` (ilitra/datasheet.py) from the sign-off run in",
+        f"   {spec.relative_to(ROOT) if spec.is_relative_to(ROOT) else spec} (values.csv and the bench logs)",
+        f"   at commit {commit}, and from ilitra/model.py. Edit the generator, not this file.",
+        "",
+        "Ilitra datasheet",
+        "================",
+        "",
+        "Ilitra is a 10 GHz three-phase injection-locked LC ring oscillator on IHP SG13G2. A three-phase",
+        "5 GHz reference drives three push-push doublers, whose 10 GHz drain currents lock a three-stage",
+        "LC ring at 0, 120 and 240 degrees, and three CML buffers deliver the phases. A 3-bit code trims",
+        "the free-running frequency once per corner.",
+        "",
+        "Every transistor figure below comes from `signoff run signoff/ilitra.toml`, which simulates the",
+        "extracted core (ring, doublers, trim banks) with the bias, trim decoder, buffers and inductors",
+        "as schematics. Model figures come from ilitra/model.py with parameters from block runs of the",
+        "extracted core at the same corner. Noise is an estimate from .noise at the blocks' operating",
+        "points, because ngspice has no periodic noise analysis.",
+        "",
+        table(["Figure", *CORNERS, "Source"], [
+            ["Locked band (GHz)", *[f"{band[c][0]:.3f} to {band[c][1]:.3f}" for c in CORNERS], "lockrange"],
+            ["Model band (GHz)", *[f"{lockrange[c]['model_f_low_ghz']:.3f} to {lockrange[c]['model_f_high_ghz']:.3f}"
+                                   for c in CORNERS], "lockrange, model"],
+            ["Adjacent-phase error, worst (deg)", *cells(rows, "phase_error", 3), "lock"],
+            ["In-lock phase noise at 1 MHz (dBc/Hz)", *[fmt(noise_runs[c]["pn_out_dbc"], 4) for c in CORNERS],
+             "noise, estimate"],
+            ["Start-up (ns)", *cells(rows, "startup", 3), "startup"],
+            ["Relock, worst (ns)", *cells(rows, "relock", 3), "relock"],
+            ["Power at 10 GHz (mW)", *cells(rows, "power", 3), "lock"],
+        ]),
+        "",
+        "Pins",
+        "----",
+        "",
+        table(["Pin", "Direction", "Description"], [list(pin) for pin in PINS]),
+        "",
+        "Operating conditions",
+        "--------------------",
+        "",
+        "Every row is held at three corners. Resistor, capacitor and HBT corners follow the process.",
+        "",
+        table(["Corner", "Process", "Supply (V)", "Temperature (C)", "Resistors and capacitors"],
+              [[name, entry["process"], f"{entry['vdd']:g}", f"{entry['temp']:g}", entry.get("res", "typical")]
+               for name, entry in corners.items()]),
+        "",
+        "Rows",
+        "----",
+        "",
+        "Each row of the specification at each corner and operating point of the run.",
+        "",
+        table(["Row", "Where", "Value", "Unit", "Limit", "Status", "Source"],
+              [[row["row"], row["where"], fmt(row["value"], 5), row["unit"], limit_text(specs.get(row["row"], {})),
+                status(specs.get(row["row"], {}), row["value"]), source(row["row"])] for row in rows]),
+        "",
+        "Model and block parameters",
+        "--------------------------",
+        "",
+        "The lockrange bench measures the stage of the extracted core in block runs at each corner: its",
+        "large-signal turn at five frequencies (giving the tank's resonance, loaded Q and excess phase),",
+        "the node's move under injection (the injection ratio), and the swing below which a probe",
+        "tone at the free-running frequency grows again (the gain margin).",
+        "",
+        table(["Figure", *CORNERS], [
+            [label, *[fmt(lockrange[c][key], 4) for c in CORNERS]] for label, key in (
+                ("trim code", "trim_code_chosen"), ("free-running frequency (GHz)", "f_free_ghz"),
+                ("node swing (V)", "v_node"), ("tank resonance (GHz)", "f0_tank_ghz"),
+                ("loaded Q", "q_loaded"), ("excess phase (deg)", "excess_deg"),
+                ("injection ratio I_inj / I_osc", "injection_ratio"), ("I_inj (mA)", "i_inj_ma"),
+                ("I_osc (mA)", "i_osc_ma"), ("gain margin", "gain_margin"),
+                ("model range (%)", "model_range_pct"), ("model range, thesis equations alone (%)",
+                                                         "model_hard_range_pct"),
+                ("transistors' range (%)", "range_pct"), ("model against transistors (%)", "model_error_pct"))]),
+        "",
+        ".. image:: lock_band.png",
+        "",
+        "Phase-noise estimate",
+        "--------------------",
+        "",
+        "The free-running noise is Leeson's equation with the tank node's noise current from .noise,",
+        "and its 1/f^3 corner is the flicker corner of that current, as if all of it were",
+        "upconverted. The reference is -105 dBc/Hz at 1 MHz from 5 GHz, raised by 6 dB.",
+        "",
+        table(["Figure", *CORNERS], [
+            [label, *[fmt(noise_runs[c][key], 4) for c in CORNERS]] for label, key in (
+                ("noise factor", "noise_factor"), ("phase-slope Q", "q_phase_slope"),
+                ("flicker corner (MHz)", "flicker_corner_mhz"), ("model half lock range (GHz)", "lock_half_ghz"),
+                ("free-running at 1 MHz (dBc/Hz)", "pn_free_dbc"),
+                ("free-running, thermal noise only (dBc/Hz)", "pn_free_thermal_dbc"),
+                ("doublers' own noise (dBc/Hz)", "pn_doubler_dbc"), ("locked output (dBc/Hz)", "pn_out_dbc"),
+                ("excess over reference + 6 dB (dB)", "excess_db"),
+                ("excess at a 0.3 GHz half range (dB)", "excess_least_band_db"))]),
+        "",
+        ".. image:: phase_noise.png",
+        "",
+    ]
+    text += error_budget(rows, lockrange, single)
+    text += [
+        "Curves",
+        "------",
+        "",
+        "Trim curve per corner (trim bench, extracted core), with f_trim dashed.",
+        "",
+        ".. image:: trim.png",
+        "",
+        "Start-up from the supply ramp and relock after a 180-degree reference step (startup and",
+        "relock benches, extracted core). The shaded band is the 2 degree settling window.",
+        "",
+        ".. image:: settling.png",
+        "",
+        "Adjacent-phase error over the mismatch runs (rows yield_phase, 20 samples at 9.75 and",
+        "10.25 GHz, ss).",
+        "",
+        ".. image:: mismatch.png",
+        "",
+        "Drawn core (layout/ilitra_core.py).",
+        "",
+        ".. image:: ilitra_core.png",
+        "",
+    ]
+    out.write_text("\n".join(text))
+
+
+def error_budget(rows, lockrange, single):
+    lines = ["Error budget", "------------", "",
+             "Lock-range margin is each band edge's distance beyond 9.7 and 10.3 GHz. The trim residual is",
+             "the chosen code's free-running frequency against f_trim, which moves the band with it.",
+             ""]
+    budget = []
+    for corner in CORNERS:
+        figures = lockrange[corner]
+        low, high = figures["f_low_ghz"], figures["f_high_ghz"]
+        budget.append([corner, f"{(TARGET[0] - low) / TARGET[0] * 100:.2f}", f"{(high - TARGET[1]) / TARGET[1] * 100:.2f}",
+                       f"{figures['residual_pct']:.2f}", f"{figures['model_error_pct']:.1f}"])
+    lines += [table(["Corner", "Low-edge margin (%)", "High-edge margin (%)", "Trim residual (%)",
+                     "Model against transistors (%)"], budget), ""]
+    tt_single = single.get("tt", {})
+    if "range_multi_pct" in tt_single:
+        lines += ["Extraction: at tt the schematic with estimated wire loads (single_phase bench) locks over",
+                  f"{tt_single['range_multi_pct']:.2f}% at its reduced drive, against the extracted core's "
+                  f"{lockrange['tt']['range_pct']:.2f}% at the nominal drive.", ""]
+    yield_lock = [row["value"] for row in rows if row["row"] == "yield_lock"]
+    lines += [f"Mismatch: {int(sum(yield_lock))} of {len(yield_lock)} mismatch runs at ss hold lock at 9.75 and "
+              "10.25 GHz (rows yield_lock).", ""]
+    phase = {corner: max(row["value"] for row in rows if row["row"] == "phase_error" and corner_of(row["where"]) == corner)
+             for corner in CORNERS}
+    lines += ["Adjacent-phase error: the corner runs without mismatch give at most "
+              f"{max(phase.values()):.2f} degrees, and the mismatch runs at most "
+              f"{worst(rows, 'yield_phase'):.2f} degrees. The mismatch runs vary every device at once, so they",
+              "give the total and not each block's share. The model's sensitivities below, at the tt stage",
+              "and 10 GHz, give each stage mismatch's share per unit.", ""]
+    lines += [table(["Stage mismatch", "Adjacent-phase error (deg)"],
+                    [[name, f"{value:.3f}"] for name, value in sensitivities(lockrange["tt"]).items()]), ""]
+    return lines
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m ilitra.datasheet SPEC_FOLDER OUTPUT_RST")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    try:
+        generate(Path(argv[0]).resolve(), Path(argv[1]).resolve(), commit)
+    except (RunError, waveform.MeasureError, KeyError) as error:
+        raise SystemExit(f"datasheet: {error}") from None
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
