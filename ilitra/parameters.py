@@ -122,11 +122,23 @@ def core_schematic():
 def run_doubler(folder, drive, swing, name):
     """2f current (mA) of one doubler into a ring node that swings by swing volts."""
     deck = block_deck("doubler_block.sp", amp=drive, swing=swing)
-    log = command.run("doubler block", "\n".join([*command.kit_and_cells(), deck]), folder, name)
-    found = re.findall(r"(?m)^i2f_ma = (\S+)", log)
-    if not found:
-        raise RuntimeError(f"the doubler block run {name} printed no i2f_ma")
-    return float(found[-1])
+    return block_figures(command.run("doubler block", "\n".join([*command.kit_and_cells(), deck]), folder, name))["i2f_ma"]
+
+
+def block_figures(log):
+    """i2f_ma and idc_ma of a doubler block run's log."""
+    found = {}
+    for name in ("i2f_ma", "idc_ma"):
+        values = re.findall(rf"(?m)^{name} = (\S+)", log)
+        if not values:
+            raise RuntimeError(f"the doubler block run printed no {name}")
+        try:
+            found[name] = float(values[-1])
+        except ValueError:
+            raise RuntimeError(f"garbled {name} in the doubler block run: {values[-1]!r}") from None
+        if not math.isfinite(found[name]) or found[name] <= 0:
+            raise RuntimeError(f"{name} of the doubler block run is {values[-1]}")
+    return found
 
 
 INJECTION_PHASES = (0, 45, 90, 135)   # ref0 phases, so the 2f current turns through 0 to 270 degrees

@@ -67,7 +67,7 @@ def subcircuit(netlist, name):
 def renamed(block, new):
     old = block.split()[1]
     block = re.sub(rf"(?im)^(\.subckt\s+){re.escape(old)}\b", rf"\g<1>{new}", block)
-    return re.sub(rf"(?im)^(\.ends)\b.*$", rf"\g<1> {new}", block)
+    return re.sub(r"(?im)^(\.ends)\b.*$", rf"\g<1> {new}", block)
 
 
 def with_loads(block, loads, prefix):
@@ -129,22 +129,6 @@ def core_copy(schematic, doubler_a):
     return core
 
 
-def block_figures(log):
-    """i2f_ma and idc_ma of a doubler block run's log."""
-    found = {}
-    for name in ("i2f_ma", "idc_ma"):
-        values = re.findall(rf"(?m)^{name} = (\S+)", log)
-        if not values:
-            raise RuntimeError(f"the doubler block run printed no {name}")
-        try:
-            found[name] = float(values[-1])
-        except ValueError:
-            raise RuntimeError(f"garbled {name} in the doubler block run: {values[-1]!r}") from None
-        if not math.isfinite(found[name]) or found[name] <= 0:
-            raise RuntimeError(f"{name} of the doubler block run is {values[-1]}")
-    return found
-
-
 def drive_for(current_of, target, drives, tolerance=TOLERANCE, refinements=REFINEMENTS):
     """The drive at which current_of(drive) meets target, and the current there.
 
@@ -188,7 +172,7 @@ def doubler_run(folder, cells, cell, drive):
         raise RuntimeError("benches/doubler_block.sp has no doubler instance xdut")
     bench = re.sub(r"(?im)^\.end\s*$", "", bench)
     body = "\n".join([*command.kit_and_cells(), cells, bench])
-    return block_figures(command.run("doubler block", body, folder, f"{cell}_{drive:.4g}"))
+    return parameters.block_figures(command.run("doubler block", body, folder, f"{cell}_{drive:.4g}"))
 
 
 def equal_drives(nominal, single):

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from conftest import CASES
-from ilitra import single_phase
+from ilitra import parameters, single_phase
 
 CELLS = """\
 .subckt ring n1 n2 n3 vb vtail vss
@@ -96,7 +96,7 @@ def test_core_copy_puts_the_variant_on_n1_alone():
 
 
 def test_block_figures_of_a_run_log():
-    figures = single_phase.block_figures((CASES / "doubler_block.log").read_text())
+    figures = parameters.block_figures((CASES / "doubler_block.log").read_text())
     assert figures == {"i2f_ma": pytest.approx(0.818101), "idc_ma": pytest.approx(1.59584)}
 
 
@@ -108,7 +108,7 @@ def test_block_figures_of_a_run_log():
 ])
 def test_missing_or_garbled_block_figures_fail(log):
     with pytest.raises(RuntimeError):
-        single_phase.block_figures(log)
+        parameters.block_figures(log)
 
 
 def saturating(top, scale):
