@@ -110,8 +110,16 @@ injections then lock at the trim code that the three-phase trim search chose.
 | range (%) | 11.29 | 13.10 |
 
 range_ratio is 0.862: at equal current, single-phase injection locks over a wider band than
-three-phase injection on this circuit, and the stretch row is missed. The closed-form ratio at
-equal current and at equal power is left to the model.
+three-phase injection on this circuit, and the stretch row is missed. The bench also runs the
+model (see Model) on stage block runs of the wired three-phase core at the lowered drive
+(injection ratio 0.212), and with the whole injection on n1 at three times that ratio (equal
+current) or at the square root of three times it (equal power). The model's ranges are 12.56%
+three-phase, 9.75% single-phase at equal current and 7.45% at equal power, so its ratios are
+1.29 and 1.69 (run build/sp_tt, `signoff sim`). The model is within 11% of the transistors'
+three-phase range, but it puts the single-phase range 26% below the transistors' instead of
+above it. In the model the two stages without injection must keep 1/g of their free-running
+swing, and that condition sets the single-phase high edge near the free-running frequency,
+while the transistors stay locked up to 10.675 GHz.
 
 The same bench with `--at baseline=1` also searches the three-phase band at the nominal drive,
 which holds the wired schematic against the extracted core (run build/sp2, whose other figures
@@ -202,6 +210,82 @@ figure, and neither a cycle slip nor a free-running ring passes. The startup ben
 t_settle_ns, the same run's 2 degree settling from power-up, as information. Settling after a
 reference phase step (relock) is the last time after the step at which the clk0 phase,
 averaged over one reference period, lies more than 2 degrees from its final value.
+
+## Model
+
+ilitra/model.py computes the lock band and the adjacent-phase error of the three-stage ring
+from the equations of "Silicon-Based Terahertz Signal Generation with Multi-Phase Sub-Harmonic
+Injection Locking Technique" (T. Chi, Georgia Institute of Technology, 2016), Chapter 2. Each
+stage turns the phase of the node before it by pi + beta + arg Z(w) + arg(1 + r e^(j psi)),
+with Z the tank impedance of eq. (2), beta the stage's excess phase and r = I_inj / I_osc. The
+ring locks at w where a stable set of node phases closes the loop. With equal stages this is
+eqs. (7) to (11), and with two injections at zero it is the single-phase band of eq. (12).
+Tank, injection and excess-phase mismatch of any stage give the adjacent-phase error.
+
+The thesis holds the drain current at I_osc whatever the gate swing. The ring's stages limit
+softly, and above the free-running frequency their gain at full swing falls below one, so the
+band's high edge is set by amplitude before phase. The model therefore also requires every
+node to keep 1/g of its free-running swing, where g (gain_margin) is measured as the swing
+below which a small tone at the free-running frequency grows again. An infinite g gives the
+thesis' equations.
+
+The lockrange bench takes the parameters at each corner from block runs of the extracted core
+at the trim code it chose. The tank block (benches/tank_block.sp) is an ac run of node n1 with
+the ring opened at n3. The stage block (benches/stage_block.sp) drives g1 from a replica of n3
+at the free-running swing and frequency and measures n1:
+- the stage's large-signal turn at 0.92 to 1.08 times the free-running frequency, fitted by
+  eq. (2) for the tank's resonance, loaded Q and beta;
+- the node's move under injection at four phases a quarter turn apart, whose mean over the
+  idle swing is r;
+- the gain of a 5% probe tone at the free-running frequency riding on a lock tone at 1.06 times
+  it, at the full and at 0.8 of the free-running swing, which gives g.
+
+The doubler block gives I_inj at the node's swing, and I_osc = I_inj / r. lockrange prints
+model_range_pct and model_error_pct (row model_agreement), injection_ratio, q_loaded,
+gain_margin and the model's band, and model_hard_range_pct, the thesis' band with the same
+parameters. The tests in tests/test_model.py hold the model to eqs. (6), (7) to (10) and (12),
+to Adler's band for a weak single injection, and to hand-calculated phase errors for a tank
+mismatch.
+
+| Figure (lockrange, extracted core) | tt | ss | ff |
+|---|---|---|---|
+| loaded Q, tank resonance (GHz) | 4.06, 8.40 | 4.45, 8.48 | 3.71, 8.24 |
+| injection ratio, gain margin | 0.269, 1.18 | 0.266, 1.06 | 0.255, 1.25 |
+| model band (GHz) | 9.314 to 10.833 | 9.314 to 10.466 | 9.294 to 11.086 |
+| transistors' band (GHz) | 9.3625 to 10.7125 | 9.3625 to 10.4125 | 9.2875 to 10.8625 |
+| model range, and with the thesis' equations alone (%) | 15.08, 20.65 | 11.65, 18.46 | 17.58, 22.39 |
+| model against transistors (%) | +12.1 | +9.7 | +12.5 |
+
+The thesis' equations alone put the band 43 to 74% too wide, and the low edges agree within
+50 MHz either way (doc/failures.rst, Model).
+
+## Phase-noise estimate
+
+The noise bench (ilitra/noise.py) estimates the in-lock phase noise at 1 MHz from .noise runs,
+because ngspice has no periodic noise analysis and its devices are silent in transient. Every
+noise figure is therefore an estimate. After the trim search and a free-running run of the IP,
+it runs .noise on the tank block at the chosen code (the noise current at n1 referred to a test
+source there) and on the doubler block (the output noise current into its node). Leeson's
+equation gives the free-running noise from the noise factor of the tank's loss, the power in
+the three tanks and the phase-slope Q at the free-running frequency. Its 1/f^3 corner is taken
+as the flicker corner of the node's whole noise current, as if all of it were upconverted, so
+the estimate errs high. The lock passes the reference (-105 dBc/Hz at 1 MHz from 5 GHz, raised
+by 6 dB) and the doublers' own noise, and suppresses the free-running noise as a first-order
+low-pass whose corner is the model's half lock range. The default solver is kept, because KLU
+breaks .noise. A .noise run of two rppd resistors in a divider gave 6.58 nV/rtHz against the
+6.56 nV/rtHz of 4kTR, so the kit's poly resistors make noise in .noise.
+
+| Figure (noise, estimate from .noise, extracted core) | tt | ss | ff |
+|---|---|---|---|
+| noise factor, phase-slope Q | 6.9, 1.43 | 5.9, 1.53 | 8.4, 1.17 |
+| free-running at 1 MHz, thermal only (dBc/Hz) | -91.8 | -93.0 | -88.5 |
+| free-running at 1 MHz, with flicker (dBc/Hz) | -53.7 | -55.3 | -49.8 |
+| locked output at 1 MHz (dBc/Hz) | -98.78 | -98.68 | -98.55 |
+| excess over -98.98 dBc/Hz (dB), row noise | 0.20 | 0.30 | 0.42 |
+| excess at a 0.3 GHz half range (dB) | 1.39 | 1.00 | 2.82 |
+
+The last line takes the least tracking bandwidth that the lock rows allow (9.7 to 10.3 GHz at
+every corner) in place of the model's, and is printed for information.
 
 ## Layout
 
