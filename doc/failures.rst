@@ -329,9 +329,59 @@ Crossed corners
 Trim rows with transistors and passives crossed
    `make crossings` (extracted core) gave a largest trim step of 2.11% (row: 2) with ff
    transistors at 1.32 V and 85 C against wcs resistors and capacitors, and a span of 10.96%
-   (row: 12) with ss transistors at 1.08 V and -20 C against bcs ones. The MIM corner and the
-   transistor corner each move the switched fraction by 16 to 20%, and at these two crossings
-   they move it the same way (24.5% to 33.9%), while the rows allow a spread of 14/12. The
-   cause is the share of each ring node that does not follow the MIM: 67 fF of wiring and the
-   devices' own capacitance. A fix needs a fixed part of the node that follows the MIM corner,
-   or a fourth trim bit. Both cases stand in signoff/pending.
+   (row: 12) with ss transistors at 1.08 V and -20 C against bcs ones. A rerun of the trim
+   bench at both crossings on the same extraction (runs build/tr0_fps and build/tr0_spf) gave
+   14.58% and 2.11% (switched fraction 33.9%), and 10.98% and 1.59% (24.6%).
+
+   Seven steps of at most 2% and a span of at least 12% hold the switched fraction between
+   27.2% and about 31.9%, a ratio of 1.17, against 1.39 between these crossings. Small-signal
+   AC runs at 10 GHz on the extracted core, made by hand outside the benches, split the spread
+   in two. At n1 the code-0 node is 237 fF at tt and code 7 adds 70 fF. Each off unit is its
+   MIM (18.4 fF for unit 1) in series with 22.4 fF at its drain (6.7 fF of wiring, 15.7 fF of
+   switch), so the switched capacitance grows as the MIM to the power 1.55, while only 39% of
+   the code-0 node follows the MIM. From capacitance alone, the fraction is 26.2% with bcs and
+   33.1% with wcs capacitors at tt transistors, but 29.5% and 29.6% with ss and ff transistors
+   at typical capacitors. The transistor part comes from the oscillation itself. The
+   120-degree mode needs 60 degrees from each tank, so it runs above tank resonance by a share
+   set by the node's loss against its susceptance, and the trim bench's fractions are 0.96
+   (ss) to 1.12 (ff) times those of the small-signal phase condition with the measured node.
+   The hand calculations below scale the measured parts of the node and keep those factors.
+
+   1. A larger MIM share of the node (run folders build/tr1_*). The fixed capacitors went
+      from 16 to 97 fF (8 um square), the units from 1.00 to 1.45 times their area (the same
+      width, longer) with the switches scaled alike, and the tank inductors from 1.3 to
+      0.85 nH. The hand calculation gave a ratio of 1.34, a largest step of 2.09% at the first
+      crossing and a span of 11.2% at the second. The trim bench gave 13.93% and 2.21%
+      (switched 32.2%) with slow passives, 10.93% and 1.77% (24.4%) with fast passives, a
+      ratio of 1.32. The steps now rise with the code (1.86 to 2.21% with slow passives),
+      because the smaller tank takes back less of each step. At tt the span was 12.19% and
+      the step 1.96%, at ff 11.56% and 1.69%. At ss codes 6 and 7 stopped oscillating within
+      the 5 ns run (clk0 at 35 and 24 mV), because the tank's parallel resistance, and the
+      ring's loop gain with it, fell by 35%.
+   2. Narrower switches against the off capacitance (build/tr2_*). The switches went from
+      1.6 to 0.96 um a fF (0.51 of their width) with the units at 0.85 of their area and
+      1.4 nH tanks. The drain falls to about 15 fF, which cuts the capacitance-only ratio
+      from 1.29 to 1.27, but the 42 ohm switches take back more of each step at the wcs
+      corners, and the hand calculation gave a ratio of 1.38. The trim bench gave 15.68% and
+      2.27% (switched 36.9%) with slow passives and 11.92% and 1.72% (27.0%) with fast
+      passives, a ratio of 1.37. The units came out 9% too large, and at tt the step was
+      2.01% (span 13.93%), at ss 13.23% and 1.96%, at ff 13.53% and 1.98%, with code 7 at
+      9.866 GHz, above f_trim. Scaling the units back gives the spread of the bank as built.
+   3. A moderate MIM share with a flatter unit profile (build/tr3_*). The fixed capacitors
+      went to 55 fF (6 um square), the units to 1.25 times their area in total with 2% growth
+      from unit to unit in place of 4%, the switches stayed at 1.6 um a fF and the tanks went
+      to 1.05 nH, which keeps 81% of the parallel resistance. The hand calculation gave a ratio
+      of 1.36. The trim bench gave 13.82% and 2.15% (switched 31.9%) with slow passives, now
+      with the first step the largest, and 10.31% and 1.56% (22.9%) with fast passives, a
+      ratio of 1.39. At tt the span was 12.13% and the step 1.87%, at ss 12.47% and 1.97%
+      (code 0 at 9.883 GHz, 0.3% above f_trim), at ff 12.22% and 1.83%, so every locked row
+      holds but with less margin than the bank as built.
+
+   None of the three closes either crossing. Only attempt 1 narrowed the spread, and it did so
+   by lowering the tank's parallel resistance until the ring stopped at ss. The capacitance-
+   only ratio cannot fall below about 1.15 however much fixed MIM is added, because the
+   switched part still grows as the MIM to the power 1.55, and the transistor part adds about
+   1.08 on top, against the 1.17 that the rows allow. Closing both rows needs a unit whose off
+   state follows the MIM (a MIM across each switch, several times the switch's own capacitance,
+   would bring the power towards 1.2 at the cost of a node near 1.8 times larger and a smaller
+   tank), or a fourth trim bit, which the 3-bit pins do not allow. The bank is left as built.
