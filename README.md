@@ -280,12 +280,14 @@ logs in build/crossings). It is not part of CI. The last run gave:
 
 Every block works at every crossing and the IP locks at 10 GHz with its start-up within 10 ns.
 The trim bank misses trim_step with fast transistors and slow passives, and trim_span with slow
-transistors and fast passives. The MIM corner moves the bank's switched fraction by 16 to 20%,
-and the transistor corner by as much in the same direction, because the node's wiring and
-device capacitance do not follow the MIM. At the locked corners the two cancel, at these
-crossings they add, and the switched fraction spreads from 24.5% to 33.9%. Seven steps of at
-most 2% and a span of at least 12% allow a spread of 14/12, so no sizing of this bank meets
-both rows at both crossings. Both cases stand in signoff/pending with their figures.
+transistors and fast passives. Seven steps of at most 2% and a span of at least 12% hold the
+switched fraction within a ratio of 1.17, while these crossings spread it from 24.5% to 33.9%,
+a ratio of 1.39. The MIM corner enters because each off unit's switch and drain wiring (22 fF)
+do not follow the MIM, and the transistor corner because the ring runs above tank resonance by
+a share set by the node's loss. At the locked corners the two cancel, at these crossings they
+add. Three attempts (a larger fixed MIM with smaller tanks, narrower switches, and a moderate
+fixed MIM with a flatter unit profile) are recorded in doc/failures.rst. None closes either
+crossing, and the best (ratio 1.32) stopped the ring at ss. Both cases stand in signoff/pending.
 
 ## Sign-off
 
