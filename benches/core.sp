@@ -32,9 +32,9 @@ rth7 t7 th7 1k
 
 xcore ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 th1 th2 th3 th4 th5 th6 th7
 + vb_dbl vtail_ring vtail_dbl vmid vdd 0 ilitra_core
-xl1 vdd n1 inductor_q10 l=1.3n
-xl2 vdd n2 inductor_q10 l=1.3n
-xl3 vdd n3 inductor_q10 l=1.3n
+xl1 vdd n1 inductor_q10
+xl2 vdd n2 inductor_q10
+xl3 vdd n3 inductor_q10
 xbias vdd 0 vb_dbl vtail_ring vtail_dbl vb_buf vb_tail vmid bias
 
 * buffer inputs: coupling capacitor, gate resistor, held reference gate and the pair's gates

@@ -10,9 +10,9 @@ xcore ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 th1 th2 th3 th4
 + vb_dbl vtail_ring vtail_dbl vmid vdd vss ilitra_core
 
 * tanks
-xl1 vdd n1 inductor_q10 l=1.3n           $ rp = q wl near 820 ohm; 1.3 nh because the drawn node carries 70 ff of wiring
-xl2 vdd n2 inductor_q10 l=1.3n
-xl3 vdd n3 inductor_q10 l=1.3n
+xl1 vdd n1 inductor_q10
+xl2 vdd n2 inductor_q10
+xl3 vdd n3 inductor_q10
 
 xbias vdd vss vb_dbl vtail_ring vtail_dbl vb_buf vb_tail vmid bias
 
