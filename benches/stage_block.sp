@@ -1,4 +1,4 @@
-stage block, ring node n1 of the drawn core driven from a replica of n3, with and without injection
+stage block, ring node n1 of the drawn core driven from a replica of n3
 
 .param fdrive=9.9e9 swing=0.45 amp=0.25 refphase=0 code=0 probe=0 fprobe=9e9
 .param t1={30/fdrive} t2={40/fdrive}
@@ -29,6 +29,9 @@ xl2 vdd n2 inductor_q10
 xbias vdd 0 vb_dbl vtail_ring vtail_dbl vb_buf vb_tail vmid bias
 xbuf1 n1 out1p out1n vb_buf vb_tail vdd 0 cml_buffer
 xbuf2 n2 out2p out2n vb_buf vb_tail vdd 0 cml_buffer
+
+* test current into n1 for the tank's ac and noise runs
+iprobe vdd n1 dc 0 ac 1
 
 * thermometer lines at the trim code
 vth1 th1 0 {vdd*(code>=1)}

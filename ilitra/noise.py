@@ -23,7 +23,7 @@ MULTIPLICATION = 2
 LOCK_HALF = 0.3e9
 
 TANK_NOISE = """.control
-ac lin 241 $&fstart $&fstop
+ac lin 241 7e9 13e9
 set wr_singlescale
 set wr_vecnames
 wrdata tank_z.txt real(v(n1)) imag(v(n1))
@@ -108,10 +108,7 @@ def main():
     swing = parameters.node_amplitude(folder / "free_run.txt", f_free)
     kelvin = temperature_k()
 
-    tank_deck = parameters.block_deck("tank_block.sp", control=TANK_NOISE, code=code)
-    command.run("tank block noise", "\n".join(command.kit_and_cells() + parameters.core_schematic() + [tank_deck]),
-                folder, "tank_noise")
-    tank = parameters.tank_fit(folder / "tank_z.txt", f_free)
+    tank = parameters.run_tank(folder, code, f_free, TANK_NOISE, "tank_noise")
     loss = tank["z_ohm"] / math.cos(tank["phase_rad"])
     q_loaded = phase_slope_q(folder / "tank_z.txt", f_free)
     white = density(folder / "tank_noise.txt", "inoise_spectrum", f_free)

@@ -104,10 +104,20 @@ def block_deck(name, control=None, **values):
     return deck
 
 
-def run_tank(folder, code, f_free):
-    """Ac run of one loaded ring node of the core at this corner's cells and trim code."""
-    parts = command.kit_and_cells() + core_schematic() + [block_deck("tank_block.sp", code=code)]
-    command.run("tank block", "\n".join(parts), folder, "tank_block")
+TANK_AC = """.control
+ac lin 241 7e9 13e9
+set wr_singlescale
+set wr_vecnames
+wrdata tank_z.txt real(v(n1)) imag(v(n1))
+.endc
+"""
+
+
+def run_tank(folder, code, f_free, control=TANK_AC, name="tank_block"):
+    """Ac run of node n1 of the core at this corner's cells and trim code, with the stage block's
+    replica of n3 held at vdd, so g1 gets no drive and stage 1 adds only its loading."""
+    deck = block_deck("stage_block.sp", control=control, code=code, swing=0)
+    command.run("tank block", "\n".join(command.kit_and_cells() + core_schematic() + [deck]), folder, name)
     return tank_fit(folder / "tank_z.txt", f_free)
 
 

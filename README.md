@@ -230,9 +230,10 @@ below which a small tone at the free-running frequency grows again. An infinite 
 thesis' equations.
 
 The lockrange bench takes the parameters at each corner from block runs of the extracted core
-at the trim code it chose. The tank block (benches/tank_block.sp) is an ac run of node n1 with
-the ring opened at n3. The stage block (benches/stage_block.sp) drives g1 from a replica of n3
-at the free-running swing and frequency and measures n1:
+at the trim code it chose. The stage block (benches/stage_block.sp) drives g1 from a replica of
+n3 at the free-running swing and frequency and measures n1. With the replica held at vdd it
+opens the ring, and an ac run of n1 gives the small-signal tank (q_small_signal). The block
+gives:
 - the stage's large-signal turn at 0.92 to 1.08 times the free-running frequency, fitted by
   eq. (2) for the tank's resonance, loaded Q and beta;
 - the node's move under injection at four phases a quarter turn apart, whose mean over the
