@@ -155,12 +155,22 @@ def fmt(value, digits=4):
     return f"{value:.{digits}g}"
 
 
-def lock_plot(path, lockrange):
+def canvas(*args, **options):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
+    return pyplot.subplots(*args, **options)
 
-    figure, axes = pyplot.subplots(figsize=(5.5, 2.4), dpi=100)
+
+def save(figure, path):
+    from matplotlib import pyplot
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def lock_plot(path, lockrange):
+    figure, axes = canvas(figsize=(5.5, 2.4), dpi=100)
     axes.axvspan(*TARGET, color="0.85", label="9.7 to 10.3 GHz")
     for index, corner in enumerate(CORNERS):
         figures = lockrange[corner]
@@ -172,17 +182,11 @@ def lock_plot(path, lockrange):
     axes.set_xlabel("output frequency (GHz)")
     axes.set_ylim(-0.6, len(CORNERS) - 0.4)
     axes.legend(fontsize=7, loc="upper right", ncol=3, frameon=False, bbox_to_anchor=(1, 1.22))
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    save(figure, path)
 
 
 def trim_plot(path, trim):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, axes = pyplot.subplots(figsize=(4.5, 2.8), dpi=100)
+    figure, axes = canvas(figsize=(4.5, 2.8), dpi=100)
     for corner in CORNERS:
         codes = range(8)
         axes.plot(codes, [need(trim[corner], f"f_code{code}_ghz", f"trim {corner}") for code in codes], "o-",
@@ -191,9 +195,7 @@ def trim_plot(path, trim):
     axes.set_xlabel("trim code")
     axes.set_ylabel("free-running (GHz)")
     axes.legend(fontsize=7, frameon=False)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    save(figure, path)
 
 
 def phase_track(run_file, fin):
@@ -209,11 +211,7 @@ def phase_track(run_file, fin):
 
 
 def settle_plot(path, startup_files, relock_files):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, (left, right) = pyplot.subplots(1, 2, figsize=(6.5, 2.6), dpi=100)
+    figure, (left, right) = canvas(1, 2, figsize=(6.5, 2.6), dpi=100)
     for corner, run_file in startup_files.items():
         time, phase = phase_track(run_file, 5e9)
         left.plot(time, phase, lw=1, label=corner)
@@ -231,24 +229,16 @@ def settle_plot(path, startup_files, relock_files):
     right.set_title("relock", fontsize=8)
     left.legend(fontsize=6, frameon=False)
     right.legend(fontsize=6, frameon=False, loc="upper right", ncol=2)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    save(figure, path)
 
 
 def mismatch_plot(path, values):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, axes = pyplot.subplots(figsize=(4.5, 2.4), dpi=100)
+    figure, axes = canvas(figsize=(4.5, 2.4), dpi=100)
     axes.hist(values, bins=np.arange(0, max(3.2, max(values) + 0.2), 0.1), color="C0")
     axes.axvline(3, color="C3", lw=1)
     axes.set_xlabel("adjacent-phase error (deg)")
     axes.set_ylabel("runs")
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    save(figure, path)
 
 
 def noise_curves(figures, temperature_k):
@@ -266,12 +256,8 @@ def noise_curves(figures, temperature_k):
 
 
 def noise_plot(path, figures, temperature_k):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
     offsets, free, reference, out = noise_curves(figures, temperature_k)
-    figure, axes = pyplot.subplots(figsize=(4.5, 2.8), dpi=100)
+    figure, axes = canvas(figsize=(4.5, 2.8), dpi=100)
     axes.semilogx(offsets, free, label="free-running (Leeson, with flicker)")
     axes.semilogx(offsets, reference, "--", label="reference + 6 dB, 1/f$^2$ through 1 MHz")
     axes.semilogx(offsets, out, label="locked output")
@@ -280,9 +266,7 @@ def noise_plot(path, figures, temperature_k):
     axes.set_ylabel("dBc/Hz")
     axes.set_ylim(-170, -20)
     axes.legend(fontsize=6, frameon=False)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    save(figure, path)
 
 
 def sensitivities(figures):
