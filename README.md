@@ -396,7 +396,8 @@ make test     # installs the Python packages, then runs the tests of the measure
 
 `make layout` draws build/gds/ilitra_core.gds and `make extract` extracts it and merges its
 fingers, both of which `make lock` does first. `make signoff` runs the whole sign-off (the
-core's configuration, then the IP's), `make crossings` the crossed corners, and `bash .ci/run`
+core's configuration, then the IP's), `make datasheet` writes doc/datasheet.rst and its plots
+from the last sign-off run, `make crossings` runs the crossed corners, and `bash .ci/run`
 runs what CI runs.
 
 ## CPU
