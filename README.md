@@ -159,6 +159,49 @@ t_settle_ns, the same run's 2 degree settling from power-up, as information. Set
 reference phase step (relock) is the last time after the step at which the clk0 phase,
 averaged over one reference period, lies more than 2 degrees from its final value.
 
+### Planted faults
+
+signoff/ilitra.toml plants three circuit faults ([[fault]] entries). signoff applies each patch
+in tests/faults to a copy of the project, rebuilds the extracted core where the patch changes
+it, and runs the named row alone at each of its corners. The fault is caught when that row fails
+on the copy. Every patch opens with a note that it is a deliberate test bug. The figures come
+from the extracted core with the other blocks as schematics, in `signoff sim` runs on patched
+copies and in one `signoff run signoff/ilitra.toml --only spec,faults`, which caught all three.
+
+| Fault | Patch | Row | With the patch | Without |
+|---|---|---|---|---|
+| Doubler B on n2 takes ref240 and doubler C on n3 takes ref120, in the schematic and the layout's labels alike | injection_order.patch | function_tt | locked 0 at tt | locked 1 at tt |
+| Doubler tail reference diode xnt2 drawn 12 um wide instead of 4 um, so the tails mirror a third of 2 mA | doubler_tail_third.patch | phase_error | no figure at 10.3 GHz at tt and ss, where the ring is not locked | at most 0.40 deg (ss, 9.7 GHz) |
+| th1 and th7 exchanged in trim_decoder, so code 1 switches in unit 7 | decoder_line_swap.patch | trim_step | 2.41, 2.40, 2.27% at tt, ss, ff | 1.85, 1.82, 1.82% at tt, ss, ff |
+
+With the injection in the reverse sequence the ring keeps its own order (clk120 lags clk0 by
+117 degrees) and is pulled to 9.906 GHz without locking, with 96 degrees of drift across the
+window. The lock bench gives locked 0 for a ring that runs off twice fin or drifts, and would
+give it too for one forced into the reverse sequence, because clk120 must lag clk0 by 120 ± 60
+degrees. LVS
+(signoff/ilitra_core.toml) still matches with the patch, because the layout's labels carry the
+same slip as the schematic.
+
+The doubler tail fault still locks at 10.0 GHz at tt, ss and ff, so function_tt and function
+pass with it. Its lock band shrinks. One `signoff sim signoff/ilitra.toml lockrange --corner tt`
+on a patched copy gave 9.7 to 10.225 GHz (5.27%), against 9.3625 to 10.7125 GHz (13.45%)
+without the patch, so lock_low is met at exactly its limit. The lock bench prints no phase error for a run that is not locked, so
+phase_error fails at 10.3 GHz. lock_high fails too (10.225 GHz at tt), but its three lockrange
+runs cost more than the nine lock runs of phase_error.
+
+The gates of th k and th 8-k take the same complements, as a nand and a nor (or an oai21 and an
+aoi21), so exchanging the two outputs of such a pair is an easy slip. Four exchanges were tried
+in the trim bench at tt, one run each on a patched copy. The pair th1 and th7 gives the largest
+step.
+
+| Lines exchanged | Gates | trim_step at tt (%) |
+|---|---|---|
+| none | | 1.85 |
+| th1 and th7 | nand3 and nor3 | 2.41 |
+| th2 and th6 | nand2 and nor2 | 2.24 |
+| th3 and th5 | oai21 and aoi21 | 2.05 |
+| th3 and th4 | oai21 and inverter | 1.97 |
+
 ## Layout
 
 `ilitra_core` (ring, three doublers and three trim banks) is drawn by layout/ilitra_core.py, a
@@ -290,3 +333,13 @@ DRC, LVS, the extraction and the layout fault add under a minute. The trim-searc
 cut from 10 to 5 ns and the lock runs from 25 to 16 ns when the decoder and the extracted core
 raised the cost: the lock run at tt took 49 CPU s on the first circuit's schematic, 93 s with
 the decoder, and 106 s on the extracted core before the cut. single_phase keeps `minutes = 60`.
+
+The three circuit faults add about 17 CPU minutes, measured in one `signoff run
+signoff/ilitra.toml --only spec,faults`, where each fault's copy ran its row on one core:
+injection_order 68 s (one lock run, after about 4 s of `make extract`), doubler_tail_third
+672 s (nine lock runs) and decoder_line_swap 292 s (three trim runs). That puts a whole sign-off
+near 129 of the 150 minutes. This is an estimate from the 112.1 minutes above, because no
+whole `bash .ci/run` has been made with the faults. In that run the faults check took each
+row's clean result from the spec check. Run alone with `--only faults`, signoff starts a clean
+spec run on one core before it judges the faults (`--only =spec` with no item named), and it
+ran rows that no fault names (lock_low and lock_high), so check the faults together with spec.
