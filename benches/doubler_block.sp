@@ -18,13 +18,8 @@ vrefn refn cm sin(0 {amp} {fin} 0 0 180)
 rsourcep refp inp 50
 rsourcen refn inn 50
 
-* tail reference and gate bias replica
-* the vb replica diode returns to vss, because a diode stacked on the 4/0.5
-* mirror puts vb near 1.3 v, which leaves the pair in triode under the cascode
-itail vdd vtail 100u
-xreference vtail vtail 0 0 sg13_lv_nmos w=4u l=0.5u
-ireplica vdd vb 100u
-xreplica vb vb 0 0 sg13_lv_nmos w=2u l=0.13u
+* tail and gate bias from the ip's own bias block, so the block follows its corner
+xbias vdd 0 vb vtail_ring vtail vb_buf vb_tail vmid bias
 
 * ring node replica, trough on the current peak
 vring tank vdd dc 0 ac 1 sin(0 {swing} {2*fin} 0 0 90)

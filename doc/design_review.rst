@@ -63,9 +63,10 @@ the specification was eased.
      - CPU budget: planted faults and extracted netlists were left out of the estimate.
      - medium
      - The rate was measured on the first circuit: about 0.9 CPU s per ns of transient for the
-       whole schematic, and 615 s for the longest run (README, CPU table). Faults are to aim at
-       short rows.
-     - README CPU table, from the measured CI run.
+       whole schematic, and 615 s for the longest run (README, CPU table). The faults aim at
+       short rows: function_tt (one lock run), trim_step (three trim runs) and phase_error (nine
+       lock runs) for the doubler tail fault, which no cheaper row catches.
+     - README CPU table, from the measured CI run; the [[fault]] entries of signoff/ilitra.toml.
    * - 7
      - A comparator search leaves the free-running frequency up to a whole step above f_trim.
      - medium
