@@ -11,7 +11,7 @@ xpairp drain gatep source vss sg13_lv_nmos w=48u l=0.13u ng=12 $ low density, cl
 xpairn drain gaten source vss sg13_lv_nmos w=48u l=0.13u ng=12 $ low density, class c conduction
 
 * tail and 2f bypass
-xtail source vtail vss vss sg13_lv_nmos w=80u l=0.5u ng=20 $ 25 ua/um, 2 ma at tt, for a 12% lock band at ss
+xtail source vtail vss vss sg13_lv_nmos w=80u l=0.5u ng=20 $ mirrors 2 ma at tt; with the pair source near 0.1 v it runs in triode at about 1.4 ma
 xbypass source vss cap_cmim w=32u l=32u $ 1.5 pf, 10 ohm at 10 ghz
 
 * cascode to the ring node
