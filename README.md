@@ -236,10 +236,12 @@ same slip as the schematic.
 
 The doubler tail fault still locks at 10.0 GHz at tt, ss and ff, so function_tt and function
 pass with it. Its lock band shrinks. One `signoff sim signoff/ilitra.toml lockrange --corner tt`
-on a patched copy gave 9.7 to 10.225 GHz (5.27%), against 9.3625 to 10.7125 GHz (13.45%)
-without the patch, so lock_low is met at exactly its limit. The lock bench prints no phase error for a run that is not locked, so
-phase_error fails at 10.3 GHz. lock_high fails too (10.225 GHz at tt), but its three lockrange
-runs cost more than the nine lock runs of phase_error.
+on a patched copy (run build/lr_fault) gave 9.7 to 10.225 GHz (5.27%), against 9.3625 to
+10.7125 GHz (13.45%) without the patch, so lock_low is met at exactly its limit. The model's
+figures moved with it: injection_ratio 0.087 against 0.269, model_range_pct 5.69% against
+15.08% and model_error_pct +7.9% against +12.1%. The lock bench prints no phase error for a
+run that is not locked, so phase_error fails at 10.3 GHz. lock_high fails too (10.225 GHz at
+tt), but its three lockrange runs cost more than the nine lock runs of phase_error.
 
 The gates of th k and th 8-k take the same complements, as a nand and a nor (or an oai21 and an
 aoi21), so exchanging the two outputs of such a pair is an easy slip. Four exchanges were tried
