@@ -42,7 +42,7 @@ vth5 th5 0 {vdd*(code>=5)}
 vth6 th6 0 {vdd*(code>=6)}
 vth7 th7 0 {vdd*(code>=7)}
 
-.tran 1p {t2} {t1} 1p
+.tran 1p {t2} {t1} 2p
 
 .control
 save v(n1) v(n3)

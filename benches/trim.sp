@@ -15,7 +15,7 @@ while code < 8
   alterparam b2 = $&bit2
   alterparam damp = 2e9
   reset
-  tran 1p 5n 1.5n 2p
+  tran 1p 4n 1.5n 2p
   wrdata trim_code_$&code v(clk0_p) v(clk0_n) v(xdut.vmid)
   let code = code + 1
 end

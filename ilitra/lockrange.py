@@ -8,7 +8,7 @@ from ilitra import command, edges, model, parameters, trim
 FREE_RUN = """save v(xdut.n1) v(xdut.n2) v(xdut.n3)
 alterparam damp = 2e9
 reset
-tran 1p 5n 1.5n 2p
+tran 1p 4n 1.5n 2p
 wrdata free_run.txt v(xdut.n1) v(xdut.n2) v(xdut.n3)
 alterparam damp = 0"""
 

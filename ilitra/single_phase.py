@@ -230,7 +230,7 @@ def single_phase(folder, core, code, drive):
     """One free-running run at the trim code, then the lock edges with ref0 alone at drive."""
     bits = [f"alterparam b{bit} = {code >> bit & 1}" for bit in range(3)]
     body = "\n".join([command.circuit(core), lock_control(
-        *bits, "alterparam damp = 2e9", "save v(clk0_p) v(clk0_n)", "reset", "tran 1p 5n 1.5n 2p",
+        *bits, "alterparam damp = 2e9", "save v(clk0_p) v(clk0_n)", "reset", "tran 1p 4n 1.5n 2p",
         "wrdata single_free.txt v(clk0_p) v(clk0_n)", "alterparam damp = 0",
         f"alterparam amp = {drive:.6g}", "alterparam gain120 = 0", "alterparam gain240 = 0",
         "set edge_state = single_state.json", command.control("lock_edges.inc"))])

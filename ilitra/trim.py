@@ -18,7 +18,7 @@ from ilitra import waveform  # noqa: E402
 
 F_TRIM = 9.85e9
 CODES = 8
-WINDOW = 3e-9
+WINDOW = 2e-9
 SWING_MIN = 0.05   # V, enough for clean crossings; a free-running ring below it counts as stopped
 
 

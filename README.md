@@ -171,13 +171,14 @@ simulated as extracted (see Layout), except in single_phase, and the other schem
 benches/ilitra_bench.inc.
 
 A bench that needs trim runs the search of benches/trim_search.inc first. Each step is a
-free-running run of 5 ns, seeded by a reference burst that decays with a 0.5 ns time constant,
-and ilitra/trim.py measures its frequency over the last 3 ns and names the next code. Two
-trim bench runs at ss compared the run lengths: 6 ns runs with the 0.5 ns burst against 10 ns
-runs with a 1 ns burst (first circuit's binary bank), then 5 ns runs against 6 ns runs
-(extracted core). Neither moved any code's frequency by more than 0.06%, against steps of 1.8%. The search is a successive
-approximation over the three bits that ends by keeping the nearer of the two codes around
-f_trim (9.85 GHz, in ilitra/trim.py).
+free-running run of 4 ns, seeded by a reference burst that decays with a 0.5 ns time constant,
+and ilitra/trim.py measures its frequency over the last 2 ns and names the next code. Trim
+bench runs compared the run lengths: 6 ns runs with the 0.5 ns burst against 10 ns runs with a
+1 ns burst (ss, first circuit's binary bank), 5 ns runs against 6 ns runs (ss, extracted core),
+and 4 ns runs with a 2 ns window against the 5 ns runs with a 3 ns window of a CI run (tt, ss
+and ff, extracted core). None moved any code's frequency by more than 0.06%, against steps of
+1.8%. The search is a successive approximation over the three bits that ends by keeping the
+nearer of the two codes around f_trim (9.85 GHz, in ilitra/trim.py).
 
 | Bench | Form | Figures |
 |---|---|---|
@@ -286,7 +287,10 @@ gives:
 - the gain of a 5% probe tone at the free-running frequency riding on a lock tone at 1.06 times
   it, at the full and at 0.8 of the free-running swing, which gives g.
 
-The doubler block gives I_inj at the node's swing, and I_osc = I_inj / r. lockrange prints
+The stage runs take the same largest time step as the IP's runs, 2 ps. With 1 ps the stage
+turned 0.6 degrees further at tt, and the model's ranges came out about 3 points closer to
+the transistors'. The doubler block, biased by the bias block, gives I_inj at the node's swing,
+and I_osc = I_inj / r. lockrange prints
 model_range_pct and model_error_pct (row model_agreement), injection_ratio, q_loaded,
 gain_margin and the model's band, and model_hard_range_pct, the thesis' band with the same
 parameters. The tests in tests/test_model.py hold the model to eqs. (6), (7) to (10) and (12),
