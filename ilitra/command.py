@@ -25,14 +25,20 @@ def circuit(core=None):
     Where the bench lists ilitra_core, signoff's netlist holds the extracted core, and the
     schematic's copy is left out. A core file given here stands in for the schematic's copy.
     """
-    parts = kit_and_cells()
+    parts = kit_and_cells() + core_parts(core)
     names = ["cells/ilitra.spice", "benches/reference.inc", "benches/ilitra_bench.inc"]
-    if core is not None:
-        parts.append(f'.include "{Path(core).resolve()}"')
-    elif not re.search(r"(?im)^\.subckt\s+ilitra_core\b", Path(os.environ["SIGNOFF_NETLIST"]).read_text()):
-        names.insert(0, "cells/ilitra_core.spice")
     parts += [without_includes(ROOT / name) for name in names]
     return "\n".join(parts)
+
+
+def core_parts(core=None):
+    """The given core file, or nothing where signoff's netlist holds the drawn core, or the
+    schematic core."""
+    if core is not None:
+        return [f'.include "{Path(core).resolve()}"']
+    if re.search(r"(?im)^\.subckt\s+ilitra_core\b", Path(os.environ["SIGNOFF_NETLIST"]).read_text()):
+        return []
+    return [without_includes(ROOT / "cells/ilitra_core.spice")]
 
 
 def control(name):

@@ -2,9 +2,7 @@
 
 import cmath
 import math
-import os
 import re
-from pathlib import Path
 
 import numpy as np
 from scipy import optimize
@@ -33,15 +31,11 @@ def tones(time, values, frequencies):
 def fundamental(time, values, f_hz):
     """Amplitude and phase (rad) of values at f_hz, by a least-squares fit over whole periods."""
     time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
     periods = math.floor((time[-1] - time[0]) * f_hz)
-    if periods < 3 or len(time) < 8 * periods:
+    if periods < 3:
         raise waveform.MeasureError(f"{periods} periods of {f_hz / 1e9:.3f} GHz are too few to fit")
     keep = time >= time[-1] - periods / f_hz
-    t, v = time[keep], values[keep]
-    basis = np.column_stack([np.cos(2 * math.pi * f_hz * t), np.sin(2 * math.pi * f_hz * t), np.ones_like(t)])
-    (c, s, _), *_ = np.linalg.lstsq(basis, v, rcond=None)
-    return math.hypot(c, s), math.atan2(-s, c)
+    return tones(time[keep], np.asarray(values, dtype=float)[keep], [f_hz])[0]
 
 
 def node_amplitude(path, f_hz):
@@ -117,16 +111,8 @@ def run_tank(folder, code, f_free, control=TANK_AC, name="tank_block"):
     """Ac run of node n1 of the core at this corner's cells and trim code, with the stage block's
     replica of n3 held at vdd, so g1 gets no drive and stage 1 adds only its loading."""
     deck = block_deck("stage_block.sp", control=control, code=code, swing=0)
-    command.run("tank block", "\n".join(command.kit_and_cells() + core_schematic() + [deck]), folder, name)
+    command.run("tank block", "\n".join(command.kit_and_cells() + command.core_parts() + [deck]), folder, name)
     return tank_fit(folder / "tank_z.txt", f_free)
-
-
-def core_schematic():
-    """The schematic core where signoff's netlist holds no drawn one."""
-    netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
-    if re.search(r"(?im)^\.subckt\s+ilitra_core\b", netlist):
-        return []
-    return [command.without_includes(command.ROOT / "cells/ilitra_core.spice")]
 
 
 def run_doubler(folder, drive, swing, name):
@@ -160,15 +146,10 @@ PROBE_PERIODS = 80                    # of the lock tone, so the two tones part 
 TURN_POINTS = (0.92, 0.96, 1.04, 1.08)  # of the free-running frequency, besides itself
 
 
-def core_parts(core):
-    """The drawn core that signoff gives, or the given core file, or the schematic core."""
-    return [f'.include "{Path(core).resolve()}"'] if core is not None else core_schematic()
-
-
 def run_stage(folder, code, f_hz, swing, drive, refphase, name, core=None):
     """n1 against its driving replica of n3, as a phasor, from one stage block run."""
     deck = block_deck("stage_block.sp", fdrive=f_hz, swing=swing, amp=drive, refphase=refphase, code=code)
-    command.run("stage block", "\n".join(command.kit_and_cells() + core_parts(core) + [deck]), folder, name)
+    command.run("stage block", "\n".join(command.kit_and_cells() + command.core_parts(core) + [deck]), folder, name)
     out, drive_node, time = stage_columns(folder / "stage_run.txt")
     amplitude_out, phase_out = fundamental(time, out, f_hz)
     amplitude_in, phase_in = fundamental(time, drive_node, f_hz)
@@ -189,7 +170,7 @@ def run_probe_gain(folder, code, f_free, swing, share, core=None):
     f_lock = LOCK_SIDE * f_free
     deck = block_deck("stage_block.sp", fdrive=f_lock, swing=share * swing, amp=0, refphase=0, code=code,
                       probe=PROBE * swing, fprobe=f_free, t2=PROBE_PERIODS / f_lock)
-    command.run("stage block", "\n".join(command.kit_and_cells() + core_parts(core) + [deck]), folder,
+    command.run("stage block", "\n".join(command.kit_and_cells() + command.core_parts(core) + [deck]), folder,
                 f"stage_probe_{share:g}")
     out, drive_node, time = stage_columns(folder / "stage_run.txt")
     return tones(time, out, [f_lock, f_free])[1][0] / tones(time, drive_node, [f_lock, f_free])[1][0]
