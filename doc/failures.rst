@@ -412,4 +412,5 @@ Model lock range (row model_agreement), attempts
       free-running swing, and the probe's gain reaches one at 0.85, 0.95 and 0.80 of the swing
       at tt, ss and ff. The model gives 15.1, 11.6 and 17.6%, which is 12.1, 9.7 and 12.5% too
       wide, and the row is met. The high edges still lie 0.05 to 0.22 GHz above the
-      transistors'.
+      transistors'. With the stage runs at the IP's own largest step of 2 ps in place of 1 ps
+      (CI run), the model gives 15.5, 12.3 and 17.8%, which is 15.4, 15.6 and 14.0% too wide.

@@ -23,13 +23,14 @@ Doubling reverses the phase order. The ring node n2 lags n1 by 240 degrees and n
 
 ## Results
 
-Every figure in the first table but the last row comes from one `bash .ci/run` on a clean
-clone, whose `signoff run signoff/ilitra.toml` simulated the extracted drawn core (ring,
-doublers and trim banks, see Layout) with the bias, decoder, buffers and inductors as
-schematics. signoff labels these rows "on the schematic" because not every cell is extracted.
+Every figure in the first table comes from one `bash .ci/run` on a clean clone, whose
+`signoff run signoff/ilitra.toml` simulated the extracted drawn core (ring, doublers and trim
+banks, see Layout) with the bias, decoder, buffers and inductors as schematics. signoff labels
+these rows "on the schematic" because not every cell is extracted.
 Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, res and cap wcs) and ff (1.32 V, 85 C, res
-and cap bcs). The run leaves its table in build/signoff/ilitra/spec/table.md. Its last line is
-SIGNOFF OPEN: the rows that are not built yet stand in signoff/pending.
+and cap bcs). The run leaves its table in build/signoff/ilitra/spec/table.md, and its last line
+is SIGNOFF PASS. The model and noise rows are model figures from block runs of the extracted
+core, and noise is an estimate from .noise.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -43,15 +44,15 @@ SIGNOFF OPEN: the rows that are not built yet stand in signoff/pending.
 | relock, worst of 9.7 and 10.3 GHz (ns) | at most 20 | 1.38 | 3.24 | 1.17 | met |
 | bias_startup, 1 ns and 10 us ramps (uA) | at least 50 | 98.3 | 70.7 | 147.4 | met |
 | power at 10.0 GHz (mW) | at most 45 (tt) | 28.5 | 19.1 | 43.5 | met |
-| trim_span (%) | at least 12 | 12.83 | 12.50 | 12.43 | met |
-| trim_step (%) | at most 2 | 1.85 | 1.82 | 1.82 | met |
-| model_agreement | within 20% | | | | model not built, pending |
-| noise | within 1 dB | | | | bench not built, pending |
+| trim_span (%) | at least 12 | 12.83 | 12.48 | 12.44 | met |
+| trim_step (%) | at most 2 | 1.85 | 1.83 | 1.82 | met |
+| model_agreement, model range against the transistors' (%) | within 20 | +15.4 | +15.6 | +14.0 | met (model) |
+| noise, in-lock excess over reference + 6 dB at 1 MHz (dB) | within 1 | 0.23 | 0.27 | 0.42 | met (estimate from .noise) |
 | stretch_range, lock range at tt (%) | at least 10 | 13.45 | | | met (stretch) |
-| stretch_single_phase, range ratio at tt, schematic with estimated wire loads | at least 1.3 | 0.862 | | | missed (stretch) |
+| stretch_single_phase, range ratio at tt, schematic with estimated wire loads | at least 1.3 | 0.919 | | | missed (stretch) |
 
-The last row comes from one `signoff sim signoff/ilitra.toml single_phase --corner tt` run
-(build/sp1) on the schematic cells with estimated wire loads (see Single-phase comparison).
+The single-phase row runs on the schematic cells with estimated wire loads (see Single-phase
+comparison).
 
 Other figures from the same CI run:
 
@@ -59,8 +60,8 @@ Other figures from the same CI run:
 |---|---|---|---|
 | chosen code, free-running (GHz), residual against f_trim (%) | 3, 9.877, +0.27 | 1, 9.830, -0.20 | 6, 9.934, +0.86 |
 | lock band after trim (GHz), range (%) | 9.3625 to 10.7125, 13.4 | 9.3625 to 10.4125, 10.6 | 9.2875 to 10.8625, 15.6 |
-| trim codes 0 to 7 (GHz) | 10.435 to 9.178 | 10.011 to 8.833 | 11.050 to 9.757 |
-| switched_pct, all units against none (%) | 29.3 | 28.5 | 28.3 |
+| trim codes 0 to 7 (GHz) | 10.437 to 9.178 | 10.012 to 8.836 | 11.051 to 9.757 |
+| switched_pct, all units against none (%) | 29.3 | 28.4 | 28.3 |
 | vmid at codes 0 and 7 (V) | 0.594, 0.570 | 0.536, 0.514 | 0.652, 0.625 |
 | clock swing while locked at 10 GHz (mV peak-to-peak differential) | 657 | 539 | 720 |
 | t_settle_ns, 2 degree settling from power-up (information, target 20) | 15.4 | 12.6 | 20.6 |
@@ -93,37 +94,37 @@ build/extracted/ilitra_core_merged.spice and listed in ilitra/single_phase.py, c
 at each ring node and 18 fF at each ring gate (couplings between the nodes included), 17.5 fF
 at each doubler drain, 16 and 21 fF at its gates and 6.7 to 7.9 fF at each trim switch drain.
 
-Doubler block runs at the corner give the 2f currents. The three-fold tail does not triple
-doubler A's current, because its tail runs in triode (doc/failures.rst, Doubler): its 2f
-current reaches 1.90 mA at 0.6 V a side, short of the three doublers' 2.49 mA at the nominal
-0.25 V. The comparison is therefore made at the largest current doubler A gives, and the drive
-search lowers the three-phase drive until the three doublers give the same total. Both
-injections then lock at the trim code that the three-phase trim search chose.
+Doubler block runs at the corner, biased by the bias block, give the 2f currents. The
+three-fold tail does not triple doubler A's current, because its tail runs in triode
+(doc/failures.rst, Doubler): its 2f current reaches 1.99 mA at 0.6 V a side, short of the three
+doublers' 2.30 mA at the nominal 0.25 V. The comparison is therefore made at the largest current
+doubler A gives, and the drive search lowers the three-phase drive until the three doublers give
+the same total. Both injections then lock at the trim code that the three-phase trim search
+chose.
 
-| Figure (single_phase, tt, schematic with estimated wire loads, build/sp1) | three-phase | single-phase |
+| Figure (single_phase, tt, schematic with estimated wire loads, CI run) | three-phase | single-phase |
 |---|---|---|
-| drive (V a side) | 0.205 | 0.6 on ref0 alone |
-| total 2f current (mA), i2f_sum_ma and i2f_single_ma | 1.906 | 1.903 |
-| DC current of each driven doubler (mA) | 1.53 | 4.36 |
+| drive (V a side) | 0.224 | 0.6 on ref0 alone |
+| total 2f current (mA), i2f_sum_ma and i2f_single_ma | 1.998 | 1.989 |
+| DC current of each driven doubler (mA) | 1.33 | 3.93 |
 | free-running frequency at code 3 (GHz) | 9.852 | 9.850 |
-| lock band (GHz) | 9.4 to 10.525 | 9.3625 to 10.675 |
-| range (%) | 11.29 | 13.10 |
+| lock band (GHz) | 9.3625 to 10.5625 | 9.3625 to 10.675 |
+| range (%) | 12.05 | 13.10 |
+| model range (%) | 14.26 | 11.23 at equal current, 8.63 at equal power |
 
-range_ratio is 0.862: at equal current, single-phase injection locks over a wider band than
+range_ratio is 0.919: at equal current, single-phase injection locks over a wider band than
 three-phase injection on this circuit, and the stretch row is missed. The bench also runs the
 model (see Model) on stage block runs of the wired three-phase core at the lowered drive
-(injection ratio 0.212), and with the whole injection on n1 at three times that ratio (equal
-current) or at the square root of three times it (equal power). The model's ranges are 12.56%
-three-phase, 9.75% single-phase at equal current and 7.45% at equal power, so its ratios are
-1.29 and 1.69 (run build/sp_tt, `signoff sim`). The model is within 11% of the transistors'
-three-phase range, but it puts the single-phase range 26% below the transistors' instead of
-above it. In the model the two stages without injection must keep 1/g of their free-running
-swing, and that condition sets the single-phase high edge near the free-running frequency,
-while the transistors stay locked up to 10.675 GHz.
+(injection ratio 0.238), and with the whole injection on n1 at three times that ratio (equal
+current) or at the square root of three times it (equal power). Its ratios are 1.27 and 1.65.
+The model is within 18% of the transistors' three-phase range, but it puts the single-phase
+range 14% below the transistors' instead of above it. In the model the two stages without
+injection must hold 1/g of their free-running swing on their own; how the transistors'
+single-phase ring holds its amplitude was not examined.
 
 The same bench with `--at baseline=1` also searches the three-phase band at the nominal drive,
-which holds the wired schematic against the extracted core (run build/sp2, whose other figures
-equal build/sp1's):
+which holds the wired schematic against the extracted core (`signoff sim` run build/sp2, made
+while the doubler block still had its own bias replica):
 
 | Figure at tt | schematic with estimated wire loads (single_phase, build/sp2) | extracted core (lockrange, CI run) |
 |---|---|---|
@@ -184,12 +185,13 @@ nearer of the two codes around f_trim (9.85 GHz, in ilitra/trim.py).
 |---|---|---|
 | lock | deck benches/lock.sp, post ilitra/post.py | locked, phase_error_deg, power_mw, swing_mv, f_out_ghz, drift_deg, trim_code_chosen, f_free_ghz, residual_pct |
 | core (signoff/ilitra_core.toml) | deck benches/core.sp, post ilitra/post.py | locked, phase_error_deg, f_free_ghz, trim_code_chosen, residual_pct, vdg_max_v, vds_max_v, off_drain_min_v, off_drain_max_v |
-| lockrange | command ilitra/lockrange.py | f_low_ghz, f_high_ghz, range_pct, trim_code_chosen, f_free_ghz, residual_pct |
+| lockrange | command ilitra/lockrange.py | f_low_ghz, f_high_ghz, range_pct, trim_code_chosen, f_free_ghz, residual_pct, and the model's (see Model): model_range_pct, model_error_pct, model_f_low_ghz, model_f_high_ghz, model_hard_range_pct, injection_ratio, q_loaded, f0_tank_ghz, excess_deg, gain_margin, i_inj_ma, i_osc_ma and the stage block's figures |
+| noise | command ilitra/noise.py | excess_db, pn_out_dbc, pn_free_dbc, pn_free_thermal_dbc, pn_reference_dbc, pn_doubler_dbc, noise_factor, q_phase_slope, flicker_corner_mhz, lock_half_ghz, excess_thermal_db, excess_least_band_db (see Phase-noise estimate) |
 | startup | deck benches/startup.sp, post | t_start_ns, t_settle_ns |
 | relock | deck benches/relock.sp, post | t_settle_ns |
 | trim | deck benches/trim.sp, post | span_pct, step_pct, monotonic, switched_pct, f_code0_ghz to f_code7_ghz, vmid_code0_v, vmid_code7_v, vmid_spread_mv |
 | bias | deck benches/bias.sp | iref_ua and the bias voltages |
-| single_phase | command ilitra/single_phase.py | range_ratio, i2f_single_ma, i2f_sum_ma, drive_single_v, drive_multi_v, idc_single_ma, idc_multi_ma, trim_code_chosen, f_free_ghz, f_free_single_ghz, f_low_multi_ghz, f_high_multi_ghz, f_low_single_ghz, f_high_single_ghz, range_multi_pct, range_single_pct; with `--at baseline=1` also f_low_nominal_ghz, f_high_nominal_ghz, range_nominal_pct |
+| single_phase | command ilitra/single_phase.py | range_ratio, i2f_single_ma, i2f_sum_ma, drive_single_v, drive_multi_v, idc_single_ma, idc_multi_ma, trim_code_chosen, f_free_ghz, f_free_single_ghz, f_low_multi_ghz, f_high_multi_ghz, f_low_single_ghz, f_high_single_ghz, range_multi_pct, range_single_pct, model_injection_ratio, model_range_multi_pct, model_range_single_current_pct, model_range_single_power_pct, model_ratio_equal_current, model_ratio_equal_power; with `--at baseline=1` also f_low_nominal_ghz, f_high_nominal_ghz, range_nominal_pct |
 | doubler_block, buffer_block | decks | block figures, run by hand; no row uses them |
 
 residual_pct is the chosen code's free-running frequency against f_trim, (f_free / f_trim - 1)
@@ -297,17 +299,18 @@ parameters. The tests in tests/test_model.py hold the model to eqs. (6), (7) to 
 to Adler's band for a weak single injection, and to hand-calculated phase errors for a tank
 mismatch.
 
-| Figure (lockrange, extracted core) | tt | ss | ff |
+| Figure (lockrange, extracted core, CI run) | tt | ss | ff |
 |---|---|---|---|
-| loaded Q, tank resonance (GHz) | 4.06, 8.40 | 4.45, 8.48 | 3.71, 8.24 |
-| injection ratio, gain margin | 0.269, 1.18 | 0.266, 1.06 | 0.255, 1.25 |
-| model band (GHz) | 9.314 to 10.833 | 9.314 to 10.466 | 9.294 to 11.086 |
+| loaded Q, tank resonance (GHz) | 4.02, 8.38 | 4.26, 8.45 | 3.71, 8.22 |
+| injection ratio, gain margin | 0.267, 1.21 | 0.263, 1.09 | 0.254, 1.27 |
+| I_inj, I_osc (mA) | 0.755, 2.83 | 0.589, 2.24 | 0.863, 3.39 |
+| model band (GHz) | 9.288 to 10.850 | 9.290 to 10.504 | 9.267 to 11.080 |
 | transistors' band (GHz) | 9.3625 to 10.7125 | 9.3625 to 10.4125 | 9.2875 to 10.8625 |
-| model range, and with the thesis' equations alone (%) | 15.08, 20.65 | 11.65, 18.46 | 17.58, 22.39 |
-| model against transistors (%) | +12.1 | +9.7 | +12.5 |
+| model range, and with the thesis' equations alone (%) | 15.51, 20.26 | 12.27, 17.80 | 17.82, 22.15 |
+| model against transistors (%), row model_agreement | +15.4 | +15.6 | +14.0 |
 
-The thesis' equations alone put the band 43 to 74% too wide, and the low edges agree within
-50 MHz either way (doc/failures.rst, Model).
+The thesis' equations alone put the band 42 to 68% too wide, and the low edges agree within
+80 MHz either way (doc/failures.rst, Model).
 
 ## Phase-noise estimate
 
@@ -325,13 +328,15 @@ low-pass whose corner is the model's half lock range. The default solver is kept
 breaks .noise. A .noise run of two rppd resistors in a divider gave 6.58 nV/rtHz against the
 6.56 nV/rtHz of 4kTR, so the kit's poly resistors make noise in .noise.
 
-| Figure (noise, estimate from .noise, extracted core) | tt | ss | ff |
+| Figure (noise, estimate from .noise, extracted core, CI run) | tt | ss | ff |
 |---|---|---|---|
 | noise factor, phase-slope Q | 6.9, 1.43 | 5.9, 1.53 | 8.4, 1.17 |
+| model half lock range (GHz) | 0.781 | 0.607 | 0.906 |
 | free-running at 1 MHz, thermal only (dBc/Hz) | -91.8 | -93.0 | -88.5 |
 | free-running at 1 MHz, with flicker (dBc/Hz) | -53.7 | -55.3 | -49.8 |
-| locked output at 1 MHz (dBc/Hz) | -98.78 | -98.68 | -98.55 |
-| excess over -98.98 dBc/Hz (dB), row noise | 0.20 | 0.30 | 0.42 |
+| doublers' own noise in the injection (dBc/Hz) | -159.9 | -159.5 | -159.1 |
+| locked output at 1 MHz (dBc/Hz) | -98.74 | -98.71 | -98.56 |
+| excess over -98.98 dBc/Hz (dB), row noise | 0.23 | 0.27 | 0.42 |
 | excess at a 0.3 GHz half range (dB) | 1.39 | 1.00 | 2.82 |
 
 The last line takes the least tracking bandwidth that the lock rows allow (9.7 to 10.3 GHz at
@@ -451,36 +456,32 @@ runs what CI runs.
 
 ## CPU
 
-The whole of `bash .ci/run` on a clean clone took 1468 s of wall time and 112.1 CPU minutes on
+The whole of `bash .ci/run` on a clean clone took 1881 s of wall time and 136.0 CPU minutes on
 this machine (8 cores), as the script prints at its end. CI may run on 2 cores, where the same
-work takes about an hour. The CPU budget of .ci/run is 150 minutes. Each bench run's time below
-is from the same run, taken from the times of the files in its folder, with eight runs sharing
-the machine, and includes about 12 s of model loading.
+work takes a little over an hour. The CPU budget of .ci/run is 150 minutes. Each bench run's
+time below is from the same run, taken from the times of the files in its folder, with eight
+runs sharing the machine.
 
-| Bench | Runs in a whole sign-off | Transient a run | CPU a run | CPU in all |
+| Bench | Runs in a whole sign-off | Transient a run | Time a run | In all |
 |---|---|---|---|---|
-| lock | 9 at the corners, 40 mismatch samples | four or five 5 ns trim runs, 16 ns | 50 to 104 s | 58.4 min |
-| lockrange | 3 | trim runs, then eleven to fourteen 16 ns edge runs | 377 to 428 s | 19.8 min |
-| single_phase | 1 | eleven doubler block runs, trim runs, one 5 ns run and two edge searches | 681 s | 11.4 min |
-| relock | 6 | trim runs, 36 ns | 76 to 113 s | 9.4 min |
-| trim | 3 | eight 5 ns runs | 96 to 104 s | 5.0 min |
-| startup | 3 | trim runs, 41 ns | 78 to 95 s | 4.3 min |
-| core (signoff/ilitra_core.toml) | 3 | trim runs, 25 ns | 48 to 55 s | 2.5 min |
-| bias | 6 | up to 32 us, bias block alone | 1 to 2 s | 0.1 min |
+| lock | 9 at the corners, 40 mismatch samples | four or five 4 ns trim runs, 16 ns | 48 to 93 s | 56.0 min |
+| lockrange | 3 | trim runs, eleven to fourteen 16 ns edge runs, a 4 ns free run, block runs | 419 to 464 s | 21.7 min |
+| single_phase | 1 | seventeen doubler block runs, trim runs, two edge searches, stage block runs | 734 s | 12.2 min |
+| relock | 6 | trim runs, 36 ns | 104 to 131 s | 11.5 min |
+| doubler_tail_third fault (phase_error) | 9 | as lock | 51 to 86 s | 10.4 min |
+| startup | 3 | trim runs, 41 ns | 115 to 138 s | 6.4 min |
+| noise | 3 | trim runs, a 4 ns free run, .noise, block runs | 113 to 123 s | 5.9 min |
+| decoder_line_swap fault (trim_step) | 3 | as trim | 68 to 83 s | 3.9 min |
+| trim | 3 | eight 4 ns runs | 72 to 80 s | 3.8 min |
+| injection_order fault (function_tt) | 1 | as lock, after `make extract` | 61 s | 1.0 min |
+| bias | 6 | up to 32 us, bias block alone | 2 to 3 s | 0.3 min |
 
-DRC, LVS, the extraction and the layout fault add under a minute. The trim-search runs were
-cut from 10 to 5 ns and the lock runs from 25 to 16 ns when the decoder and the extracted core
-raised the cost: the lock run at tt took 49 CPU s on the first circuit's schematic, 93 s with
-the decoder, and 106 s on the extracted core before the cut. single_phase keeps `minutes = 60`.
-Its figure is the user and system time of the schematic run build/sp1 (`signoff sim`, with
-other runs sharing the machine), where the CI run of the earlier bench took 727 s. With
-`--at baseline=1` it takes 960 s.
-The three circuit faults add about 17 CPU minutes, measured in one `signoff run
-signoff/ilitra.toml --only spec,faults`, where each fault's copy ran its row on one core:
-injection_order 68 s (one lock run, after about 4 s of `make extract`), doubler_tail_third
-672 s (nine lock runs) and decoder_line_swap 292 s (three trim runs). That puts a whole sign-off
-near 129 of the 150 minutes. This is an estimate from the 112.1 minutes above, because no
-whole `bash .ci/run` has been made with the faults. In that run the faults check took each
-row's clean result from the spec check. Run alone with `--only faults`, signoff starts a clean
-spec run on one core before it judges the faults (`--only =spec` with no item named), and it
-ran rows that no fault names (lock_low and lock_high), so check the faults together with spec.
+The stage block runs of lockrange, noise and single_phase (eleven of 4 to 8 ns each) take
+about 60 s a corner. signoff/ilitra_core.toml (DRC, LVS, the extraction, the core bench and
+the layout fault) adds about 3 minutes. The faults check takes each row's clean result from the
+spec check of the same run, so a fault costs only its patched copy's runs. A clean-clone run
+before the last cuts took 162.7 CPU minutes. The trim-search runs then went from 5 to 4 ns with
+a 2 ns window (see Testbenches), and the stage block's largest step from 1 to 2 ps, which is the
+step of the IP's own runs. Earlier, the trim-search runs were cut from 10 to 5 ns and the lock
+runs from 25 to 16 ns when the decoder and the extracted core raised the cost. single_phase
+keeps `minutes = 60`.
