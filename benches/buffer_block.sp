@@ -2,7 +2,6 @@ buffer_block: cml_buffer driven by a 10 GHz ring node, loaded by serializer inpu
 
 .param fin=10e9
 .param amp=0.35
-.param wd_buf=8u
 .param tstart=2n
 .param tstop=3n
 
@@ -19,13 +18,7 @@ vsense drive in 0
 ibtail vsup vb_tail 100u
 xmtref vb_tail vb_tail 0 0 sg13_lv_nmos w=4u l=0.5u
 
-* vb_buf replica stack
-* A wide diode keeps vb_buf low enough that the pair stays out of triode at the slow corner.
-ibbuf vsup vb_buf 100u
-xmbtop vb_buf vb_buf stack 0 sg13_lv_nmos w={wd_buf} l=0.13u
-xmbbot stack vb_tail 0 0 sg13_lv_nmos w=4u l=0.5u
-
-xdut in outp outn vb_buf vb_tail vdd 0 cml_buffer
+xdut in outp outn vb_tail vdd 0 cml_buffer
 
 * serializer inputs
 xlp 0 outp 0 0 sg13_lv_nmos w=4u l=0.13u
@@ -43,7 +36,7 @@ bvsin vsin 0 v = (v(in) - vdd) * sin(2 * pi * fin * time)
 bicos icos 0 v = i(vsense) * cos(2 * pi * fin * time)
 bisin isin 0 v = i(vsense) * sin(2 * pi * fin * time)
 
-.save v(in) v(outp) v(outn) v(diff) v(drop) v(vcos) v(vsin) v(icos) v(isin) v(vb_buf)
+.save v(in) v(outp) v(outn) v(diff) v(drop) v(vcos) v(vsin) v(icos) v(isin)
 .tran 0.5p {tstop}
 
 * figures over ten whole periods
@@ -58,8 +51,6 @@ bisin isin 0 v = i(vsense) * sin(2 * pi * fin * time)
 * trigger edge at 2.1 ns, one input period clear of the window start
 .meas tran delay_s trig v(in) val={vdd} rise=1 td=2.05n targ v(diff) val=0 rise=1 td=2.1n
 .meas tran delay_ps param='delay_s * 1e12'
-
-.meas tran vb_buf_v avg v(vb_buf) from={tstart} to={tstop}
 
 .meas tran drop_avg avg v(drop) from={tstart} to={tstop}
 .meas tran supply_ma param='drop_avg / 0.5 * 1000'

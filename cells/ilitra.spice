@@ -28,9 +28,9 @@ xwireth6 th6 vss cparasitic c=20f
 xwireth7 th7 vss cparasitic c=20f
 
 * outputs: n3 lags n1 by 120 degrees
-xbuf0 n1 clk0_p clk0_n vb_buf vb_tail vdd vss cml_buffer
-xbuf120 n3 clk120_p clk120_n vb_buf vb_tail vdd vss cml_buffer
-xbuf240 n2 clk240_p clk240_n vb_buf vb_tail vdd vss cml_buffer
+xbuf0 n1 clk0_p clk0_n vb_tail vdd vss cml_buffer
+xbuf120 n3 clk120_p clk120_n vb_tail vdd vss cml_buffer
+xbuf240 n2 clk240_p clk240_n vb_tail vdd vss cml_buffer
 
 * output wiring
 xwire0p clk0_p vss cparasitic c=20f
