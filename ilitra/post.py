@@ -49,9 +49,11 @@ def locked_window(run_folder, run_name):
     """Lock figures of a run and the trim code it chose, with the columns for further figures."""
     columns = waveform.read(run_folder / run_name)
     figures = waveform.lock_figures(columns, parameter("fin", 5e9))
-    # The phase error is a figure of a locked circuit only; unlocked, it is left unprinted, so a
-    # row on it fails as not measured.
-    if not figures["locked"]:
+    # The phase error, spur and period figures belong to a locked circuit only; unlocked, they
+    # are left unprinted, so a row or datasheet line on them fails as not measured.
+    if figures["locked"]:
+        figures.update(waveform.clock_figures(columns, parameter("fin", 5e9)))
+    else:
         del figures["phase_error_deg"]
     code, f_free = trim.chosen_free(run_folder / "trim_table.txt")
     figures["trim_code_chosen"] = code

@@ -100,14 +100,74 @@ def worst_duty_pct(time, signals):
     return max((duty_pct(time, signal) for signal in signals), key=lambda duty: abs(duty - 50))
 
 
-def lock_figures(columns, fin, start=None):
-    """Figures of a lock window: the clocks from start to the end of the file."""
+def reference_window(time, fin):
+    """Start of the samples and the number of whole reference periods that they span."""
+    count = int(np.floor((time[-1] - time[0]) * fin + 1e-6))
+    if count < 2:
+        raise MeasureError("the window spans fewer than two reference periods")
+    return float(time[0]), count
+
+
+def harmonics(time, signal, fin, points=400):
+    """Amplitudes of the fin and 2 fin components, by a least-squares fit over whole reference periods.
+
+    The simulator's time steps crowd at the edges, so the signal is first resampled on a uniform
+    grid to weight every part of the period alike.
+    """
+    start, count = reference_window(time, fin)
+    grid = start + np.arange(count * points) / (points * fin)
+    values = np.interp(grid, time, signal)
+    angle = 2 * np.pi * fin * (grid - start)
+    basis = np.column_stack([np.ones_like(grid), np.cos(angle), np.sin(angle), np.cos(2 * angle), np.sin(2 * angle)])
+    coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+    fundamental = float(np.hypot(coefficients[1], coefficients[2]))
+    output = float(np.hypot(coefficients[3], coefficients[4]))
+    if not output > 0.05 * np.ptp(values):
+        raise MeasureError("the clock has no component at twice the reference frequency")
+    return fundamental, output
+
+
+def spur_dbc(time, signal, fin):
+    """The fin component of a clock at 2 fin against its 2 fin component, in dBc."""
+    fundamental, output = harmonics(time, signal, fin)
+    return float(20 * np.log10(fundamental / output))
+
+
+def even_odd_ps(time, signal, fin):
+    """Mean of the even output periods less the mean of the odd ones, over whole reference periods, in ps."""
+    reference_window(time, fin)
+    edges = whole_periods(crossings(time, signal), 2)
+    if len(edges) < 5:
+        raise MeasureError("fewer than two reference periods of rising edges")
+    periods = np.diff(edges)
+    return float(np.mean(periods[0::2]) - np.mean(periods[1::2])) * 1e12
+
+
+def window_signals(columns, start=None):
+    """Time and the differential clocks from start to the end of the file."""
     time = columns.get("time")
     if time is None:
         raise MeasureError("no time column")
     keep = time >= (time[0] if start is None else start)
-    time = time[keep]
-    signals = {clock: differential(columns, clock)[keep] for clock in CLOCKS}
+    return time[keep], {clock: differential(columns, clock)[keep] for clock in CLOCKS}
+
+
+def clock_figures(columns, fin, start=None):
+    """Sub-harmonic spur and even-odd period difference of each clock, and the worst of each."""
+    time, signals = window_signals(columns, start)
+    figures = {}
+    for clock in CLOCKS:
+        figures[f"spur_{clock}_dbc"] = spur_dbc(time, signals[clock], fin)
+    for clock in CLOCKS:
+        figures[f"even_odd_{clock}_ps"] = even_odd_ps(time, signals[clock], fin)
+    figures["spur_dbc"] = max(figures[f"spur_{clock}_dbc"] for clock in CLOCKS)
+    figures["even_odd_ps"] = max(abs(figures[f"even_odd_{clock}_ps"]) for clock in CLOCKS)
+    return figures
+
+
+def lock_figures(columns, fin, start=None):
+    """Figures of a lock window: the clocks from start to the end of the file."""
+    time, signals = window_signals(columns, start)
     edges = {clock: crossings(time, signals[clock]) for clock in CLOCKS}
     swing = min(float(np.ptp(signal)) for signal in signals.values())
     f_out = frequency(edges["clk0"])

@@ -32,3 +32,21 @@ def write_wrdata(path, columns):
 @pytest.fixture
 def time_window():
     return np.arange(0, 10e-9, 1e-12)
+
+
+def alternating_wave(time, rate, difference, lag=0.0, amplitude=0.3):
+    """A clock at rate whose first period after time[0] + 20 ps, and every second one after it, is
+    longer than the others by difference (s); each later edge lags by lag degrees of the period."""
+    period = 1 / rate
+    first = time[0] + 20e-12 + lag / 360 * period
+    count = int((time[-1] - first) * rate) + 3
+    periods = period + difference / 2 * np.where(np.arange(count) % 2 == 0, 1, -1)
+    edges = np.concatenate([[first - period], first + np.concatenate([[0.0], np.cumsum(periods)])])
+    cycles = np.interp(time, edges, np.arange(-1, count + 1))
+    return amplitude * np.sin(2 * np.pi * cycles)
+
+
+def set_clock(columns, clock, wave):
+    columns[f"v({clock}_p)"] = 1.0 + wave / 2
+    columns[f"v({clock}_n)"] = 1.0 - wave / 2
+    return columns

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import clock_columns, write_wrdata
+from conftest import CASES, alternating_wave, clock_columns, set_clock, write_wrdata
 from ilitra import post, waveform
 
 FIN = 5e9
@@ -57,6 +57,39 @@ def test_unlocked_run_prints_no_phase_error(tmp_path, capsys, monkeypatch):
     figures = printed(capsys)
     assert float(figures["locked"]) == 0
     assert "phase_error_deg" not in figures
+    assert not [name for name in figures if name.startswith(("spur", "even_odd"))]
+
+
+def test_lock_prints_spur_and_even_odd_of_each_clock(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FIN", str(FIN))
+    folder = lock_folder(tmp_path)
+    columns = waveform.read(folder / "lock_run.txt")
+    time = columns["time"]
+    # clk120 carries a FIN component 40 dB down, phased to cross zero with clk120's rising edges
+    # so that its periods stay even; clk240 runs even periods 0.5 ps short
+    set_clock(columns, "clk120", 0.3 * np.sin(2 * np.pi * 2 * FIN * time - np.radians(120))
+              + 0.003 * np.sin(2 * np.pi * FIN * time - np.radians(60)))
+    set_clock(columns, "clk240", alternating_wave(time, 2 * FIN, -0.5e-12, lag=240))
+    write_wrdata(folder / "lock_run.txt", columns)
+    post.lock(folder)
+    figures = {name: float(value) for name, value in printed(capsys).items()}
+    assert figures["locked"] == 1
+    assert figures["spur_clk120_dbc"] == pytest.approx(-40, abs=0.2)
+    assert figures["spur_clk0_dbc"] < -100
+    assert figures["spur_dbc"] == max(figures[f"spur_{clock}_dbc"] for clock in waveform.CLOCKS)
+    assert figures["spur_dbc"] > -45
+    assert figures["even_odd_clk240_ps"] == pytest.approx(-0.5, abs=0.02)
+    assert figures["even_odd_clk0_ps"] == pytest.approx(0, abs=0.02)
+    assert figures["even_odd_clk120_ps"] == pytest.approx(0, abs=0.02)
+    assert figures["even_odd_ps"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_garbled_run_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FIN", str(FIN))
+    folder = lock_folder(tmp_path)
+    (folder / "lock_run.txt").write_text((CASES / "garbled_wrdata.txt").read_text())
+    with pytest.raises(waveform.MeasureError):
+        post.lock(folder)
 
 
 def test_missing_run_file_fails(tmp_path):

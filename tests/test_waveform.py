@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import CASES, clock_columns, write_wrdata
+from conftest import CASES, alternating_wave, clock_columns, set_clock, write_wrdata
 from ilitra import waveform
 
 FIN = 5e9
@@ -252,3 +252,85 @@ def test_duty_of_a_flat_trace_fails():
 def test_locked_clocks_print_their_duty(time_window):
     figures = waveform.lock_figures(clock_columns(time_window, FIN), FIN)
     assert figures["duty_pct"] == pytest.approx(50.0, abs=0.2)
+
+
+def uneven_time(start, stop, seed=7):
+    """Sample times with steps of 0.2 to 2 ps, as the simulator's varying step gives."""
+    steps = np.random.default_rng(seed).uniform(0.2e-12, 2e-12, int((stop - start) / 0.2e-12))
+    time = start + np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+def spur_wave(time, level_db, amplitude=0.3):
+    """A sine at 2 FIN with a FIN component level_db below it, an offset and arbitrary phases."""
+    fin_amplitude = amplitude * 10 ** (level_db / 20)
+    return (0.02 + amplitude * np.sin(2 * np.pi * 2 * FIN * time + 0.4)
+            + fin_amplitude * np.sin(2 * np.pi * FIN * time + 1.1))
+
+
+@pytest.mark.parametrize("level_db", [-40.0, -25.0, -60.0])
+def test_spur_of_a_known_fin_component(level_db):
+    # 6.13 ns holds 30 whole reference periods and a part period that the fit must leave out
+    time = uneven_time(7e-9, 13.13e-9)
+    assert waveform.spur_dbc(time, spur_wave(time, level_db), FIN) == pytest.approx(level_db, abs=0.2)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_even_odd_of_a_known_alternation(sign):
+    time = np.arange(7e-9, 13e-9, 1e-12)
+    wave = alternating_wave(time, 2 * FIN, sign * 0.5e-12)
+    assert waveform.even_odd_ps(time, wave, FIN) == pytest.approx(sign * 0.5, abs=0.02)
+
+
+def test_even_odd_of_even_periods_is_zero():
+    time = uneven_time(7e-9, 13e-9)
+    assert waveform.even_odd_ps(time, np.sin(2 * np.pi * 2 * FIN * time), FIN) == pytest.approx(0, abs=0.02)
+
+
+def three_clocks(time, spurs_db=None, differences=(0.0, 0.0, 0.0)):
+    """Three clocks in order, each with its own period alternation and, if given, FIN component.
+
+    A FIN component moves the zero crossings too (16 fs at -60 dBc), so the alternation tests
+    leave it out.
+    """
+    columns = {"time": time}
+    for index, (clock, difference) in enumerate(zip(waveform.CLOCKS, differences)):
+        wave = alternating_wave(time, 2 * FIN, difference, lag=120 * index)
+        if spurs_db is not None:
+            wave += 0.3 * 10 ** (spurs_db[index] / 20) * np.sin(2 * np.pi * FIN * time + 0.3)
+        set_clock(columns, clock, wave)
+    return columns
+
+
+@pytest.mark.parametrize("spurs_db", [(-30.0, -50.0, -45.0), (-45.0, -50.0, -30.0)])
+def test_worst_spur_in_either_place(spurs_db):
+    figures = waveform.clock_figures(three_clocks(np.arange(7e-9, 13e-9, 1e-12), spurs_db=spurs_db), FIN)
+    for clock, level in zip(waveform.CLOCKS, spurs_db):
+        assert figures[f"spur_{clock}_dbc"] == pytest.approx(level, abs=0.2)
+    assert figures["spur_dbc"] == pytest.approx(-30.0, abs=0.2)
+
+
+@pytest.mark.parametrize("differences", [(-0.5e-12, 0.2e-12, 0.0), (0.0, 0.2e-12, -0.5e-12)])
+def test_worst_even_odd_in_either_place(differences):
+    figures = waveform.clock_figures(three_clocks(np.arange(7e-9, 13e-9, 1e-12), differences=differences), FIN)
+    for clock, difference in zip(waveform.CLOCKS, differences):
+        assert figures[f"even_odd_{clock}_ps"] == pytest.approx(difference * 1e12, abs=0.02)
+    assert figures["even_odd_ps"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_window_under_two_reference_periods_fails():
+    time = np.arange(7e-9, 7.35e-9, 1e-12)
+    wave = spur_wave(time, -40.0)
+    with pytest.raises(waveform.MeasureError):
+        waveform.spur_dbc(time, wave, FIN)
+    with pytest.raises(waveform.MeasureError):
+        waveform.even_odd_ps(time, wave, FIN)
+
+
+def test_clock_figures_fail_without_a_column_or_a_clock(time_window):
+    columns = clock_columns(time_window, FIN)
+    del columns["v(clk120_p)"]
+    with pytest.raises(waveform.MeasureError):
+        waveform.clock_figures(columns, FIN)
+    with pytest.raises(waveform.MeasureError):
+        waveform.clock_figures(clock_columns(time_window, FIN, amplitude=0.0), FIN)
