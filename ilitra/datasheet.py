@@ -306,9 +306,29 @@ class Run:
     corners: dict
     lockrange: dict
     lock: dict
+    lock_fins: dict
     powerdown: dict
     trim: dict
     noise: dict
+    buffer_loop: dict
+
+
+def lock_runs(spec):
+    """The lock runs at a corner's own operating point and one reference frequency, by folder name."""
+    return {where: figures for where, figures in bench_runs(spec, "lock").items()
+            if re.fullmatch(r"[a-z]+_fin_[0-9.e+]+", where)}
+
+
+def furthest_from_half(values):
+    return max(values, key=lambda value: abs(value - 50))
+
+
+def corner_worst(runs, corner, name, pick=max):
+    """The worst of one figure over the runs of a corner; every one of them must print it."""
+    found = {where: figures for where, figures in runs.items() if corner_of(where) == corner}
+    if not found:
+        raise RunError(f"no run at {corner} for {name}")
+    return pick([need(figures, name, where) for where, figures in found.items()])
 
 
 def load(spec):
@@ -321,17 +341,20 @@ def load(spec):
         runs = bench_runs(spec, bench)
         return {where: figures for where, figures in runs.items() if where in CORNERS}
 
+    lock_fins = lock_runs(spec)
     run = Run(
         spec=spec,
         rows=read_rows(spec / "values.csv"),
         specs={entry["name"]: entry for entry in [*limits["spec"], *project.get("spec", [])]},
         corners={entry["name"]: entry for entry in limits["corner"]},
         lockrange=by_corner("lockrange"),
-        lock={corner_of(where): figures for where, figures in bench_runs(spec, "lock").items()
+        lock={corner_of(where): figures for where, figures in lock_fins.items()
               if re.fullmatch(r"[a-z]+_fin_5000000000\.0", where)},
+        lock_fins=lock_fins,
         powerdown=by_corner("powerdown"),
         trim=by_corner("trim"),
         noise=by_corner("noise"),
+        buffer_loop=bench_runs(spec, "buffer_loop"),
     )
     for corner in CORNERS:
         for bench, runs in (("lockrange", run.lockrange), ("trim", run.trim), ("noise", run.noise),
@@ -404,6 +427,8 @@ def summary(run):
              "powerdown"],
             ["Lock after pd falls (ns)", *[fmt(need(powerdown[c], "t_wake_ns", c), 3) for c in CORNERS],
              "powerdown"],
+            ["Lock after a 1 ns pd pulse (ns)",
+             *[fmt(need(powerdown[c], "t_pulse_wake_ns", c), 3) for c in CORNERS], "powerdown"],
         ]),
         "",
         "The lock band holds from 175 to 375 mV a side of reference drive. This run holds it at ss and",
@@ -451,7 +476,32 @@ def power(run):
             [label, *[fmt(need(run.lock[c], key, c), 4) for c in CORNERS]] for label, key in (
                 ("bias", "i_bias_ma"), ("vmid buffer", "i_vmid_ma"), ("buffer clk0", "i_buf0_ma"),
                 ("buffer clk120", "i_buf120_ma"), ("buffer clk240", "i_buf240_ma"),
-                ("core, the rest", "i_core_ma"), ("whole supply", "i_total_ma"))]),
+                ("core, the rest", "i_core_ma"), ("whole supply", "i_total_ma"), ("power (mW)", "power_mw"))]),
+        "",
+    ]
+
+
+def clocks(run):
+    lines = [
+        (label, [fmt(corner_worst(runs, c, key, pick), digits) for c in CORNERS])
+        for label, runs, key, pick, digits in (
+            ("duty cycle, furthest from 50% (%)", run.lock_fins, "duty_pct", furthest_from_half, 4),
+            ("sub-harmonic spur, worst clock (dBc)", run.lock_fins, "spur_dbc", max, 3),
+            ("even-odd period difference, largest (ps)", run.lock_fins, "even_odd_ps", max, 3),
+            ("duty-cycle servo phase margin, least (deg)", run.buffer_loop, "pm_deg", min, 3))]
+    return [
+        "Clock outputs",
+        "-------------",
+        "",
+        "The lock bench measures each differential clock over whole reference periods of its locked",
+        "window. The sub-harmonic spur is the reference-frequency component of a clock against its",
+        "output component, from a least-squares fit of both. The even-odd difference is the mean of the",
+        "even output periods less that of the odd ones, between rising zero crossings, and shows the",
+        "doublers' mismatch. Each figure is the worst over the three clocks and over the corner's lock",
+        "runs without mismatch. The buffers' target duty cycle is 50 ± 1%, and the buffer_loop bench",
+        "gives the phase margin of their duty-cycle servo.",
+        "",
+        table(["Figure", *CORNERS], [[label, *values] for label, values in lines]),
         "",
     ]
 
@@ -555,7 +605,7 @@ def curves():
 def generate(spec, out, commit):
     run = load(spec)
     plots(run, out.parent)
-    text = [*heading(commit), *summary(run), *pins(), *conditions(run), *power(run),
+    text = [*heading(commit), *summary(run), *pins(), *conditions(run), *power(run), *clocks(run),
             *rows_section(run), *model_section(run), *noise_section(run),
             *error_budget(run.rows, run.lockrange), *curves()]
     out.write_text("\n".join(text))

@@ -74,3 +74,87 @@ def test_noise_curve_meets_the_bench_at_one_megahertz():
     assert out[index] == pytest.approx(expected, abs=1e-6)
     assert reference[index] == pytest.approx(figures["pn_reference_dbc"])
     assert free_curve[0] > free_curve[-1]
+
+
+def test_corner_worst_in_either_order():
+    runs = {"tt_fin_4850000000.0": {"spur_dbc": -43.0}, "tt_fin_5000000000.0": {"spur_dbc": -60.0},
+            "ss_fin_5000000000.0": {"spur_dbc": -30.0}}
+    backwards = dict(reversed(list(runs.items())))
+    for order in (runs, backwards):
+        assert datasheet.corner_worst(order, "tt", "spur_dbc") == -43.0
+        assert datasheet.corner_worst(order, "tt", "spur_dbc", min) == -60.0
+
+
+def test_corner_worst_fails_on_a_run_without_the_figure():
+    runs = {"tt_fin_4850000000.0": {"even_odd_ps": 0.2}, "tt_fin_5000000000.0": {"duty_pct": 50.3}}
+    with pytest.raises(datasheet.RunError):
+        datasheet.corner_worst(runs, "tt", "even_odd_ps")
+    with pytest.raises(datasheet.RunError):
+        datasheet.corner_worst(runs, "ff", "duty_pct")
+
+
+def test_duty_furthest_from_half_in_either_order():
+    assert datasheet.furthest_from_half([50.4, 48.9, 51.0]) == 48.9
+    assert datasheet.furthest_from_half([51.0, 48.9, 50.4]) == 48.9
+    assert datasheet.furthest_from_half([49.6, 51.2]) == 51.2
+
+
+def test_lock_runs_are_the_fin_runs_without_samples(tmp_path):
+    for where in ("tt_fin_5000000000.0", "tt_fin_4850000000.0", "ss_fin_4875000000.0_sample_3", "tt"):
+        (tmp_path / "lock" / where).mkdir(parents=True)
+        (tmp_path / "lock" / where / "run.log").write_text("spur_dbc = -50\n")
+    assert sorted(datasheet.lock_runs(tmp_path)) == ["tt_fin_4850000000.0", "tt_fin_5000000000.0"]
+    with pytest.raises(datasheet.RunError):
+        datasheet.bench_runs(tmp_path, "buffer_loop")
+
+
+def corner_run(**changes):
+    """A run with every figure that the summary, power and clock sections read, at each corner."""
+    lock = {"power_mw": 22.41, "duty_pct": 50.45, "i_bias_ma": 1.055, "i_vmid_ma": 0.502, "i_buf0_ma": 2.135,
+            "i_buf120_ma": 2.135, "i_buf240_ma": 2.135, "i_core_ma": 10.71, "i_total_ma": 18.67,
+            "spur_dbc": -48.1, "even_odd_ps": 0.33}
+    run = datasheet.Run(
+        spec=None, rows=[], specs={}, corners={},
+        lockrange={c: {"f_low_ghz": 8.9, "f_high_ghz": 10.9, "model_f_low_ghz": 9.0, "model_f_high_ghz": 11.0}
+                   for c in datasheet.CORNERS},
+        lock={c: dict(lock) for c in datasheet.CORNERS},
+        lock_fins={f"{c}_fin_{fin}": dict(lock) for c in datasheet.CORNERS for fin in ("4850000000.0", "5000000000.0")},
+        powerdown={c: {"i_pd_ua": 12.1, "t_wake_ns": 3.39, "t_pulse_wake_ns": 3.5} for c in datasheet.CORNERS},
+        trim={}, noise={c: {"pn_out_dbc": -98.7} for c in datasheet.CORNERS},
+        buffer_loop={c: {"pm_deg": 61.0} for c in datasheet.CORNERS})
+    for name, value in changes.items():
+        setattr(run, name, value)
+    return run
+
+
+def test_sections_print_the_new_figures():
+    run = corner_run()
+    run.lock_fins["ss_fin_4850000000.0"]["spur_dbc"] = -43.2
+    run.lock_fins["ff_fin_5000000000.0"]["even_odd_ps"] = 0.54
+    run.buffer_loop["tt"]["pm_deg"] = 47.5
+    clocks = "\n".join(datasheet.clocks(run))
+    assert "- -43.2\n" in clocks and "- 0.54\n" in clocks and "- 47.5\n" in clocks
+    assert "- 3.5\n" in "\n".join(datasheet.summary(run))
+    assert "power (mW)" in "\n".join(datasheet.power(run))
+
+
+@pytest.mark.parametrize("section, bench, where, name", [
+    ("summary", "powerdown", "ss", "t_pulse_wake_ns"),
+    ("power", "lock", "ff", "power_mw"),
+    ("clocks", "lock_fins", "tt_fin_4850000000.0", "spur_dbc"),
+    ("clocks", "lock_fins", "ss_fin_5000000000.0", "even_odd_ps"),
+    ("clocks", "lock_fins", "ff_fin_4850000000.0", "duty_pct"),
+    ("clocks", "buffer_loop", "ss", "pm_deg"),
+])
+def test_sections_fail_on_a_missing_figure(section, bench, where, name):
+    run = corner_run()
+    del getattr(run, bench)[where][name]
+    with pytest.raises(datasheet.RunError):
+        getattr(datasheet, section)(run)
+
+
+def test_clocks_fail_without_a_servo_run_at_a_corner():
+    run = corner_run()
+    del run.buffer_loop["ff"]
+    with pytest.raises(datasheet.RunError):
+        datasheet.clocks(run)
