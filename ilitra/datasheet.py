@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 import tomllib
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -297,51 +297,94 @@ def sensitivities(figures):
             for name, stages in cases.items()}
 
 
-def generate(spec, out, commit):
+@dataclass
+class Run:
+    """What the datasheet reads from one sign-off run: its rows, the limits and the benches' runs."""
+    spec: Path
+    rows: list
+    specs: dict
+    corners: dict
+    lockrange: dict
+    lock: dict
+    lock_fins: dict
+    powerdown: dict
+    trim: dict
+    noise: dict
+    buffer_loop: dict
+
+
+def lock_runs(spec):
+    """The lock runs at a corner's own operating point and one reference frequency, by folder name."""
+    return {where: figures for where, figures in bench_runs(spec, "lock").items()
+            if re.fullmatch(r"[a-z]+_fin_[0-9.e+]+", where)}
+
+
+def furthest_from_half(values):
+    return max(values, key=lambda value: abs(value - 50))
+
+
+def corner_worst(runs, corner, name, pick=max):
+    """The worst of one figure over the runs of a corner; every one of them must print it."""
+    found = {where: figures for where, figures in runs.items() if corner_of(where) == corner}
+    if not found:
+        raise RunError(f"no run at {corner} for {name}")
+    return pick([need(figures, name, where) for where, figures in found.items()])
+
+
+def load(spec):
     spec = Path(spec)
-    rows = read_rows(spec / "values.csv")
     limits = tomllib.loads(LIMITS.read_text())
     project = tomllib.loads(CONFIGURATION.read_text())
-    specs = {entry["name"]: entry for entry in [*limits["spec"], *project.get("spec", [])]}
-    corners = {entry["name"]: entry for entry in limits["corner"]}
 
     def by_corner(bench):
         """The runs at the corners' own operating point, without the runs that a row moves."""
         runs = bench_runs(spec, bench)
         return {where: figures for where, figures in runs.items() if where in CORNERS}
 
-    lockrange = by_corner("lockrange")
-    lock = {corner_of(where): figures for where, figures in bench_runs(spec, "lock").items()
-            if re.fullmatch(r"[a-z]+_fin_5000000000\.0", where)}
-    powerdown = by_corner("powerdown")
-    trim = by_corner("trim")
-    noise_runs = by_corner("noise")
+    lock_fins = lock_runs(spec)
+    run = Run(
+        spec=spec,
+        rows=read_rows(spec / "values.csv"),
+        specs={entry["name"]: entry for entry in [*limits["spec"], *project.get("spec", [])]},
+        corners={entry["name"]: entry for entry in limits["corner"]},
+        lockrange=by_corner("lockrange"),
+        lock={corner_of(where): figures for where, figures in lock_fins.items()
+              if re.fullmatch(r"[a-z]+_fin_5000000000\.0", where)},
+        lock_fins=lock_fins,
+        powerdown=by_corner("powerdown"),
+        trim=by_corner("trim"),
+        noise=by_corner("noise"),
+        buffer_loop=bench_runs(spec, "buffer_loop"),
+    )
     for corner in CORNERS:
-        for bench, runs in (("lockrange", lockrange), ("trim", trim), ("noise", noise_runs), ("lock", lock),
-                            ("powerdown", powerdown)):
+        for bench, runs in (("lockrange", run.lockrange), ("trim", run.trim), ("noise", run.noise),
+                            ("lock", run.lock), ("powerdown", run.powerdown)):
             if corner not in runs:
                 raise RunError(f"no {bench} run at {corner}")
+    return run
 
-    plots = out.parent
-    lock_plot(plots / "lock_band.png", lockrange)
-    trim_plot(plots / "trim.png", trim)
-    noise_plot(plots / "phase_noise.png", noise_runs["tt"], 300.15)
-    yield_values = [row["value"] for row in rows if row["row"] == "yield_phase"]
+
+def plots(run, folder):
+    lock_plot(folder / "lock_band.png", run.lockrange)
+    trim_plot(folder / "trim.png", run.trim)
+    noise_plot(folder / "phase_noise.png", run.noise["tt"], 300.15)
+    yield_values = [row["value"] for row in run.rows if row["row"] == "yield_phase"]
     if not yield_values:
         raise RunError("no yield_phase rows in the run")
-    mismatch_plot(plots / "mismatch.png", yield_values)
-    startup_files = {corner_of(folder.name): folder / "startup_run.txt"
-                     for folder in sorted((spec / "startup").iterdir()) if folder.is_dir()}
+    mismatch_plot(folder / "mismatch.png", yield_values)
+    startup_files = {corner_of(path.name): path / "startup_run.txt"
+                     for path in sorted((run.spec / "startup").iterdir()) if path.is_dir()}
     relock_files = {}
-    for folder in sorted((spec / "relock").iterdir()):
-        if folder.is_dir():
-            fin = float(re.search(r"fin_([0-9.e+]+)", folder.name).group(1))
-            step = float((folder / "relock_step.txt").read_text().split()[0]) * 1e9
-            relock_files[f"{corner_of(folder.name)} {2 * fin / 1e9:.1f} GHz"] = (folder / "relock_run.txt", fin, step)
-    settle_plot(plots / "settling.png", startup_files, relock_files)
+    for path in sorted((run.spec / "relock").iterdir()):
+        if path.is_dir():
+            fin = float(re.search(r"fin_([0-9.e+]+)", path.name).group(1))
+            step = float((path / "relock_step.txt").read_text().split()[0]) * 1e9
+            relock_files[f"{corner_of(path.name)} {2 * fin / 1e9:.1f} GHz"] = (path / "relock_run.txt", fin, step)
+    settle_plot(folder / "settling.png", startup_files, relock_files)
 
-    band = {corner: (lockrange[corner]["f_low_ghz"], lockrange[corner]["f_high_ghz"]) for corner in CORNERS}
-    text = [
+
+def heading(commit):
+    return [
         "..",
         "   Generated by `make datasheet` (ilitra/datasheet.py) from the sign-off run's",
         "   build/signoff/ilitra/spec (values.csv and the bench logs) in a checkout of commit",
@@ -361,12 +404,19 @@ def generate(spec, out, commit):
         "extracted core at the same corner. Noise is an estimate from .noise at the blocks' operating",
         "points, because ngspice has no periodic noise analysis.",
         "",
+    ]
+
+
+def summary(run):
+    lockrange, lock, powerdown, rows = run.lockrange, run.lock, run.powerdown, run.rows
+    band = {corner: (lockrange[corner]["f_low_ghz"], lockrange[corner]["f_high_ghz"]) for corner in CORNERS}
+    return [
         table(["Figure", *CORNERS, "Source"], [
             ["Locked band (GHz)", *[f"{band[c][0]:.3f} to {band[c][1]:.3f}" for c in CORNERS], "lockrange"],
             ["Model band (GHz)", *[f"{lockrange[c]['model_f_low_ghz']:.3f} to {lockrange[c]['model_f_high_ghz']:.3f}"
                                    for c in CORNERS], "lockrange, model"],
             ["Adjacent-phase error, worst (deg)", *cells(rows, "phase_error", 3), "lock"],
-            ["In-lock phase noise at 1 MHz (dBc/Hz)", *[fmt(noise_runs[c]["pn_out_dbc"], 4) for c in CORNERS],
+            ["In-lock phase noise at 1 MHz (dBc/Hz)", *[fmt(run.noise[c]["pn_out_dbc"], 4) for c in CORNERS],
              "noise, estimate"],
             ["Start-up (ns)", *cells(rows, "startup", 3), "startup"],
             ["Relock, worst (ns)", *cells(rows, "relock", 3), "relock"],
@@ -377,17 +427,29 @@ def generate(spec, out, commit):
              "powerdown"],
             ["Lock after pd falls (ns)", *[fmt(need(powerdown[c], "t_wake_ns", c), 3) for c in CORNERS],
              "powerdown"],
+            ["Lock after a 1 ns pd pulse (ns)",
+             *[fmt(need(powerdown[c], "t_pulse_wake_ns", c), 3) for c in CORNERS], "powerdown"],
         ]),
         "",
         "The lock band holds from 175 to 375 mV a side of reference drive. This run holds it at ss and",
         "175 mV (rows lock_low_drive and lock_high_drive). The other corners and drives are recorded by",
         "`make drive` in the README.",
         "",
+    ]
+
+
+def pins():
+    return [
         "Pins",
         "----",
         "",
         table(["Pin", "Direction", "Description"], [list(pin) for pin in PINS]),
         "",
+    ]
+
+
+def conditions(run):
+    return [
         "Operating conditions",
         "--------------------",
         "",
@@ -395,8 +457,13 @@ def generate(spec, out, commit):
         "",
         table(["Corner", "Process", "Supply (V)", "Temperature (C)", "Resistors and capacitors"],
               [[name, entry["process"], f"{entry['vdd']:g}", f"{entry['temp']:g}", entry.get("res", "typical")]
-               for name, entry in corners.items()]),
+               for name, entry in run.corners.items()]),
         "",
+    ]
+
+
+def power(run):
+    return [
         "Power",
         "-----",
         "",
@@ -406,20 +473,56 @@ def generate(spec, out, commit):
         "because the extracted core's devices cannot be probed one by one.",
         "",
         table(["Branch (mA)", *CORNERS], [
-            [label, *[fmt(need(lock[c], key, c), 4) for c in CORNERS]] for label, key in (
+            [label, *[fmt(need(run.lock[c], key, c), 4) for c in CORNERS]] for label, key in (
                 ("bias", "i_bias_ma"), ("vmid buffer", "i_vmid_ma"), ("buffer clk0", "i_buf0_ma"),
                 ("buffer clk120", "i_buf120_ma"), ("buffer clk240", "i_buf240_ma"),
-                ("core, the rest", "i_core_ma"), ("whole supply", "i_total_ma"))]),
+                ("core, the rest", "i_core_ma"), ("whole supply", "i_total_ma"), ("power (mW)", "power_mw"))]),
         "",
+    ]
+
+
+def clocks(run):
+    lines = [
+        (label, [fmt(corner_worst(runs, c, key, pick), digits) for c in CORNERS])
+        for label, runs, key, pick, digits in (
+            ("duty cycle, furthest from 50% (%)", run.lock_fins, "duty_pct", furthest_from_half, 4),
+            ("sub-harmonic spur, worst clock (dBc)", run.lock_fins, "spur_dbc", max, 3),
+            ("even-odd period difference, largest (ps)", run.lock_fins, "even_odd_ps", max, 3),
+            ("duty-cycle servo phase margin, least (deg)", run.buffer_loop, "pm_deg", min, 3))]
+    return [
+        "Clock outputs",
+        "-------------",
+        "",
+        "The lock bench measures each differential clock over whole reference periods of its locked",
+        "window. The sub-harmonic spur is the reference-frequency component of a clock against its",
+        "output component, from a least-squares fit of both. The even-odd difference is the mean of the",
+        "even output periods less that of the odd ones, between rising zero crossings, and shows the",
+        "doublers' mismatch. Each figure is the worst over the three clocks and over the corner's lock",
+        "runs without mismatch. The buffers' target duty cycle is 50 ± 1%, and the buffer_loop bench",
+        "gives the phase margin of their duty-cycle servo.",
+        "",
+        table(["Figure", *CORNERS], [[label, *values] for label, values in lines]),
+        "",
+    ]
+
+
+def rows_section(run):
+    return [
         "Rows",
         "----",
         "",
         "Each row of the specification at each corner and operating point of the run.",
         "",
         table(["Row", "Where", "Value", "Unit", "Limit", "Status", "Source"],
-              [[name, where, value, unit, limit_text(specs.get(name, {})), state, source(name)]
-               for name, where, value, unit, state in grouped(rows, specs)]),
+              [[name, where, value, unit, limit_text(run.specs.get(name, {})), state, source(name)]
+               for name, where, value, unit, state in grouped(run.rows, run.specs)]),
         "",
+    ]
+
+
+def model_section(run):
+    lockrange = run.lockrange
+    return [
         "Model and block parameters",
         "--------------------------",
         "",
@@ -446,6 +549,11 @@ def generate(spec, out, commit):
         "",
         ".. image:: lock_band.png",
         "",
+    ]
+
+
+def noise_section(run):
+    return [
         "Phase-noise estimate",
         "--------------------",
         "",
@@ -454,7 +562,7 @@ def generate(spec, out, commit):
         "upconverted. The reference is -105 dBc/Hz at 1 MHz from 5 GHz, raised by 6 dB.",
         "",
         table(["Figure", *CORNERS], [
-            [label, *[fmt(noise_runs[c][key], 4) for c in CORNERS]] for label, key in (
+            [label, *[fmt(run.noise[c][key], 4) for c in CORNERS]] for label, key in (
                 ("noise factor", "noise_factor"), ("phase-slope Q", "q_phase_slope"),
                 ("flicker corner (MHz)", "flicker_corner_mhz"), ("model half lock range (GHz)", "lock_half_ghz"),
                 ("free-running at 1 MHz (dBc/Hz)", "pn_free_dbc"),
@@ -466,8 +574,10 @@ def generate(spec, out, commit):
         ".. image:: phase_noise.png",
         "",
     ]
-    text += error_budget(rows, lockrange)
-    text += [
+
+
+def curves():
+    return [
         "Curves",
         "------",
         "",
@@ -490,6 +600,14 @@ def generate(spec, out, commit):
         ".. image:: ilitra_core.png",
         "",
     ]
+
+
+def generate(spec, out, commit):
+    run = load(spec)
+    plots(run, out.parent)
+    text = [*heading(commit), *summary(run), *pins(), *conditions(run), *power(run), *clocks(run),
+            *rows_section(run), *model_section(run), *noise_section(run),
+            *error_budget(run.rows, run.lockrange), *curves()]
     out.write_text("\n".join(text))
 
 
