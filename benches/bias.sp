@@ -9,7 +9,7 @@ rsup sup vdd_pin 0.5
 vidd vdd_pin vdd_blk 0
 vload vload 0 pwl(0 0 {ramp} {vdd})
 
-xdut vdd_blk 0 vb_dbl vtail_ring vtail_dbl vb_buf vb_tail vmid 0 bias
+xdut vdd_blk 0 vb_dbl vtail_ring vtail_dbl vb_tail vmid 0 bias
 
 * reference monitor
 xmon mon vtail_ring 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -38,20 +38,6 @@ xmd4 0 gd4 0 0 sg13_lv_nmos w=48u l=0.13u ng=12
 xmd5 0 gd5 0 0 sg13_lv_nmos w=48u l=0.13u ng=12
 xmd6 0 gd6 0 0 sg13_lv_nmos w=48u l=0.13u ng=12
 
-* buffer gates
-xrb1 vb_buf gb1 0 rppd w=0.5u l=10u
-xrb2 vb_buf gb2 0 rppd w=0.5u l=10u
-xrb3 vb_buf gb3 0 rppd w=0.5u l=10u
-xrb4 vb_buf gb4 0 rppd w=0.5u l=10u
-xrb5 vb_buf gb5 0 rppd w=0.5u l=10u
-xrb6 vb_buf gb6 0 rppd w=0.5u l=10u
-xmb1 0 gb1 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xmb2 0 gb2 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xmb3 0 gb3 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xmb4 0 gb4 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xmb5 0 gb5 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xmb6 0 gb6 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
-
 * trim switch hold resistors at code 7
 * Each resistor stands for the seven holds of one bank in parallel (about 3.2 kohm), and each
 * switch for its seven on switches.
@@ -63,7 +49,7 @@ xst2 td2 vload 0 0 sg13_lv_nmos w=232.88u l=0.13u ng=56
 xst3 td3 vload 0 0 sg13_lv_nmos w=232.88u l=0.13u ng=56
 
 .tran {tstop/2000} {tstop}
-.save i(vmon) i(vidd) v(vtail_ring) v(vtail_dbl) v(vb_tail) v(vb_dbl) v(vb_buf) v(vmid)
+.save i(vmon) i(vidd) v(vtail_ring) v(vtail_dbl) v(vb_tail) v(vb_dbl) v(vmid)
 
 * averages over the last 20 ns
 .control
@@ -76,7 +62,6 @@ meas tran vtail_ring_v avg v(vtail_ring) from=$&tbegin to=$&tend
 meas tran vtail_dbl_v avg v(vtail_dbl) from=$&tbegin to=$&tend
 meas tran vb_tail_v avg v(vb_tail) from=$&tbegin to=$&tend
 meas tran vb_dbl_v avg v(vb_dbl) from=$&tbegin to=$&tend
-meas tran vb_buf_v avg v(vb_buf) from=$&tbegin to=$&tend
 meas tran vmid_v avg v(vmid) from=$&tbegin to=$&tend
 meas tran t_reference when i(vmon)=50u rise=1
 let t_reference_ns = t_reference*1e9

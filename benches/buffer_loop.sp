@@ -6,7 +6,7 @@
 * supply, bias and the ring node's level through its tank
 vsup sup 0 {vdd}
 rsup sup vdd 0.5
-xbias vdd 0 vb_dbl vtail_ring vtail_dbl vb_buf vb_tail vmid 0 bias
+xbias vdd 0 vb_dbl vtail_ring vtail_dbl vb_tail vmid 0 bias
 xdut vdd clk_p clk_n vb_tail vdd 0 cml_buffer
 
 * serializer inputs and wiring

@@ -36,25 +36,26 @@ xcore ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 th1 th2 th3 th4
 xl1 vdd n1 inductor_q10
 xl2 vdd n2 inductor_q10
 xl3 vdd n3 inductor_q10
-xbias vdd 0 vb_dbl vtail_ring vtail_dbl vb_buf vb_tail vmid 0 bias
+xbias vdd 0 vb_dbl vtail_ring vtail_dbl vb_tail vmid 0 bias
 
 * buffer inputs: coupling capacitor, gate resistor, held reference gate and the pair's gates
+* The gate resistors go to vdd, about 0.1 V above the servo's bias, which moves the gate load little.
 * Named as the clocks they become, so the trim search and the lock figures read them.
 xcin0 n1 clk0_p cap_cmim w=6.5u l=6.5u
-xrin0 vb_buf clk0_p 0 rppd w=0.5u l=38u
-xrref0 vb_buf clk0_n 0 rppd w=0.5u l=9.5u
+xrin0 vdd clk0_p 0 rppd w=0.5u l=38u
+xrref0 vdd clk0_n 0 rppd w=0.5u l=9.5u
 xcref0 clk0_n 0 cap_cmim w=12u l=12u
 xgin0 0 clk0_p 0 0 sg13_lv_nmos w=12u l=0.13u ng=4
 xgref0 0 clk0_n 0 0 sg13_lv_nmos w=12u l=0.13u ng=4
 xcin120 n3 clk120_p cap_cmim w=6.5u l=6.5u
-xrin120 vb_buf clk120_p 0 rppd w=0.5u l=38u
-xrref120 vb_buf clk120_n 0 rppd w=0.5u l=9.5u
+xrin120 vdd clk120_p 0 rppd w=0.5u l=38u
+xrref120 vdd clk120_n 0 rppd w=0.5u l=9.5u
 xcref120 clk120_n 0 cap_cmim w=12u l=12u
 xgin120 0 clk120_p 0 0 sg13_lv_nmos w=12u l=0.13u ng=4
 xgref120 0 clk120_n 0 0 sg13_lv_nmos w=12u l=0.13u ng=4
 xcin240 n2 clk240_p cap_cmim w=6.5u l=6.5u
-xrin240 vb_buf clk240_p 0 rppd w=0.5u l=38u
-xrref240 vb_buf clk240_n 0 rppd w=0.5u l=9.5u
+xrin240 vdd clk240_p 0 rppd w=0.5u l=38u
+xrref240 vdd clk240_n 0 rppd w=0.5u l=9.5u
 xcref240 clk240_n 0 cap_cmim w=12u l=12u
 xgin240 0 clk240_p 0 0 sg13_lv_nmos w=12u l=0.13u ng=4
 xgref240 0 clk240_n 0 0 sg13_lv_nmos w=12u l=0.13u ng=4

@@ -11,7 +11,7 @@ vsupply vsupply 0 {vdd}
 rsupply vsupply vdd 0.5
 
 * tail and gate bias from the ip's own bias block, so the block follows its corner
-xbias vdd 0 vb vtail_ring vtail vb_buf vb_tail vmid 0 bias
+xbias vdd 0 vb vtail_ring vtail vb_tail vmid 0 bias
 
 * ring node replica, trough on the current peak
 vring tank vdd dc 0 ac 1 sin(0 {swing} {2*fin} 0 0 90)

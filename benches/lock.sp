@@ -9,9 +9,10 @@ reset
 * A reset drops device vectors from the save list, so the whole list is given again here.
 save v(clk0_p) v(clk0_n) v(clk120_p) v(clk120_n) v(clk240_p) v(clk240_n) v(sup) i(vsup)
 save @n.xdut.xbias.xp1.nsg13_lv_pmos[ids] @n.xdut.xbias.xp2.nsg13_lv_pmos[ids] @n.xdut.xbias.xpgn.nsg13_lv_pmos[ids] @n.xdut.xbias.xpgp.nsg13_lv_pmos[ids] @n.xdut.xbias.xpt1.nsg13_lv_pmos[ids] @n.xdut.xbias.xpt2.nsg13_lv_pmos[ids]
-save @n.xdut.xbias.xpt3.nsg13_lv_pmos[ids] @n.xdut.xbias.xpr2.nsg13_lv_pmos[ids] @n.xdut.xbias.xpr3.nsg13_lv_pmos[ids] @n.xdut.xbias.xpsu.nsg13_lv_pmos[ids] @n.xdut.xbias.xkick2.nsg13_lv_pmos[ids] @n.xdut.xbias.xvmid.xshunt.nsg13_lv_pmos[ids]
+save @n.xdut.xbias.xpt3.nsg13_lv_pmos[ids] @n.xdut.xbias.xpr2.nsg13_lv_pmos[ids] @n.xdut.xbias.xpsu.nsg13_lv_pmos[ids] @n.xdut.xbias.xkick2.nsg13_lv_pmos[ids] @n.xdut.xbias.xvmid.xshunt.nsg13_lv_pmos[ids]
 save @n.xdut.xbias.xvmid.xcascode.nsg13_lv_nmos[ids] @n.xdut.xbias.xvmid.xdivon.nsg13_lv_nmos[ids] @n.xdut.xbias.xvmid.xrefon.nsg13_lv_pmos[ids] @n.xdut.xbuf0.xmtail1.nsg13_lv_nmos[ids] @n.xdut.xbuf0.xmtail2.nsg13_lv_nmos[ids] @n.xdut.xbuf120.xmtail1.nsg13_lv_nmos[ids]
 save @n.xdut.xbuf120.xmtail2.nsg13_lv_nmos[ids] @n.xdut.xbuf240.xmtail1.nsg13_lv_nmos[ids] @n.xdut.xbuf240.xmtail2.nsg13_lv_nmos[ids]
+save @n.xdut.xbuf0.xst.nsg13_lv_nmos[ids] @n.xdut.xbuf120.xst.nsg13_lv_nmos[ids] @n.xdut.xbuf240.xst.nsg13_lv_nmos[ids]
 tran 1p 13n 7n 2p
 wrdata lock_run.txt v(clk0_p) v(clk0_n) v(clk120_p) v(clk120_n) v(clk240_p) v(clk240_n)
 let supply_power = -i(vsup)*v(sup)
@@ -21,7 +22,7 @@ echo "power_mw = $&power_mw"
 meas tran supply_a avg i(vsup) from=7n to=13n
 let i_total_ma = -supply_a*1e3
 echo "i_total_ma = $&i_total_ma"
-let i_bias = @n.xdut.xbias.xp1.nsg13_lv_pmos[ids] + @n.xdut.xbias.xp2.nsg13_lv_pmos[ids] + @n.xdut.xbias.xpgn.nsg13_lv_pmos[ids] + @n.xdut.xbias.xpgp.nsg13_lv_pmos[ids] + @n.xdut.xbias.xpt1.nsg13_lv_pmos[ids] + @n.xdut.xbias.xpt2.nsg13_lv_pmos[ids] + @n.xdut.xbias.xpt3.nsg13_lv_pmos[ids] + @n.xdut.xbias.xpr2.nsg13_lv_pmos[ids] + @n.xdut.xbias.xpr3.nsg13_lv_pmos[ids] + @n.xdut.xbias.xpsu.nsg13_lv_pmos[ids] + @n.xdut.xbias.xkick2.nsg13_lv_pmos[ids]
+let i_bias = @n.xdut.xbias.xp1.nsg13_lv_pmos[ids] + @n.xdut.xbias.xp2.nsg13_lv_pmos[ids] + @n.xdut.xbias.xpgn.nsg13_lv_pmos[ids] + @n.xdut.xbias.xpgp.nsg13_lv_pmos[ids] + @n.xdut.xbias.xpt1.nsg13_lv_pmos[ids] + @n.xdut.xbias.xpt2.nsg13_lv_pmos[ids] + @n.xdut.xbias.xpt3.nsg13_lv_pmos[ids] + @n.xdut.xbias.xpr2.nsg13_lv_pmos[ids] + @n.xdut.xbias.xpsu.nsg13_lv_pmos[ids] + @n.xdut.xbias.xkick2.nsg13_lv_pmos[ids]
 meas tran i_bias_a avg i_bias from=7n to=13n
 let i_bias_ma = i_bias_a*1e3
 echo "i_bias_ma = $&i_bias_ma"
@@ -29,15 +30,15 @@ let i_vmid = @n.xdut.xbias.xvmid.xshunt.nsg13_lv_pmos[ids] + @n.xdut.xbias.xvmid
 meas tran i_vmid_a avg i_vmid from=7n to=13n
 let i_vmid_ma = i_vmid_a*1e3
 echo "i_vmid_ma = $&i_vmid_ma"
-let i_buf0 = @n.xdut.xbuf0.xmtail1.nsg13_lv_nmos[ids] + @n.xdut.xbuf0.xmtail2.nsg13_lv_nmos[ids]
+let i_buf0 = @n.xdut.xbuf0.xmtail1.nsg13_lv_nmos[ids] + @n.xdut.xbuf0.xmtail2.nsg13_lv_nmos[ids] + @n.xdut.xbuf0.xst.nsg13_lv_nmos[ids]
 meas tran i_buf0_a avg i_buf0 from=7n to=13n
 let i_buf0_ma = i_buf0_a*1e3
 echo "i_buf0_ma = $&i_buf0_ma"
-let i_buf120 = @n.xdut.xbuf120.xmtail1.nsg13_lv_nmos[ids] + @n.xdut.xbuf120.xmtail2.nsg13_lv_nmos[ids]
+let i_buf120 = @n.xdut.xbuf120.xmtail1.nsg13_lv_nmos[ids] + @n.xdut.xbuf120.xmtail2.nsg13_lv_nmos[ids] + @n.xdut.xbuf120.xst.nsg13_lv_nmos[ids]
 meas tran i_buf120_a avg i_buf120 from=7n to=13n
 let i_buf120_ma = i_buf120_a*1e3
 echo "i_buf120_ma = $&i_buf120_ma"
-let i_buf240 = @n.xdut.xbuf240.xmtail1.nsg13_lv_nmos[ids] + @n.xdut.xbuf240.xmtail2.nsg13_lv_nmos[ids]
+let i_buf240 = @n.xdut.xbuf240.xmtail1.nsg13_lv_nmos[ids] + @n.xdut.xbuf240.xmtail2.nsg13_lv_nmos[ids] + @n.xdut.xbuf240.xst.nsg13_lv_nmos[ids]
 meas tran i_buf240_a avg i_buf240 from=7n to=13n
 let i_buf240_ma = i_buf240_a*1e3
 echo "i_buf240_ma = $&i_buf240_ma"

@@ -26,9 +26,9 @@ xcore ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 th1 th2 th3 th4
 + vb_dbl vtail_ring vtail_dbl vmid vdd 0 ilitra_core
 xl1 vdd n1 inductor_q10
 xl2 vdd n2 inductor_q10
-xbias vdd 0 vb_dbl vtail_ring vtail_dbl vb_buf vb_tail vmid 0 bias
-xbuf1 n1 out1p out1n vb_buf vb_tail vdd 0 cml_buffer
-xbuf2 n2 out2p out2n vb_buf vb_tail vdd 0 cml_buffer
+xbias vdd 0 vb_dbl vtail_ring vtail_dbl vb_tail vmid 0 bias
+xbuf1 n1 out1p out1n vb_tail vdd 0 cml_buffer
+xbuf2 n2 out2p out2n vb_tail vdd 0 cml_buffer
 
 * test current into n1 for the tank's ac and noise runs
 iprobe vdd n1 dc 0 ac 1

@@ -1,4 +1,4 @@
-.subckt bias vdd vss vb_dbl vtail_ring vtail_dbl vb_buf vb_tail vmid pd
+.subckt bias vdd vss vb_dbl vtail_ring vtail_dbl vb_tail vmid pd
 
 * beta multiplier, 50 uA a side
 xp1 xp1 pgate vdd vdd sg13_lv_pmos w=16u l=0.25u ng=2   $ short, to halve the mirror gate load on pgate that sets the loop settling
@@ -43,19 +43,12 @@ xpt3 xpt3 pgate vdd vdd sg13_lv_pmos w=32u l=0.25u ng=4
 xpct3 vb_tail vcasp xpt3 vdd sg13_lv_pmos w=32u l=0.25u ng=4
 xnt3 vb_tail vb_tail vss vss sg13_lv_nmos w=4u l=0.5u
 
-* gate biases
+* doubler gate bias
 * The doubler gates sit one diode above vss, so the pair conducts in class c and keeps
-* its drain-source room under the cascode. The buffer stack runs its feed into triode
-* at ss, where vb_buf then follows vdd less about 0.1 V, which the buffer accepts.
-* The doubler gate stack runs at 400 uA, because vb_dbl charges the six 0.6 pF coupling
+* its drain-source room under the cascode. The doubler gate stack runs at 400 uA, because vb_dbl charges the six 0.6 pF coupling
 * capacitors at start-up, and the injection must be there when the ring starts.
 xpr2 vb_dbl pgate vdd vdd sg13_lv_pmos w=128u l=0.25u ng=16 $ four core mirrors
 xdr2 vb_dbl vb_dbl vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 50 ua/um, pair density
-* The buffer stack runs at 400 uA, because vb_buf charges the three buffers' reference-gate
-* capacitors at start-up and must settle within a few ns.
-xpr3 vb_buf pgate vdd vdd sg13_lv_pmos w=128u l=0.25u ng=16 $ four core mirrors
-xdr3 vb_buf vb_buf xr3 vss sg13_lv_nmos w=32u l=0.13u ng=8 $ buffer pair replica
-xnr3 xr3 vb_tail vss vss sg13_lv_nmos w=16u l=0.5u ng=4  $ tail replica
 
 * mid-rail hold for the off trim switches
 xvmid vdd vss pdi vmid vmid_buffer
@@ -78,13 +71,11 @@ xndoff nd pdi vss vss sg13_lv_nmos w=1u l=0.13u          $ nmos side of the loop
 xtroff vtail_ring pdi vss vss sg13_lv_nmos w=1u l=0.13u  $ ring tail off
 xtdoff vtail_dbl pdi vss vss sg13_lv_nmos w=1u l=0.13u   $ doubler tails off
 xtboff vb_tail pdi vss vss sg13_lv_nmos w=1u l=0.13u     $ buffer tails off
-xbufoff vb_buf pdb vdd vdd sg13_lv_pmos w=1u l=0.13u    $ holds vb_buf, whose stack is off, at vdd
 
 * decoupling
 * The tail gates need none: each carries 0.4 to 1.6 pF of tail gate, and more would slow the
 * start-up, which the ring's 10 ns budget includes. vmid has none, because the buffer's
 * second pole is set by the capacitance on vmid.
 xc5 vb_dbl vss cap_cmim w=13u l=13u                      $ 0.25 pf
-xc6 vb_buf vss cap_cmim w=13u l=13u                      $ 0.25 pf
 
 .ends bias

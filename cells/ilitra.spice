@@ -15,7 +15,7 @@ xl1 vdd n1 inductor_q10
 xl2 vdd n2 inductor_q10
 xl3 vdd n3 inductor_q10
 
-xbias vdd vss vb_dbl vtail_ring vtail_dbl vb_buf vb_tail vmid pd bias
+xbias vdd vss vb_dbl vtail_ring vtail_dbl vb_tail vmid pd bias
 
 * thermometer lines for the three trim banks
 xdecoder trim0 trim1 trim2 th1 th2 th3 th4 th5 th6 th7 vdd vss trim_decoder

@@ -294,6 +294,50 @@ Bias replica above the supply
    The buffer's gate bias replica wanted 1.55 to 1.68 V. With an 8 um replica diode the feed
    runs into triode at ss and vb_buf follows vdd less about 0.1 V, which the buffer accepts.
 
+Offset after the margin work
+   Every device added for the vmid buffer and power-down takes its own mismatch draw, so each
+   sample of the yield run varied the buffer pairs differently. The worst adjacent-phase error
+   rose from 1.48 to 2.69 degrees (sample 20 at 10.25 GHz), and the duty cycle reached 52.3% at
+   ss. The buffer now has a duty-cycle servo, described in the entries below.
+
+Average of the clock is not its duty cycle
+   The first servo nulled the average of the differential output. One gate follows the ring
+   node while the other is held, so the two half-periods differ: at ss the differential clock
+   swings +0.34 and -0.22 V and averages 42 mV at 51.5% duty. Copies of the lock deck at the
+   chosen trim codes (3, 1 and 6, extracted core), with the reference gate moved by -20 and
+   +20 mV, put the average at 50% duty at 29.0, 28.4 and 26.7 mV at tt, ss and ff, so
+   nulling the average would have set every clock near 46%. The sense pair is now unequal (1.5 : 1 in weak inversion) and balances about
+   28 mV high, which gives 50.1, 50.0 and 50.6% at tt, ss and ff.
+
+Offset only halved by the servo
+   The sense pair's loads must sit within about 0.1 V of vdd, where the buffer pair's gates are
+   biased, so a resistively loaded sense stage gives a DC loop gain of only 1.9 to 4.1 dB
+   (buffer_loop) and less with the ring running. A gate shift also moves the output average
+   by a different amount at each gate for the same edge shift (0.33 mV a mV at the driven gate
+   and 0.48 at the held one, for 0.098 and 0.096 degrees), so an average servo leaves about a
+   fifth of a pair's offset on the rising edges at any loop gain. Block runs of the buffer
+   alone, driven by the ss ring-node waveform with 30 mismatch samples, gave a spread of the
+   rising-edge delay of 0.32 degrees, against 0.48 degrees for the buffer without the servo
+   (18 samples). Three attempts were made against the 1.5 degree target for the worst sample
+   of yield_phase:
+
+   - Sense pair ratio 1.4: worst 1.84 degrees (sample 7 at 9.75 GHz), duty cycle 49.08 to
+     50.64% in the 40 runs (`signoff sim signoff/ilitra.toml lock --corner ss --samples 20`,
+     build/yield_v1, extracted core).
+   - Sense pair ratio 1.5, the design: worst 1.70 degrees (sample 7 at 9.75 GHz), duty cycle
+     49.25 to 50.88% (build/yield_v2). Without the buffers' mismatch the same sample gives
+     0.78 degrees, so about half of the worst case is the ring and the doublers.
+   - PMOS current sources carrying three quarters of the sense current, which raised the DC
+     loop gain to 9 to 11 dB (phase margin 58 to 64 degrees): the block spread fell to 0.22
+     degrees, but the balance point of the unequal pair follows n kT/q, which the lower gain of
+     the design partly absorbs, and the duty cycle spread from 49.4% at ss to 51.8% at ff. The
+     loads' common mode, set by resistors alone, also settled over about 10 ns. Not taken.
+
+   A larger sense pair and larger load resistors (twice the area) left the block spread at
+   0.31 degrees, and a second gain stage settled over more than 10 ns with ringing, which the
+   lock window cannot wait for. A pair with less offset would load the ring nodes, whose
+   capacitance the trim cannot take up. The 1.5 degree target stands in signoff/pending.
+
 Bias
 ----
 
