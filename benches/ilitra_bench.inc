@@ -4,7 +4,7 @@
 .include reference.inc
 
 .param b0=0 b1=0 b2=0 hold=1 ramp=1n
-.param pd=0 pd_release=1 pd_release_edge=50p pd_assert=2 pd_wake=3 pd_edge=50p
+.param pd=0 pd_release=1 pd_release_edge=50p pd_pulse=1.5 pd_pulse_fall=1.6 pd_assert=2 pd_wake=3 pd_edge=50p
 
 * supply, flat at vdd for hold = 1, ramped from zero for hold = 0
 vsup sup 0 pwl(0 {vdd*hold} {ramp} {vdd})
@@ -19,9 +19,11 @@ rtrim1 t1 trim1 1k
 rtrim2 t2 trim2 1k
 
 * power-down from a driver on the supply, static at pd unless a bench toggles it
-* With pd = 1, pd follows the supply ramp, falls at pd_release over pd_release_edge, rises
-* again at pd_assert and falls at pd_wake, each of these two over pd_edge.
+* With pd = 1, pd follows the supply ramp and falls at pd_release over pd_release_edge. It is
+* pulsed from pd_pulse to pd_pulse_fall, rises again at pd_assert and falls at pd_wake, every
+* later edge over pd_edge.
 vpd pdsrc 0 pwl(0 0 {ramp} {pd*vdd} {pd_release} {pd*vdd} {pd_release+pd_release_edge} 0
++ {pd_pulse} 0 {pd_pulse+pd_edge} {pd*vdd} {pd_pulse_fall} {pd*vdd} {pd_pulse_fall+pd_edge} 0
 + {pd_assert} 0 {pd_assert+pd_edge} {pd*vdd} {pd_wake} {pd*vdd} {pd_wake+pd_edge} 0)
 rpd pdsrc pd 1k
 

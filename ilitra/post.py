@@ -114,13 +114,13 @@ def relock(run_folder):
 
 
 def powerdown_times(path):
-    """Release, release edge, assert and wake times (s) that the powerdown deck wrote."""
+    """Release, release edge, pulse, pulse fall, assert and wake times (s) that the powerdown deck wrote."""
     try:
         values = [float(word) for word in path.read_text().split()]
     except (OSError, ValueError) as error:
         raise waveform.MeasureError(f"{path}: {error}") from None
-    if len(values) != 4 or not values[0] + values[1] < values[2] < values[3]:
-        raise waveform.MeasureError(f"{path}: expected release, release edge, assert and wake in order")
+    if len(values) != 6 or not values[0] + values[1] < values[2] < values[3] < values[4] < values[5]:
+        raise waveform.MeasureError(f"{path}: expected release, release edge, pulse, pulse fall, assert and wake in order")
     return values
 
 
@@ -128,15 +128,15 @@ def powerdown(run_folder):
     code, _ = trim.chosen_free(run_folder / "trim_table.txt")
     say("trim_code_chosen", code)
     columns = waveform.read(run_folder / "powerdown_run.txt")
-    release, release_edge, asserted, wake = powerdown_times(run_folder / "powerdown_times.txt")
+    release, release_edge, pulse, pulse_fall, asserted, wake = powerdown_times(run_folder / "powerdown_times.txt")
     fin = parameter("fin", 5e9)
 
-    # lock after pd was held through the supply ramp, over the last 4 ns before pd is asserted
-    say("pd_ramp_locked", waveform.held_in_lock(columns, fin, asserted - 4e-9, asserted))
+    # lock after pd was held through the supply ramp, and the running current, before the pulse
+    say("pd_ramp_locked", waveform.held_in_lock(columns, fin, pulse - 4e-9, pulse))
+    say("i_run_ma", -waveform.window_mean(columns, "i(vsup)", pulse - 4e-9, pulse) * 1e3)
 
-    # idle current over the last 4 ns of power-down, and the running current before it
+    # idle current over the last 4 ns of power-down
     say("i_pd_ua", -waveform.window_mean(columns, "i(vsup)", wake - 4e-9, wake) * 1e6)
-    say("i_run_ma", -waveform.window_mean(columns, "i(vsup)", asserted - 4e-9, asserted) * 1e3)
 
     say("t_wake_ns", waveform.lock_time(columns, fin, wake) * 1e9)
     # the 2 degree settling has no row, so a run that has not settled says so in its log
@@ -144,6 +144,10 @@ def powerdown(run_folder):
         say("t_wake_settle_ns", waveform.settle_time(columns, fin, wake) * 1e9)
     except waveform.MeasureError as error:
         print(f"t_wake_settle_ns not measured: {error}")
+
+    # Lock after the short pulse, in the window that ends as pd is asserted again. It is taken
+    # last, so that a run that fails to relock after the pulse still logs the figures above.
+    say("t_pulse_wake_ns", waveform.lock_time(columns, fin, pulse_fall, asserted) * 1e9)
 
 
 def main(argv):

@@ -186,16 +186,16 @@ def periods_within(columns, fin, keep):
 
 def locked_from(periods, window_deg, final_periods):
     """Start of the first reference period from which every period runs in order with its clk0
-    phase within window_deg of the final phase, to the end of the run."""
+    phase within window_deg of the final phase, to the end of the window."""
     if len(periods) < final_periods or not all(in_order for _, _, in_order in periods[-final_periods:]):
-        raise MeasureError("the clocks are not in lock order at the end of the run")
+        raise MeasureError("the clocks are not in lock order at the end of the window")
     final = final_phase([phase for _, phase, _ in periods], final_periods, DRIFT_MAX_DEG)
     good = [in_order and abs(wrap(phase - final)) <= window_deg for _, phase, in_order in periods]
     first = len(good)
     while first > 0 and good[first - 1]:
         first -= 1
     if len(good) - first < final_periods:
-        raise MeasureError(f"fewer than {final_periods} locked reference periods at the end of the run")
+        raise MeasureError(f"fewer than {final_periods} locked reference periods at the end of the window")
     return periods[first][0]
 
 
@@ -253,17 +253,22 @@ def window_mean(columns, name, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
 
 
-def lock_time(columns, fin, start, window_deg=45.0, final_periods=20):
-    """Time from start until the clocks are locked in order and stay so to the end of the run.
+def lock_time(columns, fin, start, stop=None, window_deg=45.0, final_periods=20):
+    """Time from start until the clocks are locked in order and stay so to stop, or to the end of
+    the run without one.
 
     The criterion is startup_time's: every clock swings and runs in order, and the clk0 phase
     against the doubled reference lies within window_deg of its final value from then on.
-    Only the part of the run after start is read.
+    Only the part of the run from start to stop is read.
     """
     time = columns.get("time")
     if time is None:
         raise MeasureError("no time column")
+    if stop is not None and not start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.3g} to {stop:.3g} s is not inside the run")
     keep = time >= start
+    if stop is not None:
+        keep &= time <= stop
     if keep.sum() < 2:
         raise MeasureError("the run ends before the start")
     return locked_from(periods_within(columns, fin, keep), window_deg, final_periods) - start

@@ -72,17 +72,19 @@ def settling_clocks(time, start, error_deg, tau):
     return columns
 
 
-def powerdown_folder(tmp_path, times="1.5e-09 1e-08 3e-08 5e-08"):
-    # locked until pd rises at 30 ns; after the release at 50 ns the clocks return at 52 ns,
-    # 90 degrees off and settling with 2 ns: 45 degrees at 52 + 2 ln 2 ns, 2 degrees at 52 + 2 ln 45 ns
+def powerdown_folder(tmp_path, times="1.5e-09 1e-08 1.8e-08 1.9e-08 3e-08 5e-08", relock=21.03e-9):
+    # locked until the 1 ns pulse at 18 ns, stopped until relock and locked again until pd rises
+    # at 30 ns; after the release at 50 ns the clocks return at 52 ns, 90 degrees off and
+    # settling with 2 ns: 45 degrees at 52 + 2 ln 2 ns, 2 degrees at 52 + 2 ln 45 ns
     time = np.arange(0, 80e-9, 1e-12)
     columns = clock_columns(time, FIN)
     woken = settling_clocks(time, WAKE + 2e-9, 90.0, 2e-9)
-    running = time < 30e-9
+    running = (time < 18e-9) | ((time >= relock) & (time < 30e-9))
     for name in list(columns)[1:]:
         columns[name] = np.where(running, columns[name], np.where(time >= WAKE, woken[name], 1.2))
-    columns["v(pd)"] = np.where(running | (time >= WAKE), 0.0, 1.2)
-    columns["i(vsup)"] = np.where(running | (time >= WAKE + 1e-9), -14e-3, -25e-6)
+    pulsed = (time >= 18e-9) & (time < 19e-9)
+    columns["v(pd)"] = np.where(pulsed | ((time >= 30e-9) & (time < WAKE)), 1.2, 0.0)
+    columns["i(vsup)"] = np.where(running | (time >= WAKE + 1e-9), -14e-3, np.where(time < 30e-9, -2e-3, -25e-6))
     write_wrdata(tmp_path / "powerdown_run.txt", columns)
     (tmp_path / "powerdown_times.txt").write_text(times + "\n")
     (tmp_path / "trim_table.txt").write_text("4 9.7e9\n2 9.9e9\n3 9.82e9\n")
@@ -102,12 +104,72 @@ def test_powerdown_prints_its_figures(tmp_path, capsys, monkeypatch):
     assert float(figures["i_run_ma"]) == pytest.approx(14.0, rel=1e-3)
     assert float(figures["t_wake_ns"]) == pytest.approx(2 + 2 * np.log(2), abs=0.15)
     assert float(figures["t_wake_settle_ns"]) == pytest.approx(2 + 2 * np.log(45), abs=0.25)
+    # from the pulse's falling edge at 19 ns, not its rising edge at 18 ns
+    assert float(figures["t_pulse_wake_ns"]) == pytest.approx(2.03, abs=0.15)
 
 
-@pytest.mark.parametrize("times", ["2e-09 1e-08 3e-08", "2e-09 1e-08 5e-08 3e-08", "garbled"])
+def test_pulse_wake_follows_the_relock(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FIN", str(FIN))
+    post.powerdown(powerdown_folder(tmp_path, relock=23.03e-9))
+    assert float(printed(capsys)["t_pulse_wake_ns"]) == pytest.approx(4.03, abs=0.15)
+
+
+def test_pulse_wake_fails_without_relock_before_pd_is_asserted(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FIN", str(FIN))
+    # 2 ns of lock before pd rises at 30 ns, fewer than the 20 final reference periods
+    with pytest.raises(waveform.MeasureError):
+        post.powerdown(powerdown_folder(tmp_path, relock=28e-9))
+
+
+@pytest.mark.parametrize("times", [
+    "1.5e-09 1e-08 3e-08 5e-08",                            # assert and wake only
+    "1.5e-09 1e-08 1.8e-08 1.9e-08 3e-08",                  # no wake
+    "1.5e-09 1e-08 1.8e-08 1.9e-08 3e-08 5e-08 6e-08",      # a seventh time
+    "1.5e-09 1e-08 1.9e-08 1.8e-08 3e-08 5e-08",            # pulse falls before it rises
+    "1.5e-09 1e-08 1.8e-08 3e-08 1.9e-08 5e-08",            # pd asserted before the pulse falls
+    "1.5e-09 1e-08 1.8e-08 1.9e-08 5e-08 3e-08",            # wake before assert
+    "1.5e-09 2e-08 1.8e-08 1.9e-08 3e-08 5e-08",            # pulse during the slow release
+    "1.5e-09 1e-08 1.8e-08 1.9e-08 3e-08 garbled",
+])
 def test_powerdown_fails_on_garbled_times(tmp_path, times):
     with pytest.raises(waveform.MeasureError):
         post.powerdown(powerdown_folder(tmp_path, times))
+
+
+PULSE = 22e-9
+PULSE_FALL = 23e-9
+STOP = 37e-9
+
+
+def pulse_columns(relock):
+    """Clocks locked until the pulse, stopped until relock, locked again until STOP, then free-running."""
+    time = np.arange(15e-9, 45e-9, 1e-12)
+    locked = clock_columns(time, FIN)
+    free = clock_columns(time, FIN, offset_hz=50e6)
+    columns = {"time": time}
+    for name in list(locked)[1:]:
+        stopped = (time >= PULSE) & (time < relock)
+        columns[name] = np.where(stopped, 1.2, np.where(time < STOP, locked[name], free[name]))
+    return columns
+
+
+def test_lock_time_in_a_window_that_ends_before_the_run():
+    assert waveform.lock_time(pulse_columns(26e-9), FIN, PULSE_FALL, STOP) == pytest.approx(3e-9, abs=0.15e-9)
+    assert waveform.lock_time(pulse_columns(29e-9), FIN, PULSE_FALL, STOP) == pytest.approx(6e-9, abs=0.15e-9)
+    # the ring runs free after STOP, so the window to the end of the run never locks
+    with pytest.raises(waveform.MeasureError):
+        waveform.lock_time(pulse_columns(26e-9), FIN, PULSE_FALL)
+
+
+@pytest.mark.parametrize("relock, stop", [
+    (34e-9, STOP),       # 3 ns of lock before the window ends
+    (26e-9, 46e-9),      # the window ends after the run
+    (26e-9, PULSE_FALL), # an empty window
+    (26e-9, 20e-9),      # the window ends before it starts
+])
+def test_lock_time_fails_in_a_window_without_lock(relock, stop):
+    with pytest.raises(waveform.MeasureError):
+        waveform.lock_time(pulse_columns(relock), FIN, PULSE_FALL, stop)
 
 
 def test_held_in_lock_while_the_phase_still_settles():
