@@ -22,7 +22,12 @@ xpgp vcasp vcasp vdd vdd sg13_lv_pmos w=1u l=1u         $ mirror vsd near 0.2 v
 * pull-up of about 5 uA. The capacitor lifts su during a fast supply ramp. In power-down su
 * stays high and only the kick's series switches are open, so the kick is armed by the level
 * of pd and fires as pd falls, however slowly, with vdd already up.
+* pd lifts su itself through xpsupd, so a short pulse that stops the reference also arms the
+* kick. On the 5 uA pull-up alone su rose about 65 mV a ns, and after a 1 ns pulse the kick
+* fired some 9 ns after pd fell. A 4 um lift took su to vdd within the pulse, and the harder
+* kick overshot the reference so far that the lock after the pulse took 10.2 ns at ss.
 xpsu su vss vdd vdd sg13_lv_pmos w=0.5u l=4u            $ about 5 ua pull-up
+xpsupd su pdb vdd vdd sg13_lv_pmos w=1u l=0.13u         $ lifts su above the kick threshold within 1 ns of pd at ss, against xnsense until nd is clamped
 xcsu vdd su cap_cmim w=5u l=5u
 xnsense su nd vss vss sg13_lv_nmos w=16u l=1u ng=2      $ overpowers the pull-up once nd carries the reference
 xnsu1 pgate su kick1 vss sg13_lv_nmos w=4u l=0.13u   $ pulls pmos gates down hard, so the mirrors slew the tails

@@ -376,6 +376,38 @@ Slow restart after power-down
    6.21 and 2.90 ns (startup bench, schematic periphery on the extracted core). With the
    inverters unskewed, a lagging pdb turned the clamps on during the ramp and ff took 3.10 ns.
 
+Short pd pulse
+   The powerdown bench asserts pd for 1 ns while locked. On the bias as it stood, the beta
+   multiplier fell to its zero-current state within the pulse while su was still near 0 V,
+   because su rose only on the 5 uA pull-up, about 65 mV a ns. The kick fired some 9 ns after
+   pd fell, clk0 gave no edge for 9.1 ns, and 30 ns after the pulse the phase still moved by
+   about 1 degree a ns, so t_pulse_wake_ns could not be measured (powerdown bench run 30 ns
+   past the pulse, tt, build/pulse_old_tt). Every powerdown figure in this entry is from the
+   schematic periphery on the extracted core.
+
+   A PMOS from vdd to su gated by pdb (xpsupd) now lifts su while pd is high, so every pulse
+   that stops the reference also arms the kick. At 4 um it took su to vdd within the pulse,
+   and the kick, landing on a reference that had not fully stopped, raised the supply current
+   at ss to 31 mA against 14.8 mA running. t_pulse_wake_ns was 8.29 ns at tt and 10.2 ns at
+   ss (build/pulse30_tt, _ss). At 1 um su reaches 0.83 V by the end of the pulse at ss
+   (scratch transient of the bias alone), the supply current peaks at 23.5 mA, and
+   t_pulse_wake_ns is 7.89, 8.60 and 6.39 ns at tt, ss and ff (build/pulse_tt, _ss, _ff). The
+   clocks no longer stop after the pulse.
+
+   su now stands near vdd whenever pd falls. During the bench's 20 ns power-down the pull-up
+   alone had lifted it to 0.98, 0.75 and 1.12 V at tt, ss and ff, and a 60 ns power-down took
+   it to vdd at tt (scratch transients of the bias alone). The fuller kick overshoots the
+   reference further, and t_wake_ns went from 3.39 ns at tt (build/pd_base_tt) and 6.30 and
+   2.20 ns at ss and ff (CI run) to 6.69, 9.20 and 1.80 ns. The lock after either kick settles
+   slowly. The phase moves by more than the lock measure allows over its last 20 reference
+   periods until 23 ns after the pulse at ss, so the bench runs 24 ns past the pulse, and the
+   powerdown run at tt takes 400 CPU s against 266 s before.
+
+   Pulses of 0.5 and 0.7 ns at ss stop the reference only in part and leave su at 0.29 and
+   0.50 V. On the bias alone (scratch transients) the reference then dipped to 65% and 40% of
+   its value and took 10 and 21 ns to come back within 30%. The powerdown bench does not
+   cover such pulses.
+
 Layout
 ------
 
