@@ -257,3 +257,44 @@ below.
      - low
      - ``lock`` prints duty_pct. The buffers aim at 50 ± 1%, which the drawn buffer takes up.
      - ``lock`` duty_pct at every corner; the datasheet states it.
+
+The margin work was then measured from one whole sign-off run on a clean clone and from runs
+that no bench had been tuned on. The two findings that concern the circuit as built are below.
+The others of that review (28 to 32) concern the outer stage, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 27
+     - The buffers' offset sets the adjacent-phase error under mismatch. Each device added by
+       the margin work takes its own draw, and the worst sample of yield_phase went from 1.48
+       to 2.69 degrees against the row's 3. Over 120 samples of three draws the duty cycle at
+       ss was 51.2 to 52.3%, so the duty error is systematic and the offset adds to it.
+     - high
+     - Each buffer has a duty-cycle servo: a sense pair compares the averages of its two
+       outputs and biases both pair gates from its loads. The output average at 50% duty is
+       about 28 mV at every corner, because one gate follows the ring node and the other is
+       held, so the sense pair is unequal and balances there. The servo halves the offset on
+       the rising edges and no more, which leaves the worst sample above its 1.5 degree design
+       target (three attempts in doc/failures.rst, Output buffer, and the item in
+       signoff/pending).
+     - ``lock`` prints duty_pct in every run (rows duty_cycle at every corner and lock
+       frequency, yield_duty in every sample, yield_phase); ``buffer_loop`` at every corner
+       (row buffer_phase_margin).
+   * - 33
+     - A 1 ns pd pulse while locked stops the clocks for about 9 ns. The pulse leaves the beta
+       multiplier in its zero-current state while su, the kick's arming node, is still low, and
+       su rises on the 5 uA pull-up at about 65 mV a ns, so the kick fires some 9 ns after pd
+       falls and the phase is still moving 23 ns after the pulse.
+     - medium
+     - pd lifts su through a PMOS of its own while it is high, so a pulse that stops the
+       reference also arms the kick. The PMOS is 1 um wide, because a 4 um one overdrove the
+       kick and the wake took 8.3 ns at tt and 10.2 ns at ss.
+     - ``powerdown`` adds a 1 ns pd pulse while locked and times its wake to the 45 degree
+       window at every corner (row pulse_wake).
