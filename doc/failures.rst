@@ -318,15 +318,20 @@ Offset only halved by the servo
    fifth of a pair's offset on the rising edges at any loop gain. Block runs of the buffer
    alone, driven by the ss ring-node waveform with 30 mismatch samples, gave a spread of the
    rising-edge delay of 0.32 degrees, against 0.48 degrees for the buffer without the servo
-   (18 samples). Three attempts were made against the 1.5 degree target for the worst sample
-   of yield_phase:
+   (18 samples). Against the 1.5 degree design target for the worst sample of yield_phase,
+   the runs below were made (`signoff sim signoff/ilitra.toml lock --corner ss --samples 20`,
+   extracted core). Every device added or removed changes each sample's draw, so the three
+   netlists were measured on different draws.
 
-   - Sense pair ratio 1.4: worst 1.84 degrees (sample 7 at 9.75 GHz), duty cycle 49.08 to
-     50.64% in the 40 runs (`signoff sim signoff/ilitra.toml lock --corner ss --samples 20`,
-     build/yield_v1, extracted core).
-   - Sense pair ratio 1.5, the design: worst 1.70 degrees (sample 7 at 9.75 GHz), duty cycle
-     49.25 to 50.88% (build/yield_v2). Without the buffers' mismatch the same sample gives
-     0.78 degrees, so about half of the worst case is the ring and the doublers.
+   - Sense pair ratio 1.4, with the buffer gate stack still in the bias: worst 1.84 degrees
+     (sample 7 at 9.75 GHz), duty cycle 49.08 to 50.64% in the 40 runs (build/yield_v1).
+     Without the buffers' mismatch the same sample gives 0.78 degrees, so about half of the
+     worst case is the ring and the doublers.
+   - Sense pair ratio 1.5: worst 1.70 degrees (sample 7 at 9.75 GHz), duty cycle 49.25 to
+     50.88% (build/yield_v2).
+   - Sense pair ratio 1.5 without the buffer gate stack and with the pd arming device, the
+     design: worst 1.30 degrees (sample 17 at 10.25 GHz), duty cycle 49.18 to 50.90%
+     (build/yield_v3). The target holds in this draw, not by a margin that every draw keeps.
    - PMOS current sources carrying three quarters of the sense current, which raised the DC
      loop gain to 9 to 11 dB (phase margin 58 to 64 degrees): the block spread fell to 0.22
      degrees, but the balance point of the unequal pair follows n kT/q, which the lower gain of
@@ -336,7 +341,7 @@ Offset only halved by the servo
    A larger sense pair and larger load resistors (twice the area) left the block spread at
    0.31 degrees, and a second gain stage settled over more than 10 ns with ringing, which the
    lock window cannot wait for. A pair with less offset would load the ring nodes, whose
-   capacitance the trim cannot take up. The 1.5 degree target stands in signoff/pending.
+   capacitance the trim cannot take up.
 
 Bias
 ----

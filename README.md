@@ -245,16 +245,18 @@ and its range was 0.5 point wider.
 | doubler | cells/doubler.spice | inp inn out vb vtail vdd vss |
 | trim_bank | cells/trim_bank.spice | t th1 th2 th3 th4 th5 th6 th7 vmid vss |
 | trim_decoder | cells/trim_decoder.spice | b0 b1 b2 th1 th2 th3 th4 th5 th6 th7 vdd vss |
-| bias | cells/bias.spice | vdd vss vb_dbl vtail_ring vtail_dbl vb_buf vb_tail vmid pd |
+| bias | cells/bias.spice | vdd vss vb_dbl vtail_ring vtail_dbl vb_tail vmid pd |
 | vmid_buffer | cells/vmid_buffer.spice (inside bias) | vdd vss pd vmid |
-| cml_buffer | cells/cml_buffer.spice | in outp outn vb_buf vb_tail vdd vss |
+| cml_buffer | cells/cml_buffer.spice | in outp outn vb_tail vdd vss |
 | ilitra_core | cells/ilitra_core.spice, layout/ilitra_core.py | ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 th1 th2 th3 th4 th5 th6 th7 vb_dbl vtail_ring vtail_dbl vmid vdd vss |
 | ilitra | cells/ilitra.spice | ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n trim0 trim1 trim2 pd clk0_p clk0_n clk120_p clk120_n clk240_p clk240_n vdd vss |
 | inductor_q10 | models/inductor_q10.spice | a b |
 
-Three port lists differ from the architecture. The ring's gates are biased at vdd, so the ring's
+Four port lists differ from the architecture. The ring's gates are biased at vdd, so the ring's
 vb pin is tied to vdd in ilitra_core and the bias block has no vb_ring output. The doubler's
-cascode gate is tied to vdd, so there is no vcas pin. The trim bank needs no vdd pin.
+cascode gate is tied to vdd, so there is no vcas pin. The trim bank needs no vdd pin. Each
+buffer's servo biases its own pair gates, so the buffer has no vb_buf pin and the bias block
+no buffer gate stack.
 
 ## IP ports
 
@@ -294,7 +296,7 @@ at tt and ss and three at ff, where the successive approximation took four or fi
 
 | Bench | Form | Figures |
 |---|---|---|
-| lock | deck benches/lock.sp, post ilitra/post.py | locked, phase_error_deg, power_mw, swing_mv, f_out_ghz, drift_deg, duty_pct, trim_code_chosen, f_free_ghz, residual_pct, and the branch currents i_total_ma, i_bias_ma, i_vmid_ma, i_buf0_ma, i_buf120_ma, i_buf240_ma, i_core_ma |
+| lock | deck benches/lock.sp, post ilitra/post.py | locked, phase_error_deg, power_mw, swing_mv, f_out_ghz, drift_deg, duty_pct, trim_code_chosen, f_free_ghz, residual_pct, the branch currents i_total_ma, i_bias_ma, i_vmid_ma, i_buf0_ma, i_buf120_ma, i_buf240_ma, i_core_ma, and while locked spur_dbc and even_odd_ps with each clock's own (spur_clk0_dbc, even_odd_clk0_ps and so on) |
 | core (signoff/ilitra_core.toml) | deck benches/core.sp, post ilitra/post.py | locked, phase_error_deg, f_free_ghz, trim_code_chosen, residual_pct, vdg_max_v, vds_max_v, off_drain_min_v, off_drain_max_v |
 | lockrange | command ilitra/lockrange.py | f_low_ghz, f_high_ghz, range_pct, trim_code_chosen, f_free_ghz, residual_pct, and the model's (see Model): model_range_pct, model_error_pct, model_f_low_ghz, model_f_high_ghz, model_hard_range_pct, injection_ratio, q_loaded, f0_tank_ghz, excess_deg, gain_margin, i_inj_ma, i_osc_ma and the stage block's figures |
 | noise | command ilitra/noise.py | excess_db, pn_out_dbc, pn_free_dbc, pn_free_thermal_dbc, pn_reference_dbc, pn_doubler_dbc, noise_factor, q_phase_slope, flicker_corner_mhz, lock_half_ghz, excess_thermal_db, excess_least_band_db (see Phase-noise estimate) |
@@ -302,8 +304,9 @@ at tt and ss and three at ff, where the successive approximation took four or fi
 | relock | deck benches/relock.sp, post | t_settle_ns |
 | trim | deck benches/trim.sp, post | span_pct, step_pct, monotonic, switched_pct, f_code0_ghz to f_code7_ghz, vmid_code0_v, vmid_code7_v, vmid_spread_mv |
 | bias | deck benches/bias.sp | iref_ua and the bias voltages |
-| powerdown | deck benches/powerdown.sp, post | pd_ramp_locked, i_pd_ua, i_run_ma, t_wake_ns, and t_wake_settle_ns where the run is long enough |
+| powerdown | deck benches/powerdown.sp, post | pd_ramp_locked, i_pd_ua, i_run_ma, t_wake_ns, t_pulse_wake_ns, and t_wake_settle_ns where the run is long enough |
 | vmid_loop | command ilitra/vmid_loop.py | pm_deg, ugf_mhz, loop_gain_db and gm_db of the vmid loop, at code 0 and at code 7 (row vmid_phase_margin) |
+| buffer_loop | command ilitra/buffer_loop.py | pm_deg, ugf_mhz, loop_gain_db and gm_db of one buffer's duty-cycle servo, out_mv, idd_ua (row buffer_phase_margin) |
 | doubler_block | deck benches/doubler_block.sp | i2f_ma, idc_ma, vstress_max_v, pair_ds_min, tail_vdsat, cout_ff and the device voltages (rows injection, doubler_stress) |
 | single_phase | command ilitra/single_phase.py | range_ratio, i2f_single_ma, i2f_sum_ma, drive_single_v, drive_multi_v, idc_single_ma, idc_multi_ma, trim_code_chosen, f_free_ghz, f_free_single_ghz, f_low_multi_ghz, f_high_multi_ghz, f_low_single_ghz, f_high_single_ghz, range_multi_pct, range_single_pct, model_injection_ratio, model_range_multi_pct, model_range_single_current_pct, model_range_single_power_pct, model_ratio_equal_current, model_ratio_equal_power; with `--at baseline=1` also f_low_nominal_ghz, f_high_nominal_ghz, range_nominal_pct |
 | buffer_block | deck | block figures, run by hand; no row uses it |
