@@ -30,8 +30,8 @@ xrn vdd outn vss rppd w=4u l=2.6u
 * the pair's gates were biased before, and keep the loop fast enough to settle within 2 ns.
 xrsp outp sense_p vss rppd w=0.5u l=3.8u           $ 2 kohm, 1% of the load, filters 10 ghz with the sense gates
 xrsn outn sense_n vss rppd w=0.5u l=3.8u
-xsp bias_in sense_p servo_tail vss sg13_lv_nmos w=20u l=2u ng=10    $ weak inversion, 40 um2 for matching
-xsn bias_ref sense_n servo_tail vss sg13_lv_nmos w=30u l=2u ng=15    $ 1.5 times xsp, sets the 28 mv target
+xsp bias_in sense_p servo_tail vss sg13_lv_nmos w=20u l=2u ng=20    $ weak inversion, 40 um2 for matching
+xsn bias_ref sense_n servo_tail vss sg13_lv_nmos w=29u l=2u ng=29    $ 1.45 times xsp in unit fingers, sets the 28 mv target
 xst servo_tail vb_tail vss vss sg13_lv_nmos w=1.2u l=0.5u      $ 30 ua at the tail reference density
 xrlp vdd bias_in vss rppd w=0.5u l=28u             $ 15 kohm, about 0.1 v drop at ss
 xrln vdd bias_ref vss rppd w=0.5u l=28u

@@ -146,6 +146,8 @@ def source(name):
         return "schematic doubler block"
     if name == "vmid_phase_margin":
         return "schematic vmid buffer and trim banks"
+    if name == "buffer_phase_margin":
+        return "schematic output buffer and bias"
     if name == "bias_startup":
         return "schematic bias block"
     return "extracted core, schematic periphery"
