@@ -306,8 +306,10 @@ Average of the clock is not its duty cycle
    swings +0.34 and -0.22 V and averages 42 mV at 51.5% duty. Copies of the lock deck at the
    chosen trim codes (3, 1 and 6, extracted core), with the reference gate moved by -20 and
    +20 mV, put the average at 50% duty at 29.0, 28.4 and 26.7 mV at tt, ss and ff, so
-   nulling the average would have set every clock near 46%. The sense pair is now unequal (1.5 : 1 in weak inversion) and balances about
-   28 mV high, which gives 50.1, 50.0 and 50.6% at tt, ss and ff.
+   nulling the average would have set every clock near 46%. The sense pair is now unequal
+   (1.45 : 1 in weak inversion) and balances about 28 mV high, which gives 50.0, 49.9 and
+   50.5% at 10 GHz at tt, ss and ff. The balance point follows n kT/q, so the ff clocks run
+   highest, 50.9% at 10.3 GHz.
 
 Offset only halved by the servo
    The sense pair's loads must sit within about 0.1 V of vdd, where the buffer pair's gates are
@@ -329,9 +331,13 @@ Offset only halved by the servo
      worst case is the ring and the doublers.
    - Sense pair ratio 1.5: worst 1.70 degrees (sample 7 at 9.75 GHz), duty cycle 49.25 to
      50.88% (build/yield_v2).
-   - Sense pair ratio 1.5 without the buffer gate stack and with the pd arming device, the
-     design: worst 1.30 degrees (sample 17 at 10.25 GHz), duty cycle 49.18 to 50.90%
-     (build/yield_v3). The target holds in this draw, not by a margin that every draw keeps.
+   - Sense pair ratio 1.5 without the buffer gate stack and with the pd arming device: worst
+     1.30 degrees (sample 17 at 10.25 GHz), duty cycle 49.18 to 50.90% (build/yield_v3), with
+     51.01% at ff and 10.3 GHz. The ratio went to 1.45 to centre the duty cycle.
+   - Sense pair ratio 1.45, the design: worst 1.29 degrees (sample 17 at 10.25 GHz), duty
+     cycle 49.10 to 50.81% (build/yield_v5). The target holds in this draw, not by a margin
+     that every draw keeps, and the duty cycle keeps about 0.1 point at either end of its
+     window.
    - PMOS current sources carrying three quarters of the sense current, which raised the DC
      loop gain to 9 to 11 dB (phase margin 58 to 64 degrees): the block spread fell to 0.22
      degrees, but the balance point of the unequal pair follows n kT/q, which the lower gain of
