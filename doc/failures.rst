@@ -463,6 +463,10 @@ Short pd pulse
    its value and took 10 and 21 ns to come back within 30%. The powerdown bench does not
    cover such pulses.
 
+   The buffer gate stack then left the bias, because the output buffers' servo biases their
+   own gates, which takes 128 um of PMOS gate off pgate. t_pulse_wake_ns became 6.09, 6.80 and
+   5.39 ns and t_wake_ns 6.09, 7.20 and 5.69 ns at tt, ss and ff (build/m_pd_tt, _ss, _ff).
+
 Layout
 ------
 
