@@ -1,8 +1,11 @@
 """Loop gain from ac runs: return ratio, margins and a netlist with one subcircuit rewired for the probe."""
 
+import os
 import re
 
 import numpy as np
+
+from ilitra import command
 
 
 class LoopError(ValueError):
@@ -95,3 +98,26 @@ def read_columns(path, count):
     if data.shape[1] != count + 1 or len(data) < 3:
         raise LoopError(f"{path}: expected {count + 1} columns")
     return data[:, 0], data[:, 1:]
+
+
+def run_probed(folder, netlist, bench, title, printed, extra=()):
+    """Run benches/BENCH.sp over the probed netlist, and print the operating-point figures it echoes."""
+    (folder / "probed_cells.spice").write_text(netlist + "\n")
+    body = "\n".join([f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+                      f'.include "{(folder / "probed_cells.spice").resolve()}"',
+                      (command.ROOT / f"benches/{bench}.sp").read_text(), *extra])
+    log = command.run(title, body, folder, bench)
+    for name in printed:
+        found = re.findall(rf"(?m)^{name} = (\S+)", log)
+        if len(found) != 1:
+            raise RuntimeError(f"the loop run printed no single {name}")
+        command.say(name, float(found[0]))
+
+
+def say_margins(frequency, ratio):
+    figures = margins(frequency, ratio)
+    command.say("loop_gain_db", figures["loop_gain_db"])
+    command.say("ugf_mhz", figures["ugf_hz"] / 1e6)
+    command.say("pm_deg", figures["pm_deg"])
+    if figures["gm_db"] is not None:
+        command.say("gm_db", figures["gm_db"])

@@ -1,13 +1,12 @@
 """Loop gain of the vmid buffer at one trim code, by Middlebrook's double injection at its shunt gate."""
 
 import os
-import re
 from pathlib import Path
 
 import numpy as np
 
 from ilitra import command
-from ilitra.loop import LoopError, margins, read_columns, return_ratio, rewired
+from ilitra.loop import LoopError, read_columns, return_ratio, rewired, run_probed, say_margins
 
 
 LOAD_SIDE = ("xshunt", "xcmiller")
@@ -30,30 +29,15 @@ def main():
     if code is None:
         raise RuntimeError("the vmid loop runs at a trim code: give code (0 or 7)")
     netlist = probed(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    (folder / "probed_cells.spice").write_text(netlist + "\n")
-    body = "\n".join([f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-                      f'.include "{(folder / "probed_cells.spice").resolve()}"',
-                      (command.ROOT / "benches/vmid_loop.sp").read_text(),
-                      f".param code={float(code):g}"])
-    log = command.run("vmid buffer loop gain", body, folder, "vmid_loop")
-    for name in ("vmid_v", "idd_ua"):
-        found = re.findall(rf"(?m)^{name} = (\S+)", log)
-        if len(found) != 1:
-            raise RuntimeError(f"the loop run printed no single {name}")
-        command.say(name, float(found[0]))
+    run_probed(folder, netlist, "vmid_loop", "vmid buffer loop gain", ("vmid_v", "idd_ua"),
+               [f".param code={float(code):g}"])
 
     frequency, voltage = read_columns(folder / "loop_voltage.txt", 4)
     current_frequency, current = read_columns(folder / "loop_current.txt", 2)
     if not np.allclose(frequency, current_frequency):
         raise LoopError("the voltage and current runs have different frequencies")
-    ratio = return_ratio(voltage[:, 0] + 1j * voltage[:, 1], voltage[:, 2] + 1j * voltage[:, 3],
-                         current[:, 0] + 1j * current[:, 1])
-    figures = margins(frequency, ratio)
-    command.say("loop_gain_db", figures["loop_gain_db"])
-    command.say("ugf_mhz", figures["ugf_hz"] / 1e6)
-    command.say("pm_deg", figures["pm_deg"])
-    if figures["gm_db"] is not None:
-        command.say("gm_db", figures["gm_db"])
+    say_margins(frequency, return_ratio(voltage[:, 0] + 1j * voltage[:, 1], voltage[:, 2] + 1j * voltage[:, 3],
+                                        current[:, 0] + 1j * current[:, 1]))
 
 
 if __name__ == "__main__":

@@ -1,18 +1,18 @@
 import numpy as np
 import pytest
 
-from ilitra import vmid_loop
+from ilitra import loop, vmid_loop
 
 
 def test_return_ratio_of_a_known_loop():
     # a transconductor of 1 mS into 10 kohm driving 10 kohm: T = gm (Ro || Rin) = 5,
     # Tv = gm Ro + Ro / Rin = 11 and Ti = gm Rin + Rin / Ro = 11
-    ratio = vmid_loop.return_ratio(1 / 12, -11 / 12, 11 / 12)
+    ratio = loop.return_ratio(1 / 12, -11 / 12, 11 / 12)
     assert ratio == pytest.approx(5.0)
 
 
 def test_return_ratio_sign_of_positive_feedback():
-    ratio = vmid_loop.return_ratio(1 / 12, 11 / 12, -11 / 12)
+    ratio = loop.return_ratio(1 / 12, 11 / 12, -11 / 12)
     assert ratio.real < 0
 
 
@@ -24,7 +24,7 @@ def test_margins_of_a_second_pole_at_the_unity_gain_frequency():
     # near-integrator crossing 1 MHz with its second pole there: x^2 (1 + x^2) = 1 gives
     # the crossing at 0.786 MHz and 90 - atan(0.786) = 51.8 degrees
     frequency = np.logspace(-1, 9, 2001)
-    figures = vmid_loop.margins(frequency, two_pole(frequency, 1e5, 10.0, 1e6))
+    figures = loop.margins(frequency, two_pole(frequency, 1e5, 10.0, 1e6))
     assert figures["loop_gain_db"] == pytest.approx(100.0, abs=0.01)
     assert figures["ugf_hz"] == pytest.approx(0.786e6, rel=0.01)
     assert figures["pm_deg"] == pytest.approx(51.8, abs=0.5)
@@ -35,7 +35,7 @@ def test_gain_margin_of_three_equal_poles():
     # T = 4 / (1 + j f / 1 MHz)^3 reaches -180 degrees at sqrt(3) MHz, where |T| = 1/2
     frequency = np.logspace(3, 9, 3001)
     ratio = 4 / (1 + 1j * frequency / 1e6) ** 3
-    figures = vmid_loop.margins(frequency, ratio)
+    figures = loop.margins(frequency, ratio)
     assert figures["gm_db"] == pytest.approx(6.02, abs=0.05)
     assert figures["ugf_hz"] == pytest.approx(1.233e6, rel=0.01)
     assert figures["pm_deg"] == pytest.approx(27.1, abs=0.5)
@@ -49,13 +49,13 @@ def test_gain_margin_of_three_equal_poles():
 def test_margins_fail_without_a_negative_feedback_crossing(ratio):
     frequency = np.logspace(1, 9, 200)
     with pytest.raises(vmid_loop.LoopError):
-        vmid_loop.margins(frequency, ratio(frequency))
+        loop.margins(frequency, ratio(frequency))
 
 
 def test_margins_fail_on_a_garbled_sweep():
     frequency = np.array([1e3, 1e4, 1e4, 1e5])
     with pytest.raises(vmid_loop.LoopError):
-        vmid_loop.margins(frequency, two_pole(frequency, 100, 1e3, 1e6))
+        loop.margins(frequency, two_pole(frequency, 100, 1e3, 1e6))
 
 
 NETLIST = """.subckt other a b
