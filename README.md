@@ -128,17 +128,29 @@ pulled to vss, and the vmid buffer opens its divider and clamps vmid to vss. vb_
 its diode, so the doubler gates need not recharge their coupling capacitors on wake. The ring
 gates stay at vdd through their rppd, the clocks rise to vdd through their loads, and the
 decoder holds its lines. The start-up kick stays armed during power-down behind series
-switches, so it fires as soon as pd falls, however slow the edge.
+switches, so it fires as soon as pd falls, however slow the edge. pd also lifts the kick's
+arming node su through a PMOS of its own, so a pulse short enough to leave su on its 5 uA
+pull-up still arms the kick. Without it a 1 ns pulse stopped the clocks for about 9 ns.
 
 The powerdown bench holds pd through a 1 ns supply ramp and releases it over 10 ns, checks that
-the IP has locked, asserts pd for 20 ns, takes the supply current over the last 4 ns, releases
-pd and times the lock to the start-up row's 45 degree window. The CI run gave:
+the IP has locked, pulses pd for 1 ns and times the lock after the pulse, asserts pd for 20 ns,
+takes the supply current over the last 4 ns, releases pd and times the lock again. Both locks
+are timed to the start-up row's 45 degree window. The pulse is followed by 24 ns of run,
+because at ss the phase still moved more than the measure allows until 23 ns after it. The
+CI run gave:
 
 | Figure (powerdown, CI run) | tt | ss | ff |
 |---|---|---|---|
 | pd_ramp_locked, locked after pd was held through the ramp | 1 | 1 | 1 |
-| i_pd_ua, supply current with pd asserted (uA) | 12.1 | 12.7 | 21.8 |
-| t_wake_ns, lock after pd falls (ns) | 3.39 | 6.30 | 2.20 |
+| t_pulse_wake_ns, lock after a 1 ns pulse (ns) | 6.09 | 6.80 | 5.39 |
+| i_pd_ua, supply current with pd asserted (uA) | 10.5 | 10.4 | 20.7 |
+| t_wake_ns, lock after pd falls (ns) | 6.09 | 7.20 | 5.69 |
+
+The wake after 20 ns of pd took 3.39, 6.30 and 2.20 ns before pd armed su itself. su then
+had risen only part of the way on its pull-up, and the weaker kick settled the reference
+sooner. With su fully lifted the kick overshoots the reference, and every pulse width now
+wakes the same way. Runs of the bias alone on the former design showed the same overshoot
+after a pd of about 60 ns or more.
 
 The bench runs 24 ns after pd falls, which is too short for the 2 degree settling. Runs of
 45 ns (`signoff sim ... powerdown --at wake_run=45e-9`, made before the doubler was resized)
