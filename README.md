@@ -25,8 +25,8 @@ Doubling reverses the phase order. The ring node n2 lags n1 by 240 degrees and n
 
 ## Results
 
-Every figure in the first table comes from one `bash .ci/run` on a clean clone (the last two
-runs gave the same figures), whose
+Every figure in the first table comes from one `bash .ci/run` on a clean clone (commit
+f7c3596), whose
 `signoff run signoff/ilitra.toml` simulated the extracted drawn core (ring, doublers and trim
 banks, see Layout) with the bias, vmid buffer, decoder, buffers and inductors as schematics.
 signoff labels these rows "on the schematic" because not every cell is extracted.
@@ -40,16 +40,16 @@ core, and noise is an estimate from .noise.
 | function_tt, function: locked at 10.0 GHz | 1 | 1 | 1 | 1 | met |
 | phase_error at 9.7, 10.0, 10.3 GHz (deg) | at most 2 | 0.29 | 0.39 | 0.22 | met |
 | yield_lock, 20 samples at 9.75 and 10.25 GHz | 1 | | 1 in all 40 | | met |
-| yield_phase, 20 samples at 9.75 and 10.25 GHz (deg) | at most 3 | | 2.69 | | met |
+| yield_phase, 20 samples at 9.75 and 10.25 GHz (deg) | at most 3 | | 1.29 | | met |
 | lock_low (GHz) | at most 9.7 | 8.934 | 9.038 | 8.659 | met |
 | lock_high (GHz) | at least 10.3 | 10.94 | 10.59 | 11.38 | met |
-| startup (ns) | at most 10 | 3.18 | 6.69 | 2.10 | met |
+| startup (ns) | at most 10 | 3.18 | 5.88 | 1.38 | met |
 | relock, worst of 9.7 and 10.3 GHz (ns) | at most 20 | 0.97 | 1.69 | 0.76 | met |
 | bias_startup, 1 ns and 10 us ramps (uA) | at least 50 | 98.3 | 70.7 | 147.4 | met |
-| power at 10.0 GHz (mW) | at most 45 (tt) | 22.41 | 13.93 | 37.48 | met |
-| trim_span (%) | at least 12 | 12.72 | 12.62 | 12.31 | met |
+| power at 10.0 GHz (mW) | at most 45 (tt) | 22.37 | 13.80 | 37.72 | met |
+| trim_span (%) | at least 12 | 12.72 | 12.61 | 12.30 | met |
 | trim_step (%) | at most 2 | 1.83 | 1.85 | 1.82 | met |
-| model_agreement, model range against the transistors' (%) | within 20 | -1.7 | -6.5 | -7.7 | met (model) |
+| model_agreement, model range against the transistors' (%) | within 20 | -2.5 | -7.6 | -8.4 | met (model) |
 | noise, in-lock excess over reference + 6 dB at 1 MHz (dB) | within 1 | 0.28 | 0.32 | 0.46 | met (estimate from .noise) |
 | stretch_range, lock range at tt (%) | at least 10 | 20.16 | | | met (stretch) |
 | stretch_single_phase, range ratio at tt, schematic with estimated wire loads | at least 1.3 | 0.889 | | | missed (stretch) |
@@ -63,10 +63,14 @@ Project rows, which the configuration adds to the specification's:
 | doubler_stress at 375 mV (V), schematic doubler block | at most 1.5 | | | 1.02 | met |
 | vmid_spread over the trim codes (mV) | at most 30 | 7.3 | 7.4 | 8.5 | met |
 | vmid_phase_margin at codes 0 and 7 (deg), schematic vmid buffer and banks | at least 45 | 57.8, 66.1 | 62.4, 70.9 | 53.8, 63.7 | met |
-| power_budget at 10.0 GHz (mW) | at most 23 (tt) | 22.41 | | | met |
-| pd_current, supply current with pd asserted (uA) | at most 50 | 12.1 | 12.7 | 21.8 | met |
-| wake, lock after pd falls (ns) | at most 10 | 3.39 | 6.30 | 2.20 | met |
+| power_budget at 10.0 GHz (mW) | at most 23 (tt) | 22.37 | | | met |
+| pd_current, supply current with pd asserted (uA) | at most 50 | 10.5 | 10.4 | 20.7 | met |
+| wake, lock after pd falls (ns) | at most 10 | 6.09 | 7.20 | 5.69 | met |
+| pulse_wake, lock after a 1 ns pd pulse while locked (ns) | at most 10 | 6.09 | 6.80 | 5.39 | met |
 | pd_ramp_locked, pd held through the supply ramp | 1 | 1 | 1 | 1 | met |
+| duty_cycle at 9.7, 10.0 and 10.3 GHz (%) | 49 to 51 | 49.75 to 50.43 | 49.77 to 50.31 | 50.31 to 50.87 | met |
+| yield_duty, 20 samples at 9.75 and 10.25 GHz (%) | 49 to 51 | | 49.10 to 50.81 | | met |
+| buffer_phase_margin, servo loop at the operating point (deg), schematic buffer and bias | at least 45 | 122.4 | 134.3 | 103.9 | met |
 
 The single-phase row runs on the schematic cells with estimated wire loads (see Single-phase
 comparison).
@@ -75,25 +79,28 @@ Other figures from the same CI run:
 
 | Figure (CI run, extracted core) | tt | ss | ff |
 |---|---|---|---|
-| chosen code, free-running (GHz), residual against f_trim (%) | 3, 9.896, +0.47 | 1, 9.875, +0.25 | 6, 9.927, +0.78 |
+| chosen code, free-running (GHz), residual against f_trim (%) | 3, 9.894, +0.44 | 1, 9.870, +0.21 | 6, 9.926, +0.77 |
 | lock band after trim (GHz), range (%) | 8.934 to 10.94, 20.2 | 9.038 to 10.59, 15.9 | 8.659 to 11.38, 27.1 |
-| trim codes 0 to 7 (GHz) | 10.450 to 9.200 | 10.059 to 8.865 | 11.030 to 9.751 |
+| trim codes 0 to 7 (GHz) | 10.448 to 9.198 | 10.055 to 8.862 | 11.027 to 9.750 |
 | switched_pct, all units against none (%) | 29.0 | 28.7 | 27.9 |
 | vmid at codes 0 and 7 (V) | 0.695, 0.688 | 0.706, 0.698 | 0.678, 0.670 |
-| clock swing while locked at 10 GHz (mV peak-to-peak differential) | 671 | 556 | 735 |
-| clock duty cycle at 9.7 to 10.3 GHz, furthest from 50% (%) | 50.45 | 51.58 | 49.43 |
-| t_settle_ns, 2 degree settling from power-up (information, target 20) | 6.6 | 18.5 | 16.9 |
+| clock swing while locked at 10 GHz (mV peak-to-peak differential) | 639 | 520 | 700 |
+| clock duty cycle at 9.7 to 10.3 GHz, furthest from 50% (%) | 50.43 | 50.31 | 50.87 |
+| sub-harmonic spur at 9.7 to 10.3 GHz, worst clock (dBc) | -46.4 | -47.3 | -43.7 |
+| even-odd period difference at 9.7 to 10.3 GHz, largest (ps) | 0.38 | 0.29 | 0.54 |
+| t_settle_ns, 2 degree settling from power-up (information, target 20) | 10.2 | 22.5 | 11.4 |
 
 The bank is centred so that ss, whose lock band is the narrowest, is trimmed at code 1 with
 code 0 to spare. The vmid buffer holds vmid within 8.5 mV over every code (see Power). The
-duty cycle is printed for the record, because the specification holds rising edges only. At ss
-the clocks run 51.6% high, so their falling edges stand up to 5.7 degrees from a 60 degree
-spacing, and the buffers, whose offset and load set it, aim at 50 ± 1% once they are drawn.
-The worst mismatch sample (sample 20 at 10.25 GHz) gives 2.69 degrees of adjacent-phase error
-against the row's 3, where the landed design's draw gave 1.48. Every device added since (the
-vmid buffer and the power-down devices) takes a draw of its own, so each sample now varies the
-buffers' pairs differently, and the buffers' offset sets the error on rising edges (doc/failures.rst,
-Output buffer). The next 19 samples give at most 1.89 degrees.
+buffers' duty-cycle servo (see Output buffer) holds every clock within 50 ± 1% at every corner
+and lock frequency and in every mismatch sample, with about 0.1 point to spare at either end
+(50.87% at ff and 10.3 GHz, 49.10% in sample 18 at 9.75 GHz). The worst mismatch sample gives
+1.29 degrees of adjacent-phase error (sample 17 at 10.25 GHz), within the 1.5 degree design
+target and the row's 3. Every device added or removed changes each sample's draw, and the two
+earlier netlists of the servo gave 1.84 and 1.70 degrees (doc/failures.rst, Output buffer), so
+the target holds in this draw without a margin that every draw keeps. The 2 degree settling
+from power-up is information: at ss it took 22.5 ns against the 20 ns target, where the design
+before the servo and the pd arming device took 18.5 ns.
 
 ### Power
 
@@ -104,12 +111,16 @@ probed one by one. The CI run gave, at fin = 5 GHz:
 
 | Branch (mA) | tt | ss | ff |
 |---|---|---|---|
-| bias | 1.055 | 0.752 | 1.602 |
-| vmid buffer, at the chosen code | 0.502 | 0.250 | 0.922 |
-| buffer clk0, clk120, clk240 (each) | 2.135 | 1.487 | 3.072 |
-| core, the rest (ring tail 5 mA at tt and three doublers) | 10.71 | 7.44 | 16.65 |
-| whole supply | 18.67 | 12.90 | 28.39 |
-| power (mW) | 22.41 | 13.93 | 37.48 |
+| bias | 0.728 | 0.527 | 1.096 |
+| vmid buffer, at the chosen code | 0.502 | 0.250 | 0.921 |
+| buffer clk0, clk120, clk240 (each, servo included) | 2.233 | 1.522 | 3.303 |
+| core, the rest (ring tail 5 mA at tt and three doublers) | 10.71 | 7.43 | 16.65 |
+| whole supply | 18.64 | 12.78 | 28.58 |
+| power (mW) | 22.37 | 13.80 | 37.72 |
+
+The bias draws 0.33 mA less than before at tt, since the buffers' servo biases their own gates
+and the 400 uA buffer gate stack left the bias. Each buffer draws about 0.1 mA more, for its
+servo's 30 uA tail and the pair's higher gate bias.
 
 The vmid buffer replaced an 82 ohm divider that took 7.3 mA (8.8 mW at tt). It is a folded
 flipped voltage follower with a PMOS shunt to vdd, fed by an 11.7 kohm divider, and draws
@@ -167,6 +178,38 @@ start-up times, one `signoff sim` run each. Every band edge clears its row by at
 | t_start_ns | 2.88 | 5.60 | 1.89 |
 | trim span, largest step (%) | 13.22, 1.90 | 12.84, 1.86 | 12.95, 1.88 |
 
+### Output buffer
+
+Each buffer is a CML pair of 12 um / 0.13 um with split 1.5 mA tails, whose sources meet
+through 430 ohm of rppd in parallel with 0.49 pF, and 185 ohm rppd loads. Its input gate is
+coupled from a ring node through 64 fF and its reference gate is held by 0.22 pF. A duty-cycle
+servo sets the DC level of both gates. Each output feeds a sense pair in weak inversion through
+2 kohm of rppd, which the sense gates turn into a low-pass filter, and the sense pair's 15 kohm
+loads bias the input gate (through 20 kohm) and the reference gate about 0.1 V under vdd. A
+rising average of clk_p - clk_n lowers the input gate and raises the reference gate, so the
+loop is negative, and it settles within about 2 ns. The servo draws 30 uA from vb_tail.
+
+One gate follows the ring node while the other is held, so the positive half of each clock
+swings further than the negative one, and at 50% duty the differential clock averages about
+28 mV at every corner. The sense pair is therefore unequal, 29 against 20 unit fingers, and
+balances near that average. The servo halves the effect of the pair's offset on the rising
+edges and no more, because the output average moves by a different amount at each gate for
+the same edge shift (doc/failures.rst, Output buffer).
+
+| Figure (CI run) | tt | ss | ff |
+|---|---|---|---|
+| servo DC loop gain (dB), unity-gain frequency (MHz), schematic buffer and bias, ring stopped | 2.7, 47.7 | 1.9, 31.7 | 4.1, 76.4 |
+| servo phase margin (deg), gain margin (dB) | 122.4, 16.6 | 134.3, 18.5 | 103.9, 13.7 |
+| differential output at the operating point (mV) | 11.7 | 8.6 | 16.9 |
+| duty cycle at 9.7, 10.0 and 10.3 GHz (%) | 49.75, 49.98, 50.43 | 49.77, 49.90, 50.31 | 50.31, 50.53, 50.87 |
+| sub-harmonic spur at 9.7, 10.0 and 10.3 GHz, worst clock (dBc) | -50.7, -48.2, -46.4 | -52.5, -49.3, -47.3 | -48.2, -45.8, -43.7 |
+| even-odd period difference, largest (ps) | 0.25, 0.33, 0.38 | 0.18, 0.25, 0.29 | 0.35, 0.45, 0.54 |
+
+The duty cycle rises by about 0.6 point across the lock band at each corner, and the balance
+point of the unequal pair follows n kT/q, so ff at 10.3 GHz runs highest. The spur and the
+even-odd difference both come from the reference frequency that reaches the ring, and both rise
+towards the high band edge.
+
 ### Reference drive
 
 The injection is the 2f current of a class-C pair, and its tail is held in saturation (300 um /
@@ -174,8 +217,10 @@ The injection is the 2f current of a class-C pair, and its tail is held in satur
 current no longer follows the drive. Its 2f current still rises with the drive, as a class-C
 pair's must, so the pair is sized for the band at the lowest drive at ss, and more drive only
 widens the band. `make drive` runs lockrange at tt, ss and ff at 125, 175, 250 and 375 mV a
-side, outside CI (logs in build/drive). Its last run, on the design as it stands (extracted
-core, schematic periphery), gave:
+side, outside CI (logs in build/drive). Its last run, on the design before the buffers' servo
+and the pd arming device (extracted core, schematic periphery), gave the table below. It was
+not run again on this design. The CI run's bands at 250 mV and at ss and 175 mV are the same
+to the last digit, and its model figures moved by up to 1.1 points (see Model).
 
 | Corner | Drive (mV a side) | Lock band (GHz) | Range (%) | Injection ratio | Model band (GHz) | Model against transistors (%) |
 |---|---|---|---|---|---|---|
@@ -364,7 +409,7 @@ from the CI run.
 |---|---|---|---|---|
 | Doubler B on n2 takes ref240 and doubler C on n3 takes ref120, in the schematic and the layout's labels alike | injection_order.patch | function_tt | locked 0 at tt | locked 1 at tt |
 | Doubler tail reference diode xnt2 drawn in three 10 um fingers instead of one, so the tails mirror a third of their current | doubler_tail_third.patch | injection | 0.40, 0.26, 0.62 mA at tt, ss, ff | 0.99, 0.71, 1.22 mA at tt, ss, ff |
-| th1 and th7 exchanged in trim_decoder, so code 1 switches in unit 7 | decoder_line_swap.patch | trim_step | 2.41, 2.40, 2.27% at tt, ss, ff | 1.83, 1.85, 1.82% at tt, ss, ff |
+| th1 and th7 exchanged in trim_decoder, so code 1 switches in unit 7 | decoder_line_swap.patch | trim_step | 2.41, 2.40, 2.27% at tt, ss, ff | 1.83, 1.85, 1.83% at tt, ss, ff |
 
 With the injection in the reverse sequence the ring keeps its own order (clk120 lags clk0 by
 117 degrees) and is pulled to 9.906 GHz without locking, with 96 degrees of drift across the
@@ -443,17 +488,19 @@ mismatch, and to a hand-calculated node swing and high band edge of a softly lim
 
 | Figure (lockrange, extracted core, CI run) | tt | ss | ff |
 |---|---|---|---|
-| loaded Q, tank resonance (GHz) | 3.68, 8.29 | 3.70, 8.39 | 3.47, 8.10 |
-| injection ratio, gain margin | 0.388, 1.23 | 0.340, 1.11 | 0.424, 1.29 |
-| drive exponent s, drive curvature c | 0.657, -0.237 | 0.700, -0.163 | 0.688, -0.241 |
-| I_inj, I_osc (mA) | 0.990, 2.55 | 0.711, 2.09 | 1.225, 2.89 |
-| model band (GHz) | 9.074 to 11.072 | 9.227 to 10.704 | 8.859 to 11.393 |
+| loaded Q, tank resonance (GHz) | 3.70, 8.30 | 3.75, 8.40 | 3.48, 8.10 |
+| injection ratio, gain margin | 0.387, 1.23 | 0.339, 1.11 | 0.422, 1.29 |
+| drive exponent s, drive curvature c | 0.654, -0.238 | 0.697, -0.166 | 0.685, -0.242 |
+| I_inj, I_osc (mA) | 0.990, 2.56 | 0.711, 2.09 | 1.225, 2.90 |
+| model band (GHz) | 9.083 to 11.062 | 9.235 to 10.695 | 8.868 to 11.382 |
 | transistors' band (GHz) | 8.934 to 10.938 | 9.038 to 10.594 | 8.659 to 11.375 |
-| model range, and with the thesis' equations alone (%) | 19.84, 39.77 | 14.82, 26.26 | 25.03, past half the frequency |
-| model against transistors (%), row model_agreement | -1.7 | -6.5 | -7.7 |
+| model range, and with the thesis' equations alone (%) | 19.65, 39.47 | 14.65, 26.26 | 24.84, past half the frequency |
+| model against transistors (%), row model_agreement | -2.5 | -7.6 | -8.4 |
 
-At ss and 175 mV (rows lock_low_drive and lock_high_drive) the model gives 9.416 to 10.493 GHz
-against the transistors' 9.416 to 10.469 GHz, 2.1% wide. The model meets its own target of 10%
+The stage block loads its nodes with two output buffers, whose gates the servo now biases
+instead of the former buffer gate stack, and the model came out 0.8 to 1.1 points narrower
+than before. At ss and 175 mV (rows lock_low_drive and lock_high_drive)
+the model gives 9.422 to 10.486 GHz against the transistors' 9.416 to 10.469 GHz, 0.9% wide. The model meets its own target of 10%
 at the three corners, and 20% over the drive range and at the crossed corners (see Reference
 drive and Crossed corners). The thesis' equations alone put the band 66 to 97% too wide at
 this injection, and at ff their band does not close. The attempts that brought the model from
@@ -577,8 +624,9 @@ resonance by a share set by the node's loss. At the locked corners the two cance
 crossings they add. Three attempts (a larger fixed MIM with smaller tanks, narrower switches, and
 a moderate fixed MIM with a flatter unit profile) are recorded in doc/failures.rst. None closes
 either crossing, and the best (ratio 1.32) stopped the ring at ss. The cases stand in
-signoff/pending. The figures above are from the `make crossings` run on the design as it stands
-(build/crossings, extracted core, schematic periphery).
+signoff/pending. The figures above are from the `make crossings` run on the design before the
+buffers' servo and the pd arming device (build/crossings, extracted core, schematic periphery),
+which was not run again on this design.
 
 ## Sign-off
 
@@ -608,29 +656,36 @@ runs what CI runs.
 
 ## CPU
 
-The whole of `bash .ci/run` on a clean clone took 1910 s of wall time and 138.9 CPU minutes on
-this machine (8 cores), as the script prints at its end. CI may run on 2 cores, where the same
-work takes a little over an hour. The CPU budget of .ci/run is 150 minutes. Each bench run's
-time below is from the same run, taken from the times of the files in its folder, with eight
-runs sharing the machine.
+The whole of `bash .ci/run` on a clean clone (commit f7c3596) took 3754 s of wall time and
+280.6 CPU minutes on this machine (8 cores), as the script prints at its end, with nothing else
+running. That is over the 150-minute budget of .ci/run, and on 2 cores the same work would take
+about 140 minutes, past the 120 minutes after which a CI run does not land. The overrun stands in
+signoff/pending. Every bench took about twice the time a run that the last table recorded for
+the same bench, those whose circuits did not change as well (trim, noise, lockrange). Copies of
+the lock bench run side by side at ss, two processes on the machine, took 70.5 CPU s for the
+design before the servo and 65.4 s for this one, so the servo costs no more than the buffer
+gate stack that it replaced. The powerdown bench runs 25 ns longer for its 1 ns pd pulse. Each
+bench run's time below is from the same CI run, taken from the times of the files in its
+folder, with eight runs sharing the machine.
 
 | Bench | Runs in a whole sign-off | Transient a run | Time a run | In all |
 |---|---|---|---|---|
-| lock | 9 at the corners, 40 mismatch samples | two or three 3.5 ns trim runs, 13 ns | 40 to 61 s | 40.5 min |
-| lockrange | 4 (3 corners, ss at 175 mV) | trim runs, thirteen 16 ns edge runs, a 4 ns free run, 17 stage block runs, doubler block | 587 to 614 s | 40.1 min |
-| single_phase | 1 | eighteen doubler block runs, trim runs, two edge searches, stage block runs | 1050 s | 17.5 min |
-| noise | 3 | trim runs, a 4 ns free run, .noise, block runs | 129 to 139 s | 6.7 min |
-| powerdown | 3 | trim runs, 66 ns | 182 to 199 s | 9.6 min |
-| relock | 6 | trim runs, 20 ns | 54 to 68 s | 5.9 min |
-| startup | 3 | trim runs, 41 ns | 97 to 121 s | 5.3 min |
-| trim | 3 | eight 4 ns runs | 58 to 62 s | 3.0 min |
-| doubler_block | 4 | two 5 ns runs and an ac point | 12 to 14 s | 0.9 min |
-| bias | 6 | up to 32 us, bias block alone | 2 to 3 s | 0.2 min |
-| vmid_loop | 6 | two ac sweeps | 1 s | 0.1 min |
+| lock | 9 at the corners, 40 mismatch samples | two or three 3.5 ns trim runs, 13 ns | 76 to 127 s | 80.8 min |
+| lockrange | 4 (3 corners, ss at 175 mV) | trim runs, thirteen 16 ns edge runs, a 4 ns free run, 17 stage block runs, doubler block | 1159 to 1187 s | 78.2 min |
+| single_phase | 1 | eighteen doubler block runs, trim runs, two edge searches, stage block runs | 1995 s | 33.3 min |
+| powerdown | 3 | trim runs, 91 ns | 429 to 456 s | 22.2 min |
+| noise | 3 | trim runs, a 4 ns free run, .noise, block runs | 286 to 313 s | 15.2 min |
+| relock | 6 | trim runs, 20 ns | 115 to 154 s | 13.4 min |
+| startup | 3 | trim runs, 41 ns | 201 to 239 s | 11.2 min |
+| trim | 3 | eight 4 ns runs | 155 to 164 s | 8.0 min |
+| doubler_block | 4 | two 5 ns runs and an ac point | 22 to 24 s | 1.6 min |
+| bias | 6 | up to 32 us, bias block alone | 3 to 5 s | 0.4 min |
+| buffer_loop | 3 | an operating point and an ac sweep | 2 s | 0.1 min |
+| vmid_loop | 6 | two ac sweeps | 1 to 2 s | 0.1 min |
 
-The faults check took 159 s of wall time for its three patched copies, and
+The faults check took 322 s of wall time for its three patched copies, and
 signoff/ilitra_core.toml (DRC, LVS, the extraction, the core bench and the layout fault) about
-2 minutes. The faults check takes each row's clean result from the spec check of the same run,
+2.5 minutes. The faults check takes each row's clean result from the spec check of the same run,
 so a fault costs only its patched copy's runs.
 
 A clean-clone run with this design and the run lengths before the cuts below took 167.9 CPU
@@ -641,4 +696,5 @@ went from 4 to 3.5 ns with a 1.5 ns window, the lock bench's window moved from 1
 settling, and relock from 16 to 8 ns after its step (see Testbenches for the runs that chose
 each). The edge runs kept their 16 ns, because a shorter settling moved the band edges.
 Earlier cuts took the trim-search runs from 10 to 5 and then 4 ns, the lock runs from 25 to
-16 ns, and the stage block's largest step from 1 to 2 ps. single_phase keeps `minutes = 60`.
+16 ns, and the stage block's largest step from 1 to 2 ps. single_phase keeps `minutes = 60`,
+and lockrange, whose runs took 19.8 minutes of the default 30, has `minutes = 45`.
