@@ -26,8 +26,8 @@ xrn vdd outn vss rppd w=4u l=2.6u
 * The pair's gate biases come from the loads of a sense pair that compares the averages of
 * outp and outn, so the pair's offset is cut about twice. The single-ended drive leaves the
 * differential output about 28 mV high on average at 50% duty at every corner, so the sense
-* pair is unequal and balances near that offset. The loads sit about 0.1 V under vdd, where
-* the pair's gates were biased before, and keep the loop fast enough to settle within 2 ns.
+* pair is unequal and balances near that offset. The loads sit about 0.1 V under vdd, which
+* keeps the pair's sources high enough for the tails at ss, and settle the loop within 2 ns.
 xrsp outp sense_p vss rppd w=0.5u l=3.8u           $ 2 kohm, 1% of the load, filters 10 ghz with the sense gates
 xrsn outn sense_n vss rppd w=0.5u l=3.8u
 xsp bias_in sense_p servo_tail vss sg13_lv_nmos w=20u l=2u ng=20    $ weak inversion, 40 um2 for matching
