@@ -50,8 +50,9 @@ xnt3 vb_tail vb_tail vss vss sg13_lv_nmos w=4u l=0.5u
 
 * doubler gate bias
 * The doubler gates sit one diode above vss, so the pair conducts in class c and keeps
-* its drain-source room under the cascode. The doubler gate stack runs at 400 uA, because vb_dbl charges the six 0.6 pF coupling
-* capacitors at start-up, and the injection must be there when the ring starts.
+* its drain-source room under the cascode. The doubler gate stack runs at 400 uA, because
+* vb_dbl charges the six 0.6 pF coupling capacitors at start-up, and the injection must be
+* there when the ring starts.
 xpr2 vb_dbl pgate vdd vdd sg13_lv_pmos w=128u l=0.25u ng=16 $ four core mirrors
 xdr2 vb_dbl vb_dbl vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 50 ua/um, pair density
 
