@@ -1,7 +1,6 @@
-import os
 import sys
 
-import klayout.db as db
+from draw import Row, bottom_tab, box, capacitor, label, new_layout, place, ptaps, resistor, save, units, via, wire
 
 # device sizes in um, copied from the schematic cells; transistors are drawn as units of two fingers
 RING = dict(w=24, l=0.13, ng=12)
@@ -20,215 +19,8 @@ TRIM_UNITS = [(3.445, 3.445), (3.52, 3.52), (3.59, 3.595), (3.665, 3.665), (3.73
 TRIM_SWITCHES = [dict(w=w, l=0.13, ng=8) for w in (29.52, 30.8, 31.92, 33.2, 34.48, 35.84, 37.12)]
 TRIM_HOLDS = [(0.5, length) for length in (44.1, 42.4, 40.9, 39.4, 38, 36.6, 35.5)]
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-if db.Library.library_by_name("SG13_dev") is None:
-    sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python/pycell4klayout-api/source/python")]
-    import sg13g2_pycell_lib  # noqa: F401
-
-LAYERS = {"GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-          "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
+layout = new_layout()
 top = layout.create_cell("ilitra_core")
-
-
-def um(value):
-    return f"{value:.3f}u"
-
-
-pcells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        cell = layout.create_cell(name, "SG13_dev", params)
-        if cell is None or cell.bbox().empty():
-            raise SystemExit(f"SG13_dev could not draw {name} {params}")
-        pcells[key] = cell
-    return pcells[key]
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def place(cell, child, x, y, mirror=False):
-    x, y = snap(x), snap(y)
-    trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, y))
-    cell.insert(db.DCellInstArray(child.cell_index(), trans))
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    x0, y0, x1, y1 = (snap(value) for value in (x0, y0, x1, y1))
-    cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def wire(cell, layer, x0, y0, x1, y1, width):
-    """A straight wire between two points, horizontal or vertical."""
-    half = width / 2
-    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
-    if y0 == y1:
-        box(cell, layer, x0 - half, y0 - half, x1 + half, y0 + half)
-    else:
-        box(cell, layer, x0 - half, y0 - half, x0 + half, y1 + half)
-
-
-def via(cell, x, y, bottom, top_layer):
-    stack = pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=1, vn_rows=1,
-                  vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
-    place(cell, stack, x, y)
-    # the stack's inner pads fall below the minimum metal area, so each gets a 0.4 um square
-    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-    if bottom in metals:
-        for layer in metals[metals.index(bottom) + 1:metals.index(top_layer)]:
-            if layer in ("Metal2", "Metal3", "Metal4"):
-                box(cell, layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def label(name, layer, x, y):
-    number, _ = LAYERS[layer]
-    top.shapes(layout.layer(number, 25)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
-
-
-def ptaps(cell, x0, x1, y, step=15):
-    tap = pcell("ptap1", w="1u", l="1u")
-    x = x0
-    while x <= x1 - 1:
-        place(cell, tap, x, y - 0.5)
-        x += step
-
-
-# track moves over a dummy inside a rotated row: segment ends, segment starts and jumper layer
-MOVES = {"Metal2": ((-0.1, 0.45, 1.0), (0.15, 0.7, 1.25), "Metal3"),
-         "Metal3": ((-0.32, 0.19, 0.7), (-0.11, 0.4, 0.91), "Metal4")}
-
-
-class Row:
-    """Transistor units of two fingers in a row, sources shared between neighbours.
-
-    pattern names each unit's device by a letter (D for a shorted dummy); gates and drains map a
-    letter to its net. Gate lines (Metal3) lie above the active area, drain bars (Metal2) across
-    it, and the source bar (Metal1) below it. With rotate, the dummies inside the row split it
-    into three sections, and the three gate lines and the three drain bars each move down one
-    place at every section, the lowest jumping to the top, so that every net is the middle track
-    over one third of the row and every pair of nets is adjacent over two thirds.
-    """
-
-    def __init__(self, name, pattern, size, gates, drains, rotate=False):
-        finger = size["w"] / size["ng"]
-        length = size["l"]
-        unit = pcell("nmos", w=um(2 * finger), l=um(length), ng="2")
-        self.cell = layout.create_cell(name)
-        self.pitch = 2 * (length + 0.38)
-        self.width = len(pattern) * self.pitch + 0.3
-        right = self.width + 0.6
-        gate_nets = list(dict.fromkeys(gates.values()))
-        drain_nets = list(dict.fromkeys(drains.values()))
-        self.cuts = [i * self.pitch for i, device in enumerate(pattern) if rotate and device == "D" and 0 < i < len(pattern) - 1]
-        line_ys = [round(finger + 1.2 + 0.6 * p, 3) for p in range(len(gate_nets))]
-        if rotate:
-            bar_ys = [round((finger - 1.4) / 2 + 0.15 + 0.55 * p, 3) for p in range(3)]
-        else:
-            bar_ys = [round(finger * (p + 1) / (len(drain_nets) + 1), 3) for p in range(len(drain_nets))]
-        self.gates = [{net: line_ys[(gate_nets.index(net) - s) % len(gate_nets)] for net in gate_nets} for s in range(len(self.cuts) + 1)]
-        self.drains = [{net: bar_ys[(drain_nets.index(net) - s) % len(drain_nets)] for net in drain_nets} for s in range(len(self.cuts) + 1)]
-        self.gate_y, self.drain_y = self.gates[0], self.drains[0]
-        self.top = line_ys[-1] + 0.15
-        box(self.cell, "Metal1", 0.07, -0.9, right, -0.6)
-        self.draw_tracks("Metal3", line_ys, 0, right, 0.3)
-        self.draw_tracks("Metal2", bar_ys, 0.3, right, 0.3 if rotate else 0.2)
-        strap = (finger + 0.18, finger + 0.48)
-        for index, device in enumerate(pattern):
-            x = index * self.pitch
-            drain = x + length + 0.53
-            place(self.cell, unit, x, 0)
-            for source in (x + 0.15, x + self.pitch + 0.15):
-                box(self.cell, "Metal1", source - 0.08, -0.9, source + 0.08, 0.1)
-            if device == "D":
-                box(self.cell, "GatPoly", x + 0.34, -0.48, x + 0.72 + 2 * length, -0.18)
-                via(self.cell, drain, -0.33, "GatPoly", "Metal1")
-                box(self.cell, "Metal1", drain - 0.08, -0.9, drain + 0.08, 0.1)
-                continue
-            box(self.cell, "GatPoly", x + 0.34, strap[0], x + 0.72 + 2 * length, strap[1])
-            riser = x + 0.34 + length / 2
-            line = self.gate_at(gates[device], x)
-            via(self.cell, riser, finger + 0.33, "GatPoly", "Metal1")
-            via(self.cell, riser, finger + 0.33, "Metal1", "Metal2")
-            box(self.cell, "Metal1", riser - 0.15, finger + 0.18, riser + 0.15, finger + 0.48)
-            wire(self.cell, "Metal2", riser, finger + 0.33, riser, line, 0.2)
-            via(self.cell, riser, line, "Metal2", "Metal3")
-            via(self.cell, drain, self.drain_at(drains[device], x), "Metal1", "Metal2")
-
-    def section(self, x):
-        return sum(cut < x for cut in self.cuts)
-
-    def gate_at(self, net, x):
-        return self.gates[self.section(x)][net]
-
-    def drain_at(self, net, x):
-        return self.drains[self.section(x)][net]
-
-    def draw_tracks(self, layer, ys, begin, right, width):
-        """Parallel tracks across the row, with the moves over each dummy inside it (0.13 um units)."""
-        starts = [begin] * len(ys)
-        for cut in self.cuts:
-            ends, offsets, jumper = MOVES[layer]
-            for p, y in enumerate(ys):
-                box(self.cell, layer, starts[p], y - 0.15, cut + ends[p], y + 0.15)
-            starts = [cut + offset for offset in offsets]
-            box(self.cell, layer, starts[0], ys[0] - 0.15, cut + ends[1], ys[1] + 0.15)
-            box(self.cell, layer, starts[1], ys[1] - 0.15, cut + ends[2], ys[2] + 0.15)
-            low, high = cut + ends[0] - 0.145, starts[2] + 0.15
-            via(self.cell, low, ys[0], layer, jumper)
-            box(self.cell, jumper, low - 0.15, ys[0] - 0.1, low + 0.15, ys[2] + 0.15)
-            box(self.cell, jumper, low - 0.15, ys[2] - 0.15, high + 0.15, ys[2] + 0.15)
-            via(self.cell, high, ys[2], layer, jumper)
-        for p, y in enumerate(ys):
-            box(self.cell, layer, starts[p], y - width / 2, right, y + width / 2)
-
-    def height(self):
-        return self.top
-
-
-def capacitor(cell, size, x, y):
-    """cap_cmim with its lower left MIM corner at x, y; returns the MIM box."""
-    width, length = size
-    place(cell, pcell("cmim", w=um(width), l=um(length)), x, y)
-    return x, y, x + width, y + length
-
-
-def bottom_tab(cell, mim, side, lower):
-    """Metal5 tab out of the bottom plate with a via stack down to lower; returns the via point."""
-    x0, y0, x1, y1 = mim
-    xc = (x0 + x1) / 2
-    yc = (y0 + y1) / 2
-    if side == "south":
-        box(cell, "Metal5", xc - 0.5, y0 - 2.0, xc + 0.5, y0)
-        point = (xc, y0 - 1.6)
-    elif side == "north":
-        box(cell, "Metal5", xc - 0.5, y1, xc + 0.5, y1 + 2.0)
-        point = (xc, y1 + 1.6)
-    elif side == "east":
-        box(cell, "Metal5", x1, yc - 0.5, x1 + 2.0, yc + 0.5)
-        point = (x1 + 1.6, yc)
-    else:
-        box(cell, "Metal5", x0 - 2.0, yc - 0.5, x0, yc + 0.5)
-        point = (x0 - 1.6, yc)
-    via(cell, *point, lower, "Metal5")
-    return point
-
-
-def resistor(cell, size, x, y):
-    """rppd standing at x, y; returns the centres of its lower and upper contacts."""
-    width, length = size
-    place(cell, pcell("rppd", w=um(width), l=um(length), b="0"), x, y)
-    return (x + width / 2, y - 0.28), (x + width / 2, y + length + 0.28)
-
-
-def units(size, letters):
-    return letters * (size["ng"] // 2 * len(set(letters)) // len(letters))
 
 
 # one stage: trim bank and fixed capacitor below the band, doubler above it
@@ -249,7 +41,7 @@ ptaps(stage, 2.0, STAGE_WIDTH, 0.6, step=6)
 for j, (unit, switch, hold) in enumerate(zip(TRIM_UNITS, TRIM_SWITCHES, TRIM_HOLDS)):
     x = 1.0 + 6.0 * j
     net = f"th{j + 1}"
-    row = Row(f"switch{j + 1}", units(switch, "A"), switch, {"A": net}, {"A": "d"})
+    row = Row(layout, f"switch{j + 1}", units(switch, "A"), switch, {"A": net}, {"A": "d"})
     place(stage, row.cell, x, 3.0)
     for source in (x + 0.15, x + row.pitch + 0.15):
         box(stage, "Metal1", source - 0.08, 1.0, source + 0.08, 2.2)
@@ -281,9 +73,9 @@ middle = (fixed[0] + fixed[2]) / 2
 box(stage, "TopMetal1", middle - 0.82, fixed[1] + 0.23, middle + 0.82, TOP_BAR_Y)
 
 # doubler rows, mirrored so that their gate lines face the band
-cascode = Row("cascode", units(CASCODE, "A"), CASCODE, {"A": "vdd"}, {"A": "out"})
-pair = Row("pair", "D" + units(PAIR, "ABBA") + "D", PAIR, {"A": "gatep", "B": "gaten"}, {"A": "pd", "B": "pd"})
-tail = Row("doubler_tail", units(DOUBLER_TAIL, "A"), DOUBLER_TAIL, {"A": "vtail_dbl"}, {"A": "ps"})
+cascode = Row(layout, "cascode", units(CASCODE, "A"), CASCODE, {"A": "vdd"}, {"A": "out"})
+pair = Row(layout, "pair", "D" + units(PAIR, "ABBA") + "D", PAIR, {"A": "gatep", "B": "gaten"}, {"A": "pd", "B": "pd"})
+tail = Row(layout, "doubler_tail", units(DOUBLER_TAIL, "A"), DOUBLER_TAIL, {"A": "vtail_dbl"}, {"A": "ps"})
 ROWS_X = 2.0
 x_cascode = STRIP_X - 3.0 - cascode.width
 y_cascode = BAND_HIGH + 2.0 + cascode.height()
@@ -359,10 +151,10 @@ box(stage, "Metal3", 0, VB_Y - 0.3, STAGE_WIDTH, VB_Y + 0.3)
 RING_X = -32.0
 SPINE_X = RING_X - 13.0
 ring = layout.create_cell("ring")
-ring_tail = Row("ring_tail", units(RING_TAIL, "A"), RING_TAIL, {"A": "vtail_ring"}, {"A": "src"})
+ring_tail = Row(layout, "ring_tail", units(RING_TAIL, "A"), RING_TAIL, {"A": "vtail_ring"}, {"A": "src"})
 cycle = units(RING, "ABC")
 third = len(cycle) // 3
-ring_row = Row("ring_row", "D" + "D".join(cycle[i:i + third] for i in range(0, len(cycle), third)) + "D", RING,
+ring_row = Row(layout, "ring_row", "D" + "D".join(cycle[i:i + third] for i in range(0, len(cycle), third)) + "D", RING,
                {"A": "g1", "B": "g2", "C": "g3"}, {"A": "n1", "B": "n2", "C": "n3"}, rotate=True)
 Y_RING = 16.5
 place(ring, ring_tail.cell, RING_X, 3.0)
@@ -444,7 +236,7 @@ for i, net in enumerate(BAND):
         via(top, SPINE_X, y, "Metal1", "TopMetal2")
     else:
         band_y[net] = y
-        label(net, "TopMetal2", RIGHT - 1.0, y)
+        label(top, net, "TopMetal2", RIGHT - 1.0, y)
 
 # assembly
 place(top, ring, 0, 0)
@@ -453,22 +245,16 @@ for k, node in enumerate(("n1", "n2", "n3")):
     via(top, STAGE_WIDTH * k + STRIP_X, band_y[node], "TopMetal1", "TopMetal2")
     via(top, STRIPS[node], band_y[node], "TopMetal1", "TopMetal2")
     for side, mim in (("p", couple_p), ("n", couple_n)):
-        label(f"ref{120 * k}_{side}", "TopMetal1", STAGE_WIDTH * k + (mim[0] + mim[2]) / 2, (mim[1] + mim[3]) / 2)
+        label(top, f"ref{120 * k}_{side}", "TopMetal1", STAGE_WIDTH * k + (mim[0] + mim[2]) / 2, (mim[1] + mim[3]) / 2)
 for j, y in enumerate(TH_Y):
-    label(f"th{j + 1}", "Metal3", 0.5, y)
-label("vmid", "Metal3", 0.5, VMID_Y)
-label("vb_dbl", "Metal3", 0.5, VB_Y)
-label("vtail_dbl", "Metal3", 0.5, vtail_y)
-label("vtail_ring", "Metal3", RING_X + 1.0, 3.0 + ring_tail.gate_y["vtail_ring"])
-label("vdd", "Metal3", 0.5, vdd_y)
-label("vss", "Metal1", 0.5, 0.6)
-
-
-def save(path):
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(path, options)
+    label(top, f"th{j + 1}", "Metal3", 0.5, y)
+label(top, "vmid", "Metal3", 0.5, VMID_Y)
+label(top, "vb_dbl", "Metal3", 0.5, VB_Y)
+label(top, "vtail_dbl", "Metal3", 0.5, vtail_y)
+label(top, "vtail_ring", "Metal3", RING_X + 1.0, 3.0 + ring_tail.gate_y["vtail_ring"])
+label(top, "vdd", "Metal3", 0.5, vdd_y)
+label(top, "vss", "Metal1", 0.5, 0.6)
 
 
 if __name__ == "__main__":
-    save(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ilitra_core.gds")
+    save(layout, sys.argv[1] if len(sys.argv) > 1 else "build/gds/ilitra_core.gds")
