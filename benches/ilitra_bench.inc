@@ -28,7 +28,12 @@ vpd pdsrc 0 pwl(0 0 {ramp} {pd*vdd} {pd_release} {pd*vdd} {pd_release+pd_release
 rpd pdsrc pd 1k
 
 xdut ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n trim0 trim1 trim2 pd
-+ clk0_p clk0_n clk120_p clk120_n clk240_p clk240_n vdd 0 ilitra
++ clk0_p clk0_n clk120_p clk120_n clk240_p clk240_n n1 n2 n3 vdd 0 ilitra
+
+* tank inductors on the tank pins
+xl1 vdd n1 inductor_q10
+xl2 vdd n2 inductor_q10
+xl3 vdd n3 inductor_q10
 
 * serializer inputs
 xser0p 0 clk0_p 0 0 sg13_lv_nmos w=4u l=0.13u

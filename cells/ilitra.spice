@@ -1,4 +1,4 @@
-* ilitra: core, tank inductors, bias, trim decoder, output buffers
+* ilitra: core, bias, trim decoder, output buffers; the tank inductors hang outside, on n1 to n3
 .include ilitra_core.spice
 .include bias.spice
 .include vmid_buffer.spice
@@ -6,14 +6,9 @@
 .include cml_buffer.spice
 
 .subckt ilitra ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n trim0 trim1 trim2 pd
-+ clk0_p clk0_n clk120_p clk120_n clk240_p clk240_n vdd vss
++ clk0_p clk0_n clk120_p clk120_n clk240_p clk240_n n1 n2 n3 vdd vss
 xcore ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 th1 th2 th3 th4 th5 th6 th7
 + vb_dbl vtail_ring vtail_dbl vmid vdd vss ilitra_core
-
-* tanks
-xl1 vdd n1 inductor_q10
-xl2 vdd n2 inductor_q10
-xl3 vdd n3 inductor_q10
 
 xbias vdd vss vb_dbl vtail_ring vtail_dbl vb_tail vmid pd bias
 

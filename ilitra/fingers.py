@@ -1,9 +1,11 @@
-"""Magic's netlist of the drawn core with the fingers of each device merged, for simulation.
+"""Magic's netlist of a drawn cell with the fingers of each device merged, for simulation.
 
 Magic writes every finger as a device of its own, which the kit's model gives a whole outer
 fringe capacitance each and which costs CPU. Fingers with the same terminals, model and length
 become one device with ng set and the widths and junctions summed, and parallel wiring
-capacitors become one.
+capacitors become one. Given the schematic, each merged device that matches exactly one
+schematic transistor by its nets, model and length takes that transistor's flat name
+(xbias.xp1 becomes Xxbias_xp1), so that benches can probe its current.
 """
 
 import re
@@ -21,7 +23,66 @@ def number(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
-def merge(lines):
+def subcircuits(path, found=None):
+    """Every .subckt of a SPICE file and the files it includes, as name: (ports, lines)."""
+    found = {} if found is None else found
+    current = None
+    for line in Path(path).read_text().split("\n"):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".include":
+            subcircuits(Path(path).parent / words[1].strip("'\""), found)
+        elif keyword == ".subckt":
+            current = words[1].lower()
+            found[current] = ([word.lower() for word in words[2:]], [])
+        elif keyword == ".ends":
+            current = None
+        elif keyword.startswith("+") and current is not None and found[current][1]:
+            found[current][1][-1] += " " + " ".join(words)[1:]
+        elif keyword.startswith("+") and current is not None:
+            found[current][0].extend(word.lower() for word in " ".join(words)[1:].split())
+        elif current is not None:
+            found[current][1].append(" ".join(words))
+    return found
+
+
+def transistors(path, top):
+    """The schematic's transistors, flattened: (flat name, drain, gate, source, bulk, model, l)."""
+    cells = subcircuits(path)
+    if top not in cells:
+        raise ValueError(f"{path}: no subcircuit {top}")
+    result = []
+
+    def walk(cell, prefix, nets):
+        ports, lines = cells[cell]
+        for line in lines:
+            words = [word.lower() for word in line.split()]
+            name = words[0]
+            positional = [word for word in words[1:] if "=" not in word]
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            model = positional[-1]
+            flat = [nets.get(net, prefix + net) for net in positional[:-1]]
+            if model in cells:
+                walk(model, f"{prefix}{name}_", dict(zip(cells[model][0], flat)))
+            elif model.startswith("sg13_") and model.endswith("mos"):
+                result.append((f"{prefix}{name}", *flat[:4], model, number(values["l"])))
+
+    walk(top, "", {port: port for port in cells[top][0]})
+    return result
+
+
+def device_names(path, top):
+    """Flat schematic name of each transistor key that one transistor alone has."""
+    keys = {}
+    for name, drain, gate, source, bulk, model, length in transistors(path, top):
+        key = (min(drain, source), gate, max(drain, source), bulk, model, round(length * 1e9, 3))
+        keys.setdefault(key, []).append(name)
+    return {key: names[0] for key, names in keys.items() if len(names) == 1}
+
+
+def merge(lines, names=None):
     """The netlist lines with parallel fingers and capacitors merged, in first-seen order."""
     result, devices, capacitors = [], {}, {}
     for line in lines:
@@ -55,14 +116,19 @@ def merge(lines):
         else:
             result.append(line)
 
-    text, count = [], 0
+    text, count, named = [], 0, set()
     for item in result:
         if isinstance(item, str):
             text.append(item)
         elif len(item) == 7:
             device = devices[item]
             junctions = " ".join(f"{name}={device[name]:.6g}" for name in JUNCTIONS)
-            text.append(f"Xfinger{count} {' '.join(item[:5])} w={device['w']:.6g} l={item[5]} ng={device['ng']} {junctions} {item[6]}".rstrip())
+            key = (item[0], item[1], item[2], item[3], item[4].lower(), round(number(item[5]) * 1e9, 3))
+            name = (names or {}).get(key)
+            if name is None or name in named:
+                name = f"finger{count}"
+            named.add(name)
+            text.append(f"X{name} {' '.join(item[:5])} w={device['w']:.6g} l={item[5]} ng={device['ng']} {junctions} {item[6]}".rstrip())
             count += 1
         else:
             text.append(f"Cwire{count} {item[0]} {item[1]} {capacitors[item]:.6g}")
@@ -71,12 +137,13 @@ def merge(lines):
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 -m ilitra.fingers MAGIC.spice MERGED.spice")
+    if len(argv) not in (2, 4):
+        raise SystemExit("usage: python3 -m ilitra.fingers MAGIC.spice MERGED.spice [SCHEMATIC.spice TOP]")
     lines = Path(argv[0]).read_text().split("\n")
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise SystemExit(f"{argv[0]}: no subcircuit")
-    Path(argv[1]).write_text("\n".join(merge(lines)))
+    names = device_names(argv[2], argv[3].lower()) if len(argv) == 4 else None
+    Path(argv[1]).write_text("\n".join(merge(lines, names)))
 
 
 if __name__ == "__main__":

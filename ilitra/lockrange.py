@@ -5,11 +5,11 @@ from dataclasses import replace
 
 from ilitra import command, edges, model, parameters, trim
 
-FREE_RUN = """save v(xdut.n1) v(xdut.n2) v(xdut.n3)
+FREE_RUN = """save v(n1) v(n2) v(n3)
 alterparam damp = 2e9
 reset
 tran 1p 4n 1.5n 2p
-wrdata free_run.txt v(xdut.n1) v(xdut.n2) v(xdut.n3)
+wrdata free_run.txt v(n1) v(n2) v(n3)
 alterparam damp = 0"""
 
 

@@ -53,3 +53,27 @@ def test_missing_netlist_fails(tmp_path):
     empty.write_text("* nothing\n")
     with pytest.raises(SystemExit):
         fingers.main([str(empty), str(tmp_path / "out.spice")])
+
+
+def test_devices_take_their_schematic_names():
+    names = fingers.device_names(CASES / "fingers_schematic.spice", "top")
+    lines = fingers.merge((CASES / "fingers.spice").read_text().split("\n"), names)
+    assert any(line.startswith("Xxone_xm1 a g b vss sg13_lv_nmos") for line in lines)
+    # the schematic's h is xone's own net, so the extracted h matches nothing and keeps its finger name
+    assert any(line.startswith("Xfinger") and line.split()[2] == "h" for line in lines)
+
+
+def test_flat_nets_follow_the_hierarchy():
+    flat = {device[0]: device[1:5] for device in fingers.transistors(CASES / "fingers_schematic.spice", "top")}
+    assert flat == {"xone_xm1": ("a", "g", "b", "vss"), "xone_xm2": ("a", "xone_h", "b", "vss")}
+
+
+def test_devices_that_two_instances_share_stay_unnamed():
+    names = fingers.device_names(CASES / "fingers_schematic.spice", "twice")
+    lines = fingers.merge((CASES / "fingers.spice").read_text().split("\n"), names)
+    assert not any(line.startswith("Xxone") or line.startswith("Xxtwo") for line in lines)
+
+
+def test_missing_schematic_top_fails():
+    with pytest.raises(ValueError):
+        fingers.device_names(CASES / "fingers_schematic.spice", "nocell")
