@@ -85,6 +85,8 @@ def arrange(islands, x0):
     return x
 
 
+# device sizes in um, copied from cells/bias.spice and cells/vmid_buffer.spice
+
 # beta multiplier pair, cascodes, start-up, tails, and the buffer's nmos
 BETA = dict(w=16, l=1, ng=2)
 xn2 = [mos("nmos", d="xn2", g="nd", s="sr", **BETA) for _ in range(4)]
@@ -162,14 +164,13 @@ PINS_TOP = ["vb_dbl", "vtail_ring", "vtail_dbl", "vb_tail", "vmid"]
 PINS_BOTTOM = ["pd"]
 
 
-# terminals: (channel, net, x, layer, y) with y the device end; layer says how it reaches its lane
+# terminals by channel: net, x, the layer that reaches the lane, and where the wire starts
+# strips go down and gates up, and the other way round in a flipped row
 
 channels = {name: [] for name in ("c0", "c1", "c2", "c3")}
-pending = []
 
 
 def row_terminals(islands, below, above, flipped):
-    """Strips go to the channel below and gates above, or the other way round in a flipped row."""
     for island in islands:
         if island.kind in ("ntap1", "ptap1"):
             x = island.x + 0.5
@@ -237,11 +238,11 @@ SPINES_RIGHT = x + 1.0
 
 resistor_x = []
 x = SPINES_RIGHT + 1.0
-for name, width, length, bottom, top_net in RESISTORS:
+for index, (name, width, length, bottom, top_net) in enumerate(RESISTORS):
     resistor_x.append(x)
-    channels["c0"].append((bottom, x + width / 2, "Metal1", ("rbottom", None)))
+    channels["c0"].append((bottom, x + width / 2, "Metal1", ("rbottom", index)))
     if top_net != "vdd":
-        channels["c0"].append((top_net, x + width / 2, "Metal4", ("rtop", None)))
+        channels["c0"].append((top_net, x + width / 2, "Metal4", ("rtop", index)))
     x += width + RES_PITCH
 WIDTH = snap(x - RES_PITCH + 1.5)
 
@@ -380,7 +381,7 @@ for (name, width, length, bottom, top_net), x0, y0 in zip(RESISTORS, resistor_x,
 
 # channel wiring: every terminal runs straight to its lane
 
-def terminal_end(kind, island, x):
+def terminal_end(kind, island):
     if kind == "bottom":
         base = Y_N if island in row_n else Y_C
         return base + 0.3 if island.kind in ("ntap1", "ptap1") else base
@@ -391,16 +392,14 @@ def terminal_end(kind, island, x):
             return Y_M - 0.33
         base = Y_N if island in row_n else Y_C
         return base + island.finger + 0.33
-    index = [round(rx + RESISTORS[i][1] / 2, 3) for i, rx in enumerate(resistor_x)].index(round(x, 3))
-    length = RESISTORS[index][2]
     if kind == "rbottom":
-        return resistor_y[index] - 0.28
-    return resistor_y[index] + length + 0.28
+        return resistor_y[island] - 0.28
+    return resistor_y[island] + RESISTORS[island][2] + 0.28
 
 
 for name, terminals in channels.items():
     for net, x, layer, (kind, island) in terminals:
-        start = terminal_end(kind, island, x)
+        start = terminal_end(kind, island)
         if name == "c0" and net == "vss":
             target = RAIL_TOP / 2
         else:
