@@ -2,19 +2,31 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/ilitra.toml
 
-.PHONY: deps layout extract lock test signoff datasheet crossings drive pending clean
+.PHONY: deps layout lef extract lock test signoff datasheet crossings drive pending clean
+
+BLOCKS = ilitra_core cml_buffer bias trim_decoder
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
+# the drawn blocks, then the macro that places them
 layout:
 	mkdir -p build/gds
-	$(KLAYOUT_PYTHON) layout/ilitra_core.py build/gds/ilitra_core.gds
+	for block in $(BLOCKS); do $(KLAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
+	$(KLAYOUT_PYTHON) layout/ilitra.py build/gds/ilitra.gds
 
-# Magic's netlist, then one device per finger group, which simulates about three times faster
+# the macro's abstract, written by Magic from its GDS
+lef: layout
+	mkdir -p build/lef
+	GDS=build/gds/ilitra.gds CELL=ilitra LEF=build/lef/ilitra.lef magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl
+
+# Magic's netlists, then one device per finger group, which simulates about three times faster
 extract: layout
 	signoff extract signoff/ilitra_core.toml -D merged= ilitra_core
 	$(PYTHON) -m ilitra.fingers build/extracted/ilitra_core.spice build/extracted/ilitra_core_merged.spice
+	signoff extract signoff/ilitra_macro.toml -D merged= ilitra
+	$(PYTHON) -m ilitra.fingers build/extracted/ilitra.spice build/extracted/ilitra_merged.spice cells/ilitra.spice ilitra
 
 lock: deps extract
 	signoff sim $(CONFIG) lock --corner tt --samples 0 --at fin=5e9
@@ -22,9 +34,11 @@ lock: deps extract
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core's own checks first; the IP's run prints the last line either way
-signoff: deps extract
-	signoff run signoff/ilitra_core.toml; core=$$?; signoff run $(CONFIG) && exit $$core
+# the drawn cells' own checks first; the IP's run prints the last line either way
+signoff: deps extract lef
+	status=0; for config in ilitra_core cml_buffer bias trim_decoder ilitra_macro; do \
+	  signoff run signoff/$$config.toml || status=1; done; \
+	signoff run $(CONFIG) && exit $$status
 
 # doc/datasheet.rst and its plots from the last sign-off run of signoff/ilitra.toml
 datasheet: deps

@@ -14,26 +14,11 @@ xbias vdd vss vb_dbl vtail_ring vtail_dbl vb_tail vmid pd bias
 
 * thermometer lines for the three trim banks
 xdecoder trim0 trim1 trim2 th1 th2 th3 th4 th5 th6 th7 vdd vss trim_decoder
-xwireth1 th1 vss cparasitic c=20f
-xwireth2 th2 vss cparasitic c=20f
-xwireth3 th3 vss cparasitic c=20f
-xwireth4 th4 vss cparasitic c=20f
-xwireth5 th5 vss cparasitic c=20f
-xwireth6 th6 vss cparasitic c=20f
-xwireth7 th7 vss cparasitic c=20f
 
 * outputs: n3 lags n1 by 120 degrees
 xbuf0 n1 clk0_p clk0_n vb_tail vdd vss cml_buffer
 xbuf120 n3 clk120_p clk120_n vb_tail vdd vss cml_buffer
 xbuf240 n2 clk240_p clk240_n vb_tail vdd vss cml_buffer
-
-* output wiring
-xwire0p clk0_p vss cparasitic c=20f
-xwire0n clk0_n vss cparasitic c=20f
-xwire120p clk120_p vss cparasitic c=20f
-xwire120n clk120_n vss cparasitic c=20f
-xwire240p clk240_p vss cparasitic c=20f
-xwire240n clk240_n vss cparasitic c=20f
 
 * supply decoupling, 20 pf
 xdecap1 vdd vss cap_cmim w=58u l=58u     $ 5 pf each, holds the 3f ripple of the ring tail
