@@ -36,12 +36,4 @@ xst servo_tail vb_tail vss vss sg13_lv_nmos w=1.2u l=0.5u      $ 30 ua at the ta
 xrlp vdd bias_in vss rppd w=0.5u l=28u             $ 15 kohm, about 0.1 v drop at ss
 xrln vdd bias_ref vss rppd w=0.5u l=28u
 
-* wire loads
-xwin in vss cparasitic c=3f
-xwgate gate_in vss cparasitic c=1f
-xwoutp outp vss cparasitic c=3f
-xwoutn outn vss cparasitic c=3f
-xwtailn src_n vss cparasitic c=2f
-xwtailp src_p vss cparasitic c=2f
-
 .ends cml_buffer
