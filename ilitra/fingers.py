@@ -3,7 +3,9 @@
 Magic writes every finger as a device of its own, which the kit's model gives a whole outer
 fringe capacitance each and which costs CPU. Fingers with the same terminals, model and length
 become one device with ng set and the widths and junctions summed, and parallel wiring
-capacitors become one. Given the schematic, each merged device that matches exactly one
+capacitors become one. Magic leaves each rppd body as a net of its own, tied to ground through
+1e15 Ohm; those nets' capacitance goes to ground (vss) and the ties go, because the near-open
+nodes slowed the extracted macro's lock run by half again with no change in its figures. Given the schematic, each merged device that matches exactly one
 schematic transistor by its nets, model and length takes that transistor's flat name
 (xbias.xp1 becomes Xxbias_xp1), so that benches can probe its current.
 """
@@ -82,11 +84,17 @@ def device_names(path, top):
     return {key: names[0] for key, names in keys.items() if len(names) == 1}
 
 
-def merge(lines, names=None):
+FLOATING = re.compile(r"^R\S*\s+(\S+)\s+0\s+1e\+?15\s*$", re.I)
+
+
+def merge(lines, names=None, ground="vss"):
     """The netlist lines with parallel fingers and capacitors merged, in first-seen order."""
     result, devices, capacitors = [], {}, {}
+    floating = {match.group(1) for match in map(FLOATING.match, lines) if match}
     for line in lines:
         words = line.split()
+        if FLOATING.match(line):
+            continue
         if len(words) > 6 and words[5].startswith("sg13_") and words[5].endswith("mos"):
             drain, gate, source, bulk, model = words[1:6]
             try:
@@ -108,7 +116,9 @@ def merge(lines, names=None):
             for name, value in areas.items():
                 device[name] += value
         elif words and words[0][0] in "cC" and len(words) == 4:
-            key = tuple(sorted(words[1:3]))
+            key = tuple(sorted(ground if net in floating else net for net in words[1:3]))
+            if key[0] == key[1]:
+                continue
             if key not in capacitors:
                 capacitors[key] = 0.0
                 result.append(key)

@@ -77,3 +77,17 @@ def test_devices_that_two_instances_share_stay_unnamed():
 def test_missing_schematic_top_fails():
     with pytest.raises(ValueError):
         fingers.device_names(CASES / "fingers_schematic.spice", "nocell")
+
+
+def test_floating_bodies_go_to_ground():
+    lines = [".subckt cell a b vss", "X3 a b vss rppd l=10u w=0.5u b=0", "Cw0 body a 2f", "Cw1 body vss 1f",
+             "Cw2 a vss 1f", "Cw3 body other 3f", "Cw4 other b 1e-15", "Rfloat0 body 0 1e15", ".ends cell"]
+    merged = fingers.merge(lines)
+    capacitors = {tuple(line.split()[1:3]): float(line.split()[3]) for line in merged if line.startswith("Cwire")}
+    assert capacitors == pytest.approx({("a", "vss"): 3e-15, ("other", "vss"): 3e-15, ("b", "other"): 1e-15})
+    assert not any("body" in line or line.startswith("Rfloat") for line in merged)
+
+
+def test_a_real_resistor_to_ground_stays():
+    lines = ["Rload a 0 1e3", "Cw0 a b 1f"]
+    assert "Rload a 0 1e3" in fingers.merge(lines)
