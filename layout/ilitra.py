@@ -97,12 +97,17 @@ label(top, "vdd", "TopMetal2", RIGHT - 0.5, VDD_BOTTOM)
 label(top, "vss", "TopMetal2", RIGHT - 0.5, VSS_BOTTOM)
 
 
+dropped = set()
+
+
 def drop(x, y, layer, strap_y, width=2.0):
     """A TopMetal1 drop from a point on layer to a TopMetal2 strap."""
     if layer != "TopMetal1":
         via(top, x, y, layer, "TopMetal1")
     wire(top, "TopMetal1", x, y, x, strap_y, width)
-    via(top, x, strap_y, "TopMetal1", "TopMetal2")
+    if (x, strap_y) not in dropped:
+        via(top, x, strap_y, "TopMetal1", "TopMetal2")
+        dropped.add((x, strap_y))
 
 
 # tank pins at the left ends of the node buses
