@@ -516,6 +516,70 @@ Trim span after extraction
    largest steps of 1.85, 1.81 and 1.82% at tt, ss and ff, with ss at code 1 (9.83 GHz) and a
    code to spare.
 
+Macro: the band run out to the buffers
+   The first macro placed the three buffers side by side right of the core, under the band, and
+   ran the node buses and their vss shields on to tank pins at the right edge (170 um more).
+   Extracted, each ring node carried 93 fF against the core's 69.5 fF, 23.6 fF more, of which
+   21 fF was to vss along the extension, where 5 fF is the budget. Without shields and with 1 um
+   buses the extension still added 15 fF. The tank pins are now the left ends of the buses, at
+   the macro's left edge, and the buffers stand in a column at the band's right end, turned so
+   that their inputs face it. n1 and n3 reach their buffers by 36 um of TopMetal1 down and up,
+   n2 by an equal run along its bus from further back. Each node now carries 5.8 to 6.1 fF more
+   than in the core alone, the buffer's input plate included, where the schematic had 3 fF.
+
+Macro: clock pairs of one length but not one load
+   In the column, the lower a buffer, the further right its pair turns down, so that every clock
+   wire has one length and crosses five others. The wires still differed by up to 1.9 fF: the
+   lowest pair's outer wire ran 3 um from the decoupling MIM's vss drop, and the upper pairs run
+   more of their length on Metal4 and less on Metal5. The decoupling moved 8 um further out, and
+   each upper wire runs on Metal5 below the lowest pair for as long as its pair's horizontal run
+   falls short of the lowest pair's. The six wires carry 27.9 to 29.0 fF, the p wires 0.8 fF more
+   than the n wires because of the buffer cell's own outputs (11.9 against 11.3 fF).
+
+Macro: extracted macro twice as slow
+   The lock run at tt took 219 CPU s on the extracted macro against 100 s with the schematic
+   periphery. Magic leaves each rppd body as a net of its own tied to ground through 1e15 ohm,
+   and the 66 such nets and their 530 coupling capacitors made the run stiff. ilitra/fingers.py
+   now moves those nets' capacitance to vss and drops the ties: 149 s at tt, with the phase
+   error, duty cycle, swing and spur within 0.001 degree, 0.002 point, 0.1 mV and 0.01 dB of the
+   unreduced netlist at tt and ss (lock runs in build/speed). Moving every coupling under 0.3 fF
+   to vss as well would give 139 s but moved the phase error by 0.04 degree and the duty by 0.05
+   point, so it is not done.
+
+Bias: fingers drawn too narrow
+   The kit's nmos and pmos PCells take w as the total width, and the bias script first passed
+   the finger width. xshunt's fingers came out at 0.167 um, off the 10 nm grid, and DRC reported
+   Gat.c, Cnt.f, pSD.i and Act.b. The script passes the total width.
+
+Bias and decoder: pSD between PMOS devices
+   The pmos PCell draws its own NWell and pSD, the pSD 0.18 um past the active area, so PMOS
+   devices 0.4 um apart left 0.04 um between implants against pSD.b's 0.31 um. One pSD box now
+   covers each PMOS row.
+
+Bias: open nets from stub tracks
+   The bias script chose which nets need a vertical between its routing channels before it had
+   added the resistor terminals, so refon and vin got tracks with no connection (M3.d, and an
+   open in LVS). The resistor nets are counted first.
+
+Buffer: lying resistors too close
+   The filter resistors and the 28 um sense loads were first stacked 1.2 um apart, against
+   Sal.b (0.42 um) and EXTB.b (0.31 um), and the ptap1 ties of the tail rail came within 0.31 um
+   of the sense loads' EXTBlock. The loads now sit 1.4 um apart and 1.4 um above the filters,
+   and the ties 0.1 um higher.
+
+Buffer: unequal outputs
+   The pair's output track first ran beside src_n for 26 um, and the extracted outp carried
+   15.3 fF against 12.1 fF on outn. The tracks are ordered outn, src_n, src_p, outp, and the
+   source tracks end at their columns: 11.9 and 11.3 fF.
+
+Buffer: duty cycle of the block alone at ff
+   The buffer's own configuration drives its input with a 10 GHz sine through 100 ohm. There the
+   duty cycle is 51.88% at ff extracted and 51.80% on the schematic (50.96 and 49.87% at tt and
+   ss), against 49.62 and 49.56% at tt and ss when the ring drives the buffers in the macro
+   (lock bench, build/macro_lock and build/speed). Driving the block at the ring node's 0.42 V and from the bias block itself in place of
+   an ideal 100 uA reference gave 51.5%, so the sine drive is not the ring node's waveform. The
+   row stands in signoff/pending.
+
 Crossed corners
 ---------------
 

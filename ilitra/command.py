@@ -22,11 +22,15 @@ def kit_and_cells():
 def circuit(core=None):
     """The compositions and the application bench over the signoff kit header and leaf cells.
 
-    Where the bench lists ilitra_core, signoff's netlist holds the extracted core, and the
-    schematic's copy is left out. A core file given here stands in for the schematic's copy.
+    Where the bench lists ilitra or ilitra_core, signoff's netlist holds the extracted macro or
+    core, and the schematic's copy is left out. A core file given here stands in for the
+    schematic's copy of the core.
     """
-    parts = kit_and_cells() + core_parts(core)
-    names = ["cells/ilitra.spice", "benches/reference.inc", "benches/ilitra_bench.inc"]
+    parts = kit_and_cells()
+    names = ["benches/reference.inc", "benches/ilitra_bench.inc"]
+    if not provided("ilitra"):
+        parts += core_parts(core)
+        names.insert(0, "cells/ilitra.spice")
     parts += [without_includes(ROOT / name) for name in names]
     # signoff's header comes first, so a row's amp is set again after reference.inc's
     parts.append(f".param amp={drive():.6g}")
@@ -47,12 +51,17 @@ def drive():
     return float(found[0])
 
 
+def provided(cell):
+    """Whether signoff's netlist holds the cell."""
+    return re.search(rf"(?im)^\.subckt\s+{cell}\s", Path(os.environ["SIGNOFF_NETLIST"]).read_text()) is not None
+
+
 def core_parts(core=None):
     """The given core file, or nothing where signoff's netlist holds the drawn core, or the
     schematic core."""
     if core is not None:
         return [f'.include "{Path(core).resolve()}"']
-    if re.search(r"(?im)^\.subckt\s+ilitra_core\b", Path(os.environ["SIGNOFF_NETLIST"]).read_text()):
+    if provided("ilitra_core"):
         return []
     return [without_includes(ROOT / "cells/ilitra_core.spice")]
 
