@@ -40,8 +40,10 @@ signoff: deps extract lef
 	  signoff run signoff/$$config.toml || status=1; done; \
 	signoff run $(CONFIG) && exit $$status
 
-# doc/datasheet.rst and its plots from the last sign-off run of signoff/ilitra.toml
+# doc/datasheet.rst and its plots from the last sign-off run of signoff/ilitra.toml, with the macro's
+# picture from its GDS and its pins from its LEF
 datasheet: deps
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/ilitra.gds doc/ilitra.png
 	$(PYTHON) -m ilitra.datasheet build/signoff/ilitra/spec doc/datasheet.rst
 
 # each block's shortest bench at the crossed corners, outside CI; logs in build/crossings

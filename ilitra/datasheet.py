@@ -16,6 +16,8 @@ from ilitra import model, noise, waveform
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/ilitra.limits.toml"
 CONFIGURATION = ROOT / "signoff/ilitra.toml"
+LEF = ROOT / "build/lef/ilitra.lef"
+PICTURE = "ilitra.png"
 CORNERS = ("tt", "ss", "ff")
 TARGET = (9.7, 10.3)
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.M)
@@ -29,12 +31,142 @@ PINS = [
     ("pd", "input", "power-down, CMOS level, active high; asserted, every current is off and the clocks rise to vdd"),
     ("clk0_p/n, clk120_p/n, clk240_p/n", "output", "9.7 to 10.3 GHz CML clocks; clk120 lags clk0 by 120 degrees "
      "and clk240 by 240"),
+    ("n1, n2, n3", "tank", "one inductor_q10, 1.3 nH with Q = 10 at 10 GHz, from each to vdd, outside the macro"),
     ("vdd, vss", "supply", "1.08 to 1.32 V"),
 ]
 
+# half a LEF grid step, for a shape that ends on the macro's edge
+EDGE_TOLERANCE = 0.0005
+
 
 class RunError(ValueError):
-    """The sign-off run lacks a file, a row or a figure that the datasheet needs."""
+    """The sign-off run or the macro's LEF lacks a file, a row or a figure that the datasheet needs."""
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    use: str
+    layers: list
+    rects: list
+
+
+@dataclass
+class Macro:
+    name: str
+    origin: tuple
+    size: tuple
+    pins: list
+
+    def box(self):
+        left, bottom = -self.origin[0], -self.origin[1]
+        return left, bottom, left + self.size[0], bottom + self.size[1]
+
+    def edges(self, pin):
+        """The sides of the macro's box that the pin's shapes reach, in the order left, right, top, bottom."""
+        left, bottom, right, top = self.box()
+        reached = set()
+        for x1, y1, x2, y2 in pin.rects:
+            if min(x1, x2) <= left + EDGE_TOLERANCE:
+                reached.add("left")
+            if max(x1, x2) >= right - EDGE_TOLERANCE:
+                reached.add("right")
+            if max(y1, y2) >= top - EDGE_TOLERANCE:
+                reached.add("top")
+            if min(y1, y2) <= bottom + EDGE_TOLERANCE:
+                reached.add("bottom")
+        return [side for side in ("left", "right", "top", "bottom") if side in reached]
+
+
+def numbers(words, count, path, number):
+    if len(words) != count:
+        raise RunError(f"{path}:{number}: expected {count} numbers, found {' '.join(words) or 'none'}")
+    try:
+        return tuple(float(word) for word in words)
+    except ValueError:
+        raise RunError(f"{path}:{number}: not a number in {' '.join(words)}") from None
+
+
+def read_lef(path):
+    """The one macro of a LEF file, with its pins' direction, use, layers and rectangles."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RunError(f"{path}: {error}") from None
+    macro, pin, state = None, None, "library"
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if words[-1] == ";":
+            words.pop()
+        elif words[-1].endswith(";"):
+            words[-1] = words[-1][:-1]
+        keyword, rest = words[0], words[1:]
+
+        if state == "library":
+            if keyword == "MACRO":
+                if macro is not None:
+                    raise RunError(f"{path}:{number}: a second macro, {' '.join(rest)}")
+                macro = Macro(rest[0] if rest else "", (0.0, 0.0), None, [])
+                state = "macro"
+        elif state == "macro":
+            if keyword == "ORIGIN":
+                macro.origin = numbers(rest, 2, path, number)
+            elif keyword == "SIZE":
+                if len(rest) != 3 or rest[1] != "BY":
+                    raise RunError(f"{path}:{number}: SIZE is not WIDTH BY HEIGHT")
+                macro.size = numbers([rest[0], rest[2]], 2, path, number)
+            elif keyword == "PIN":
+                pin = Pin(rest[0] if rest else "", "", "", [], [])
+                state = "pin"
+            elif keyword == "OBS":
+                state = "obs"
+            elif keyword == "END":
+                if rest != [macro.name]:
+                    raise RunError(f"{path}:{number}: macro {macro.name} is not closed by END {macro.name}")
+                state = "library"
+        elif state == "pin":
+            if keyword == "DIRECTION":
+                pin.direction = " ".join(rest).lower()
+            elif keyword == "USE":
+                pin.use = " ".join(rest).lower()
+            elif keyword == "PORT":
+                state = "port"
+            elif keyword == "END":
+                if rest != [pin.name]:
+                    raise RunError(f"{path}:{number}: pin {pin.name} is not closed by END {pin.name}")
+                macro.pins.append(pin)
+                state = "macro"
+        elif state == "port":
+            if keyword == "LAYER":
+                if len(rest) != 1:
+                    raise RunError(f"{path}:{number}: LAYER without one name")
+                if rest[0] not in pin.layers:
+                    pin.layers.append(rest[0])
+            elif keyword == "RECT":
+                pin.rects.append(numbers(rest, 4, path, number))
+            elif keyword == "END":
+                state = "pin"
+            else:
+                # polygons and vias are refused, because the edge test reads rectangles only
+                raise RunError(f"{path}:{number}: {keyword} in the port of pin {pin.name} is not read")
+        elif state == "obs" and keyword == "END":
+            state = "macro"
+
+    if macro is None:
+        raise RunError(f"{path}: no MACRO")
+    if state != "library":
+        raise RunError(f"{path}: macro {macro.name} is not closed")
+    if macro.size is None:
+        raise RunError(f"{path}: macro {macro.name} has no SIZE")
+    if not macro.pins:
+        raise RunError(f"{path}: macro {macro.name} has no pins")
+    for pin in macro.pins:
+        if not pin.direction or not pin.use or not pin.rects:
+            raise RunError(f"{path}: pin {pin.name} lacks a DIRECTION, a USE or a RECT")
+    return macro
 
 
 def read_rows(path):
@@ -150,7 +282,7 @@ def source(name):
         return "schematic output buffer and bias"
     if name == "bias_startup":
         return "schematic bias block"
-    return "extracted core, schematic periphery"
+    return "extracted macro"
 
 
 def table(header, lines):
@@ -400,11 +532,12 @@ def heading(commit):
         "LC ring at 0, 120 and 240 degrees, and three CML buffers deliver the phases. A 3-bit code trims",
         "the free-running frequency once per corner, and the pd pin turns every current off.",
         "",
-        "Every transistor figure below comes from `signoff run signoff/ilitra.toml`, which simulates the",
-        "extracted core (ring, doublers, trim banks) with the bias, vmid buffer, trim decoder, buffers and",
-        "inductors as schematics. Model figures come from ilitra/model.py with parameters from block runs of the",
-        "extracted core at the same corner. Noise is an estimate from .noise at the blocks' operating",
-        "points, because ngspice has no periodic noise analysis.",
+        "Every transistor figure below comes from `signoff run signoff/ilitra.toml`. The IP's benches",
+        "simulate the extracted macro (core, bias, vmid buffer, trim decoder, buffers and the wiring between",
+        "them), with the three tank inductors as lumped models on the tank pins. Block rows come from the",
+        "blocks named in each row's source, and model figures come from ilitra/model.py with parameters",
+        "from block runs of the extracted core at the same corner. Noise is an estimate from .noise at the",
+        "blocks' operating points, because ngspice has no periodic noise analysis.",
         "",
     ]
 
@@ -450,6 +583,28 @@ def pins():
     ]
 
 
+def layout_section(macro):
+    width, height = macro.size
+    size = f"{width:g} by {height:g} um ({width * height / 1e6:.3f} mm²)"
+    pins = [[pin.name, pin.direction, pin.use, ", ".join(pin.layers), " and ".join(macro.edges(pin)) or "inside"]
+            for pin in macro.pins]
+    return [
+        "Layout",
+        "------",
+        "",
+        f"The macro is {size}. layout/ilitra.py places the drawn core, the bias with its vmid",
+        "buffer, the trim decoder, the three output buffers and 20 pF of decoupling. The tank inductors",
+        "are not part of it. The pins below are read from the macro's LEF (build/lef/ilitra.lef, written",
+        "by Magic from build/gds/ilitra.gds), and a pin's edge is the side of the macro's box that its",
+        "shapes reach.",
+        "",
+        table(["Pin", "Direction", "Use", "Layer", "Edge"], pins),
+        "",
+        f".. image:: {PICTURE}",
+        "",
+    ]
+
+
 def conditions(run):
     return [
         "Operating conditions",
@@ -470,9 +625,10 @@ def power(run):
         "-----",
         "",
         "Supply current by branch while locked at 10 GHz (lock bench at fin = 5 GHz). The bias, vmid",
-        "buffer and clock buffer currents are the drain currents of the devices through which each",
-        "block draws from vdd. The core (ring tail and doublers) is the rest of the supply current,",
-        "because the extracted core's devices cannot be probed one by one.",
+        "buffer and clock buffer currents are the drain currents of the devices of the extracted macro",
+        "through which each block draws from vdd. The merged netlist keeps the schematic's device names",
+        "(xbias.xp1 becomes xxbias_xp1, see ilitra/fingers.py). The core (ring tail and doublers) is the",
+        "rest of the supply current.",
         "",
         table(["Branch (mA)", *CORNERS], [
             [label, *[fmt(need(run.lock[c], key, c), 4) for c in CORNERS]] for label, key in (
@@ -583,12 +739,12 @@ def curves():
         "Curves",
         "------",
         "",
-        "Trim curve per corner (trim bench, extracted core), with f_trim dashed.",
+        "Trim curve per corner (trim bench, extracted macro), with f_trim dashed.",
         "",
         ".. image:: trim.png",
         "",
         "Start-up from the supply ramp and relock after a 30-degree reference step (startup and",
-        "relock benches, extracted core). The shaded band is the 2 degree settling window.",
+        "relock benches, extracted macro). The shaded band is the 2 degree settling window.",
         "",
         ".. image:: settling.png",
         "",
@@ -606,9 +762,12 @@ def curves():
 
 def generate(spec, out, commit):
     run = load(spec)
+    macro = read_lef(LEF)
+    if not (out.parent / PICTURE).is_file():
+        raise RunError(f"{out.parent / PICTURE}: no layout picture, which layout/render.py draws from the macro's GDS")
     plots(run, out.parent)
-    text = [*heading(commit), *summary(run), *pins(), *conditions(run), *power(run), *clocks(run),
-            *rows_section(run), *model_section(run), *noise_section(run),
+    text = [*heading(commit), *summary(run), *pins(), *layout_section(macro), *conditions(run), *power(run),
+            *clocks(run), *rows_section(run), *model_section(run), *noise_section(run),
             *error_budget(run.rows, run.lockrange), *curves()]
     out.write_text("\n".join(text))
 
@@ -626,10 +785,6 @@ def error_budget(rows, lockrange):
                        f"{figures['residual_pct']:.2f}", f"{figures['model_error_pct']:.1f}"])
     lines += [table(["Corner", "Low-edge margin (%)", "High-edge margin (%)", "Trim residual (%)",
                      "Model against transistors (%)"], budget), ""]
-    lines += ["Extraction is not in this run. On the design before the doubler was resized, the single_phase",
-              "bench with `--at baseline=1` (run build/sp2, `signoff sim` at tt) locked the schematic with wire",
-              "loads estimated from the extraction over 9.25 to 10.6375 GHz (13.95%), against the extracted",
-              "core's 9.3625 to 10.7125 GHz (13.45%), so extraction moved the edges by about 1% at tt.", ""]
     yield_lock = [row["value"] for row in rows if row["row"] == "yield_lock"]
     lines += [f"Mismatch: {int(sum(yield_lock))} of {len(yield_lock)} mismatch runs at ss hold lock at 9.75 and "
               "10.25 GHz (rows yield_lock).", ""]

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -158,3 +159,48 @@ def test_clocks_fail_without_a_servo_run_at_a_corner():
     del run.buffer_loop["ff"]
     with pytest.raises(datasheet.RunError):
         datasheet.clocks(run)
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_lef_pins_and_their_edges():
+    macro = datasheet.read_lef(CASES / "macro.lef")
+    assert macro.name == "toy"
+    assert macro.size == (100.0, 50.0)
+    assert macro.box() == (-10.0, -5.0, 90.0, 45.0)
+    pins = {pin.name: pin for pin in macro.pins}
+    assert list(pins) == ["west", "east", "north", "south", "inner"]
+    assert {name: macro.edges(pin) for name, pin in pins.items()} == {
+        "west": ["left"], "east": ["right"], "north": ["top"], "south": ["bottom"], "inner": []}
+    assert (pins["east"].direction, pins["east"].use) == ("inout", "power")
+    assert (pins["north"].direction, pins["south"].direction) == ("input", "output")
+    assert pins["south"].layers == ["Metal4", "Metal5"]
+
+
+def test_layout_section_lists_every_pin():
+    text = "\n".join(datasheet.layout_section(datasheet.read_lef(CASES / "macro.lef")))
+    assert "The macro is 100 by 50 um (0.005 mm²)" in text
+    assert "   * - inner\n     - input\n     - signal\n     - Metal4\n     - inside\n" in text
+    assert "   * - south\n     - output\n     - signal\n     - Metal4, Metal5\n     - bottom\n" in text
+    assert ".. image:: ilitra.png" in text
+
+
+@pytest.mark.parametrize("name", ["macro_garbled_rect.lef", "macro_no_size.lef", "absent.lef"])
+def test_bad_lef_fails(name):
+    with pytest.raises(datasheet.RunError):
+        datasheet.read_lef(CASES / name)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("RECT 0.000 -4.700 2.000 2.000", "RECT 0.000 -4.7OO 2.000 2.000"),
+    ("RECT 86.000 0.000 90.000 4.000", "POLYGON 86 0 90 0 90 4 86 4"),
+    ("  END inner\n", ""),
+    ("    DIRECTION OUTPUT ;\n", ""),
+])
+def test_changed_lef_fails(tmp_path, old, new):
+    text = (CASES / "macro.lef").read_text()
+    assert old in text
+    (tmp_path / "changed.lef").write_text(text.replace(old, new))
+    with pytest.raises(datasheet.RunError):
+        datasheet.read_lef(tmp_path / "changed.lef")
