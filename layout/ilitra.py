@@ -148,9 +148,9 @@ for k, (block, (node, clock)) in enumerate(zip(buffers, SLOTS)):
             via(top, x, SPLIT_Y, "Metal4", "Metal5")
             wire(top, "Metal5", x, lower, x, SPLIT_Y, 1.0)
             via(top, x, lower, "Metal4", "Metal5")
-            wire(top, "Metal4", x, BOTTOM, x, lower, 1.0)
+            wire(top, "Metal4", x, BOTTOM + 0.5, x, lower, 1.0)
         else:
-            wire(top, "Metal4", x, BOTTOM, x, y_out, 1.0)
+            wire(top, "Metal4", x, BOTTOM + 0.5, x, y_out, 1.0)
         label(top, f"{clock}_{side}", "Metal4", x, BOTTOM + 0.5)
 
 # buffer rails: the turned cells' rails join up the column and run down to the straps
@@ -176,12 +176,12 @@ for j in range(7):
     via(top, x, line_y, "Metal3", "Metal4")
 for bit in range(3):
     _, x, y = decoder_block[f"b{bit}"]
-    wire(top, "Metal4", x, BOTTOM, x, y, 0.4)
+    wire(top, "Metal4", x, BOTTOM + 0.2, x, y, 0.4)
     label(top, f"trim{bit}", "Metal4", x, BOTTOM + 0.5)
 
 # pd from the bottom edge
 _, x, y = bias_block["pd"]
-wire(top, "Metal4", x, BOTTOM, x, y, 0.4)
+wire(top, "Metal4", x, BOTTOM + 0.2, x, y, 0.4)
 label(top, "pd", "Metal4", x, BOTTOM + 0.5)
 
 
