@@ -208,10 +208,15 @@ below.
      - The drawn top cannot be the ``ilitra`` that holds the lumped tank inductors, and the
        ring-node routing has no capacitance budget.
      - high
-     - The macro will be the IP less its inductors, with n1 to n3 as tank pins, and at most
-       5 fF of added wiring per ring node.
-     - Not built yet. The bias, decoder and buffers are still schematics, and the macro is the
-       next step of the layout.
+     - The macro is the IP less its inductors, with n1 to n3 as tank pins at the left ends of
+       the core's node buses, and the schematic is split the same way (cells/ilitra.spice has
+       the tank pins, and benches/ilitra_bench.inc hangs the inductors on them). The buffers
+       stand in a column at the band's right end with equal taps, so each node carries 5.8 to
+       6.1 fF more than in the core alone, the buffer's input plate included, where the
+       schematic buffer had 3 fF.
+     - signoff/ilitra_macro.toml (DRC, LVS, LEF, the macro_idle bench and the planted fault
+       clk120_pins_crossed); every IP bench of signoff/ilitra.toml simulates the extracted
+       macro; the node wiring is in the README (Layout, Macro).
    * - 21
      - Wake from power-down would miss 2 degrees within 20 ns at ff, clamping vb_dbl makes
        every wake recharge six 0.6 pF coupling capacitors, and a kick coupled from the pd edge
@@ -255,8 +260,10 @@ below.
      - The clocks' duty cycle is 50.4 to 51.6% (ss worst), so their falling edges stand up to
        6 degrees from a 60 degree spacing. The specification holds rising edges only.
      - low
-     - ``lock`` prints duty_pct. The buffers aim at 50 ± 1%, which the drawn buffer takes up.
-     - ``lock`` duty_pct at every corner; the datasheet states it.
+     - ``lock`` prints duty_pct. The buffers hold 50 ± 1% with their duty-cycle servo (finding
+       27), and the drawn buffers in the extracted macro do so too.
+     - ``lock`` duty_pct at every corner and lock frequency on the extracted macro (row
+       duty_cycle) and in every mismatch sample (row yield_duty); the datasheet states it.
 
 The margin work was then measured from one whole sign-off run on a clean clone and from runs
 that no bench had been tuned on. The two findings that concern the circuit as built are below.

@@ -15,7 +15,7 @@ follower holds the off trim switches' drains at vmid. The pd pin turns every cur
  ref240 ± ──► doubler C ──► n3 ──► cml_buffer ──► clk120 ±
              ring: n3 ─► g1, n1 ─► g2, n2 ─► g3, one shared tail
              trim0..2 ──► trim_decoder ──► th1..th7 ──► trim_bank at n1, n2, n3
-             inductor_q10 (1.3 nH, Q = 10) from vdd to n1, n2, n3, outside the drawn core
+             inductor_q10 (1.3 nH, Q = 10) from vdd to n1, n2, n3, outside the macro
              pd ──► bias (every current off) ──► tail and gate bias voltages
                     bias ──► vmid_buffer ──► vmid to the off trim switches
 ```
@@ -301,12 +301,12 @@ and its range was 0.5 point wider.
 | ring | cells/ring.spice | n1 n2 n3 vb vtail vss |
 | doubler | cells/doubler.spice | inp inn out vb vtail vdd vss |
 | trim_bank | cells/trim_bank.spice | t th1 th2 th3 th4 th5 th6 th7 vmid vss |
-| trim_decoder | cells/trim_decoder.spice | b0 b1 b2 th1 th2 th3 th4 th5 th6 th7 vdd vss |
-| bias | cells/bias.spice | vdd vss vb_dbl vtail_ring vtail_dbl vb_tail vmid pd |
-| vmid_buffer | cells/vmid_buffer.spice (inside bias) | vdd vss pd vmid |
-| cml_buffer | cells/cml_buffer.spice | in outp outn vb_tail vdd vss |
+| trim_decoder | cells/trim_decoder.spice, layout/trim_decoder.py | b0 b1 b2 th1 th2 th3 th4 th5 th6 th7 vdd vss |
+| bias | cells/bias.spice, layout/bias.py | vdd vss vb_dbl vtail_ring vtail_dbl vb_tail vmid pd |
+| vmid_buffer | cells/vmid_buffer.spice (inside bias, drawn in layout/bias.py) | vdd vss pd vmid |
+| cml_buffer | cells/cml_buffer.spice, layout/cml_buffer.py | in outp outn vb_tail vdd vss |
 | ilitra_core | cells/ilitra_core.spice, layout/ilitra_core.py | ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n n1 n2 n3 th1 th2 th3 th4 th5 th6 th7 vb_dbl vtail_ring vtail_dbl vmid vdd vss |
-| ilitra | cells/ilitra.spice | ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n trim0 trim1 trim2 pd clk0_p clk0_n clk120_p clk120_n clk240_p clk240_n vdd vss |
+| ilitra | cells/ilitra.spice, layout/ilitra.py | ref0_p ref0_n ref120_p ref120_n ref240_p ref240_n trim0 trim1 trim2 pd clk0_p clk0_n clk120_p clk120_n clk240_p clk240_n n1 n2 n3 vdd vss |
 | inductor_q10 | models/inductor_q10.spice | a b |
 
 Four port lists differ from the architecture. The ring's gates are biased at vdd, so the ring's
@@ -323,6 +323,7 @@ no buffer gate stack.
 | trim0, trim1, trim2 | input | static trim code k = 4 trim2 + 2 trim1 + trim0, which switches in units 1 to k of each bank; a higher code lowers the frequency by about 1.85% a step |
 | pd | input | power-down, CMOS level, active high; asserted, every current of the IP is off and the clocks rise to vdd |
 | clk0_p/n, clk120_p/n, clk240_p/n | output | 9.7 to 10.3 GHz CML clocks; clk120 lags clk0 by 120 degrees, clk240 by 240 |
+| n1, n2, n3 | tank | one inductor_q10 (1.3 nH, Q = 10 at 10 GHz) from each to vdd, outside the macro |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Testbenches
@@ -598,6 +599,64 @@ most 1.5 V) are the configuration's own.
 | ring vdg_max_v, vds_max_v (V) | 0.78, 1.26 | 0.81, 1.25 | 0.79, 1.33 |
 | off trim switch drains (V) | 0.40 to 0.98 | 0.40 to 1.00 | all on |
 
+### Macro
+
+The whole IP less its tank inductors is drawn as a hard macro by layout/ilitra.py, which reads
+the GDS of the drawn core, buffer, bias and decoder and places them with 20 pF of decoupling.
+It measures 516 um by 267.66 um. `make lef` writes its abstract with Magic's `lef write`, and
+signoff/ilitra_macro.toml checks its DRC, LVS, extraction, LEF and one bench on the macro alone
+(its supply current with pd held from power-up), and catches a planted fault that crosses the
+clk120 pins (tests/faults/clk120_pins_crossed.patch).
+
+![ilitra](doc/ilitra.png)
+
+The tank pins n1, n2 and n3 are the left ends of the core's node buses, on TopMetal2 at the
+macro's left edge, so the pins add no wiring to the ring nodes. The three buffers stand in a
+column at the right end of the band, turned so that their inputs face it: n1 reaches the lowest
+buffer by 36 um of TopMetal1 down the column's side, n3 the highest by 36 um up, and n2 the
+middle one by an equal run along its bus from further back. The clock pairs leave the buffers'
+right-hand sides and turn down to the bottom edge, the lowest pair furthest out, so that the six
+wires are of one length and each crosses five others. The references leave the coupling
+capacitors straight up to the top edge, all of one length. The bias and the decoder sit under
+the core: the decoder's seven lines rise on Metal4 onto the banks' Metal3 lines, and the bias
+outputs run along a channel of Metal5 tracks between the blocks and the core. vdd and vss run as
+TopMetal2 straps across the bottom and top and TopMetal1 straps down the right side, which every
+block joins. The decoupling is four 5 pF MIMs, one under the buffer column and three beside the
+clock channel.
+
+| Pins (LEF) | Edge | Metal |
+|---|---|---|
+| n1, n2, n3 | left | TopMetal2 |
+| ref0_p/n, ref120_p/n, ref240_p/n | top | TopMetal1 |
+| clk0_p/n, clk240_p/n, clk120_p/n, trim0 to trim2, pd | bottom | Metal4 |
+| vdd, vss | right (and the straps across the macro) | TopMetal2 |
+
+| Wiring (extracted macro, `make extract`) | n1 | n2 | n3 |
+|---|---|---|---|
+| whole node (fF) | 75.4 | 74.5 | 74.7 |
+| core alone (fF) | 69.5 | 68.7 | 68.6 |
+| added by the macro, the buffer's input plate included (fF) | 5.9 | 5.8 | 6.1 |
+
+The schematic buffer carried 3 fF at its input, so the macro adds about 3 fF to each ring node
+against the design before it was drawn, within the 5 fF budget, and the fixed tank MIM is
+unchanged. The clock wires carry 27.9 to 29.0 fF each, the p wires 0.8 fF more than the n wires
+because of the buffer cell's own outputs (doc/failures.rst, Macro).
+
+Each drawn cell is checked alone by its own configuration:
+
+| Cell | Size (um) | Bench and row on the extracted cell |
+|---|---|---|
+| cml_buffer | 48.0 by 62.2 | buffer_duty: swing at least 300 mV, duty cycle 49 to 51% at 10 GHz from a sine through 100 ohm (open at ff, see signoff/pending) |
+| bias | 120.8 by 67.8 | bias: reference current after 1 ns and 10 us supply ramps, at least 50 uA |
+| trim_decoder | 57.9 by 27.3 | trim_decoder: wrong lines over the eight codes, none |
+
+The buffer's pair is drawn ABBA with end dummies, its split tails interdigitated, the
+degeneration resistor and capacitor centred between the two source columns, and the loads, the
+sense pair and its resistors side by side. The bias interdigitates its PMOS mirrors and
+cascodes with dummies, draws the beta multiplier's pair interleaved with dummies and its
+resistor between two dummy resistors, and holds the vmid buffer in place. The decoder is drawn
+in columns, one gate a column, with its lines leaving on Metal4 at its top edge.
+
 ## Crossed corners
 
 The locked corners pair slow transistors with low supply, cold and worst-case passives, and fast
@@ -633,8 +692,12 @@ which was not run again on this design.
 The project needs the `signoff` command, which is installed on the machine and is the
 project's sign-off. Only a last line of SIGNOFF PASS is signed off. Its configuration is
 signoff/ilitra.toml, which includes the specification's rows and corners from
-signoff/ilitra.limits.toml. signoff/ilitra_core.toml, of kind analog, checks the drawn core
-alone (DRC, LVS, extraction, the core bench and the layout fault). Every figure that is not met
+signoff/ilitra.limits.toml. Each drawn cell has a configuration of kind analog that checks it
+alone: DRC with the kit's KLayout deck, LVS, extraction and one bench. They are
+signoff/ilitra_core.toml (the core bench and a layout fault), signoff/cml_buffer.toml (swing and
+duty cycle at 10 GHz), signoff/bias.toml (reference current after both supply ramps),
+signoff/trim_decoder.toml (wrong lines over the eight codes) and signoff/ilitra_macro.toml (the
+macro's supply current with pd asserted, its LEF and a layout fault). Every figure that is not met
 yet, and every part of the specification that is not built yet, stands in signoff/pending with
 its reason.
 
@@ -644,15 +707,16 @@ On a fresh machine of this kind (ngspice 45, KLayout with its Python module in $
 Magic, Netgen, signoff and the IHP SG13G2 kit installed), the main job and the tests are:
 
 ```
-make lock     # installs the Python packages, draws and extracts the core, then runs the lock bench at typical
+make lock     # installs the Python packages, draws and extracts the macro, then runs the lock bench at typical
 make test     # installs the Python packages, then runs the tests of the measurement code
 ```
 
-`make layout` draws build/gds/ilitra_core.gds and `make extract` extracts it and merges its
-fingers, both of which `make lock` does first. `make signoff` runs the whole sign-off (the
-core's configuration, then the IP's), `make datasheet` writes doc/datasheet.rst and its plots
-from the last sign-off run, `make crossings` runs the crossed corners, and `bash .ci/run`
-runs what CI runs.
+`make layout` draws the core, the buffer, the bias and the decoder, and then the macro that
+places them, in build/gds. `make extract` extracts the core and the macro and merges their
+fingers, both of which `make lock` does first, and `make lef` writes the macro's abstract,
+build/lef/ilitra.lef. `make signoff` runs the whole sign-off (the configurations of the drawn
+cells, then the IP's), `make datasheet` writes doc/datasheet.rst and its plots from the last
+sign-off run, `make crossings` runs the crossed corners, and `bash .ci/run` runs what CI runs.
 
 ## CPU
 
