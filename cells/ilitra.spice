@@ -20,6 +20,16 @@ xbuf0 n1 clk0_p clk0_n vb_tail vdd vss cml_buffer
 xbuf120 n3 clk120_p clk120_n vb_tail vdd vss cml_buffer
 xbuf240 n2 clk240_p clk240_n vb_tail vdd vss cml_buffer
 
+* duty-cycle loads
+* A little more load on each clock wire slows the edges that the single-ended drive leaves
+* unequal, which lifts the duty cycle at ss by about 0.1 point a fF and at ff by a fifth of that.
+xcduty0p clk0_p vss cap_cmim w=1.3u l=1.3u        $ 3 fF, centres ss and ff within 49 to 51%
+xcduty0n clk0_n vss cap_cmim w=1.3u l=1.3u
+xcduty120p clk120_p vss cap_cmim w=1.3u l=1.3u
+xcduty120n clk120_n vss cap_cmim w=1.3u l=1.3u
+xcduty240p clk240_p vss cap_cmim w=1.3u l=1.3u
+xcduty240n clk240_n vss cap_cmim w=1.3u l=1.3u
+
 * supply decoupling, 20 pf
 xdecap1 vdd vss cap_cmim w=58u l=58u     $ 5 pf each, holds the 3f ripple of the ring tail
 xdecap2 vdd vss cap_cmim w=58u l=58u

@@ -546,6 +546,21 @@ Macro: extracted macro twice as slow
    to vss as well would give 139 s but moved the phase error by 0.04 degree and the duty by 0.05
    point, so it is not done.
 
+Macro: duty cycle low at ss
+   On the extracted macro the clocks' duty cycle fell by 0.36, 0.30 and 0.17 point at tt, ss
+   and ff against the schematic periphery (49.62% at tt, 49.57% at ss and 9.75 GHz), and one
+   of 20 mismatch samples at ss and 9.75 GHz gave 48.88% (row yield_duty, 49 to 51). Equalising
+   the buffers' source nodes (src_p carries 10 fF more than src_n through the degeneration
+   MIM's bottom plate), their sense nodes or their gate nodes in a copy of the netlist moved
+   the duty by less than 0.06 point. Taking 30% off each clock wire's capacitance to vss moved
+   it by -0.54 point at ss and -0.09 at ff: more load slows the edges that the single-ended
+   drive leaves unequal, mostly where the buffers are slow. Each clock wire now carries a
+   1.3 um MIM to vss in the macro, beside the buffer column: tt 49.78% at 10 GHz, ff 50.75% at
+   10.3 GHz, and 49.25 to 50.60% in the 40 samples at ss (scratch runs in build/chk, yield3 and
+   yield4). A 1.8 um MIM gave 50.87% in one sample at 9.75 GHz, with the samples at 10.25 GHz
+   higher still. Every added device changes each sample's draw, so the two MIM sizes were
+   judged on different draws.
+
 Bias: fingers drawn too narrow
    The kit's nmos and pmos PCells take w as the total width, and the bias script first passed
    the finger width. xshunt's fingers came out at 0.167 um, off the 10 nm grid, and DRC reported

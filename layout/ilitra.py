@@ -6,6 +6,7 @@ from draw import box, capacitor, label, labels, load, new_layout, place, save, v
 
 GDS = "build/gds"
 DECAP = (58.0, 58.0)
+DUTY_LOAD = (1.3, 1.3)
 
 # the drawn core: its band of vss shields and node buses (TopMetal2) runs from x = -46 to 178,
 # its Metal3 lines end at x = 174, and Metal4 is free from there to its edge
@@ -129,6 +130,18 @@ for block, (node, clock) in zip(buffers, SLOTS):
     via(top, x_via, y_bus, "TopMetal1", "TopMetal2")
     wire(top, "TopMetal1", x_via, y_in, x_in, y_in, 2.0)
 
+def duty_load(x_out, y_out):
+    """The duty-cycle load MIM under a clock wire, between the column and the channel."""
+    mim = capacitor(top, DUTY_LOAD, x_out + 3.4, y_out - 4.4)
+    middle = (mim[0] + mim[2]) / 2
+    via(top, middle, y_out, "Metal5", "TopMetal1")
+    # the strap covers the whole top plate, which the PCell draws under the TopMetal1 minimum width
+    box(top, "TopMetal1", middle - 0.82, mim[1] - 0.2, middle + 0.82, y_out + 0.82)
+    via(top, x_out + 1.9, mim[1] - 1.2, "Metal1", "Metal5")
+    box(top, "Metal5", x_out + 1.6, mim[1] - 1.6, mim[2] + 0.6, mim[1] + 0.2)
+    box(top, "Metal1", x_out - 0.6, mim[1] - 1.45, x_out + 2.2, mim[1] - 0.95)
+
+
 # clock pairs
 # Below the lowest pair, each wire runs on Metal5 for as long as its pair's run along Metal5 falls
 # short of the lowest pair's, so that every wire has the same length on each layer.
@@ -142,6 +155,7 @@ for k, (block, (node, clock)) in enumerate(zip(buffers, SLOTS)):
         wire(top, "Metal4", x_out, y_out, x_out + 1.2, y_out, 1.0)
         via(top, x_out + 1.2, y_out, "Metal4", "Metal5")
         wire(top, "Metal5", x_out + 1.2, y_out, x, y_out, 1.0)
+        duty_load(x_out, y_out)
         via(top, x, y_out, "Metal4", "Metal5")
         if k > 0:
             wire(top, "Metal4", x, SPLIT_Y, x, y_out, 1.0)
