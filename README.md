@@ -105,9 +105,11 @@ before the servo and the pd arming device took 18.5 ns.
 ### Power
 
 The lock bench prints the supply current of each block while locked at 10 GHz, from the drain
-currents of the devices through which the block draws from vdd. The core (ring tail and
-doublers) is the rest of the supply current, because the extracted core's devices cannot be
-probed one by one. The CI run gave, at fin = 5 GHz:
+currents of the devices through which the block draws from vdd. In the extracted macro these
+devices carry their schematic names (ilitra/fingers.py names each merged device after the one
+schematic transistor with its nets, so xbias.xp1 is xxbias_xp1), and a branch whose probes read
+zero is not printed, because ngspice reads a missing device as zero. The core (ring tail and
+doublers) is the rest of the supply current. The CI run gave, at fin = 5 GHz:
 
 | Branch (mA) | tt | ss | ff |
 |---|---|---|---|
@@ -331,10 +333,12 @@ no buffer gate stack.
 Every bench feeds the reference through 50 ohm as sinusoids of amp a side (250 mV, set once in
 benches/reference.inc and changed only by a row's `at`), supplies vdd
 through 0.5 ohm, drives the trim bits through 1 kohm and loads each clock pin with the
-serializer input it drives (an sg13_lv NMOS gate of 4 um / 0.13 um). The drawn core is
-simulated as extracted (see Layout), except in single_phase, and the other schematics carry cparasitic wire loads of
-20 fF at each clock output and a few fF inside the buffers. The common circuit is
-benches/ilitra_bench.inc.
+serializer input it drives (an sg13_lv NMOS gate of 4 um / 0.13 um). The IP is the drawn
+macro, simulated as extracted (see Layout), and benches/ilitra_bench.inc, the common circuit,
+hangs the three tank inductors on its tank pins. Only single_phase builds the IP from schematic
+cells, with the core's extracted wiring added to them. The block benches (bias, doubler_block,
+buffer_block, buffer_loop, vmid_loop) and the model's block runs use schematic blocks, which
+carry no wire loads since they were drawn.
 
 A bench that needs trim runs the search of benches/trim_search.inc first. Each step is a
 free-running run of 3.5 ns, seeded by a reference burst that decays with a 0.5 ns time
@@ -398,8 +402,8 @@ the previous CI run, cut short from its stored waveforms.
 ### Planted faults
 
 signoff/ilitra.toml plants three circuit faults ([[fault]] entries). signoff applies each patch
-in tests/faults to a copy of the project, rebuilds the extracted core where the patch changes
-it, and runs the named row alone at each of its corners. The fault is caught when that row fails
+in tests/faults to a copy of the project, draws and extracts the core and the macro again where
+the patch changes them, and runs the named row alone at each of its corners. The fault is caught when that row fails
 on the copy. Every patch opens with a note that it is a deliberate test bug. The faults check
 of the clean-clone CI run caught all three. The figures with each patch come from `signoff sim`
 runs on patched copies, the injection order and decoder ones made on the design before the
@@ -410,7 +414,7 @@ from the CI run.
 |---|---|---|---|---|
 | Doubler B on n2 takes ref240 and doubler C on n3 takes ref120, in the schematic and the layout's labels alike | injection_order.patch | function_tt | locked 0 at tt | locked 1 at tt |
 | Doubler tail reference diode xnt2 drawn in three 10 um fingers instead of one, so the tails mirror a third of their current | doubler_tail_third.patch | injection | 0.40, 0.26, 0.62 mA at tt, ss, ff | 0.99, 0.71, 1.22 mA at tt, ss, ff |
-| th1 and th7 exchanged in trim_decoder, so code 1 switches in unit 7 | decoder_line_swap.patch | trim_step | 2.41, 2.40, 2.27% at tt, ss, ff | 1.83, 1.85, 1.83% at tt, ss, ff |
+| The decoder's th1 and th7 outputs wired to each other's bank lines, in the schematic and the macro's drawing alike, so code 1 switches in unit 7 | decoder_line_swap.patch | trim_step | 2.41, 2.40, 2.27% at tt, ss, ff | 1.83, 1.85, 1.83% at tt, ss, ff |
 
 With the injection in the reverse sequence the ring keeps its own order (clk120 lags clk0 by
 117 degrees) and is pulled to 9.906 GHz without locking, with 96 degrees of drift across the
@@ -581,9 +585,10 @@ The wiring at each ring node is about twice the 35 fF that the schematic estimat
 core was drawn, so the drawn design had 16 fF fixed tank capacitors in place of 27 fF, trim
 units 16% larger than the schematic design's, and 1.3 nH tank inductors in place of 1.5 nH
 (doc/failures.rst, Layout). The wider doubler cascode then added 11 fF at each node, and the
-fixed tank capacitors are now 7.4 fF (doc/failures.rst, Doubler). The core's schematic carries no wire loads, so it runs far above
-10 GHz on its own: every bench of the IP simulates the extracted core, except single_phase,
-which adds the extracted wiring to copies of the schematic cells (see Results).
+fixed tank capacitors are now 7.4 fF (doc/failures.rst, Doubler). The core's schematic carries
+no wire loads, so it runs far above 10 GHz on its own. Every bench of the IP simulates the
+extracted macro (see Macro below), which holds the extracted core, except single_phase, which
+adds the core's extracted wiring to copies of the schematic cells (see Results).
 
 The core bench (benches/core.sp) instantiates the core at its top level with the three tanks,
 the bias block, 20 pF of supply decoupling, static thermometer lines through 1 kohm and the
