@@ -1,7 +1,7 @@
 ilitra power-down: start with pd held through the supply ramp, a 1 ns pulse, idle current and wake
 .include ilitra_bench.inc
 
-.param pulse_run=24n wake_run=24n
+.param pulse_run=40n wake_run=24n
 .csparam pulse_run={pulse_run}
 .csparam wake_run={wake_run}
 
@@ -12,8 +12,9 @@ save v(clk0_p) v(clk0_n) v(clk120_p) v(clk120_n) v(clk240_p) v(clk240_n)
 * pd is held through the supply ramp and released over 10 ns, a slow edge that the kick must
 * still follow. Once locked, pd is pulsed for 1 ns, long enough to stop the bias, and the kick
 * must fire as the pulse falls. pulse_run sets the run after the pulse. The lock measure needs
-* the phase to have stopped moving over its last 20 reference periods, which took 23 ns at ss,
-* so pulse_run is 24 ns like wake_run. pd is then asserted for 20 ns, long enough for the
+* the phase to have stopped moving over its last 20 reference periods. On the extracted macro
+* at ss the phase still crept by about 1 degree a ns 23 ns after the pulse, slowing with a time
+* constant near 12 ns, so pulse_run is 40 ns. pd is then asserted for 20 ns, long enough for the
 * ring's 2.4 pF source node to settle, and released. wake_run sets the run after the release.
 let release = 1.5n
 let release_edge = 10n
