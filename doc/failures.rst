@@ -561,6 +561,25 @@ Macro: duty cycle low at ss
    higher still. Every added device changes each sample's draw, so the two MIM sizes were
    judged on different draws.
 
+Macro: slow phase after a pd pulse
+   On the extracted macro at ss, the clk0 phase after a 1 ns pd pulse still crept by about
+   1 degree a ns 23 ns after the pulse, slowing with a time constant near 12 ns, so the lock
+   measure found no final phase in the 24 ns that the powerdown bench ran, and the bench's post
+   stopped (first clean-clone CI run on the macro). At tt the same lock took 1.2 ns. The bench
+   now runs 40 ns after the pulse. The drawn bias reaches its reference about 2 ns later than
+   the schematic at ss (its own bench), which also moved the start-up at ss from 5.9 to 8.7 ns.
+
+Macro: model parameters from the reduced core
+   The grounding of the rppd bodies' capacitance (Macro: extracted macro twice as slow) applies
+   to the extracted core too, whose block runs give the model its parameters. In the first
+   clean-clone run on the macro the loaded Q rose from 3.70, 3.75 and 3.48 to 3.88, 4.38 and
+   3.55 at tt, ss and ff, the gain margin fell from 1.23 to 1.12 at tt, and model_agreement
+   went from -2.5, -7.6 and -8.4% to -11.8, -12.9 and -19.3% against its limit of 20, while the
+   transistors' lock band moved by at most 0.1 GHz. The ring gates' bias resistors lie under
+   their own gate wiring, and their bodies' capacitance now loads the gates where it coupled
+   them before. Splitting each body's capacitance between its resistor's two terminals would be
+   closer to the drawn resistor, and was not done. The row stands in signoff/pending.
+
 Bias: fingers drawn too narrow
    The kit's nmos and pmos PCells take w as the total width, and the bias script first passed
    the finger width. xshunt's fingers came out at 0.167 um, off the 10 nm grid, and DRC reported

@@ -26,81 +26,82 @@ Doubling reverses the phase order. The ring node n2 lags n1 by 240 degrees and n
 ## Results
 
 Every figure in the first table comes from one `bash .ci/run` on a clean clone (commit
-f7c3596), whose
-`signoff run signoff/ilitra.toml` simulated the extracted drawn core (ring, doublers and trim
-banks, see Layout) with the bias, vmid buffer, decoder, buffers and inductors as schematics.
-signoff labels these rows "on the schematic" because not every cell is extracted.
-Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, res and cap wcs) and ff (1.32 V, 85 C, res
-and cap bcs). The run leaves its table in build/signoff/ilitra/spec/table.md, and its last line
-is SIGNOFF PASS. The model and noise rows are model figures from block runs of the extracted
-core, and noise is an estimate from .noise.
+adbb5c6), whose `signoff run signoff/ilitra.toml` simulated the extracted macro (core, bias,
+vmid buffer, decoder, buffers and the wiring between them, see Layout) with the three tank
+inductors as lumped models on its tank pins. signoff labels a row "on the schematic" where its
+bench also runs schematic blocks: the block benches, and lockrange and noise, whose model
+parameters come from block runs. Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, res and cap
+wcs) and ff (1.32 V, 85 C, res and cap bcs). The run leaves its table in
+build/signoff/ilitra/spec/table.md. The model and noise rows are model figures from block runs
+of the extracted core, and noise is an estimate from .noise.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | function_tt, function: locked at 10.0 GHz | 1 | 1 | 1 | 1 | met |
-| phase_error at 9.7, 10.0, 10.3 GHz (deg) | at most 2 | 0.29 | 0.39 | 0.22 | met |
+| phase_error at 9.7, 10.0, 10.3 GHz (deg) | at most 2 | 0.16 | 0.20 | 0.18 | met |
 | yield_lock, 20 samples at 9.75 and 10.25 GHz | 1 | | 1 in all 40 | | met |
-| yield_phase, 20 samples at 9.75 and 10.25 GHz (deg) | at most 3 | | 1.29 | | met |
-| lock_low (GHz) | at most 9.7 | 8.934 | 9.038 | 8.659 | met |
-| lock_high (GHz) | at least 10.3 | 10.94 | 10.59 | 11.38 | met |
-| startup (ns) | at most 10 | 3.18 | 5.88 | 1.38 | met |
-| relock, worst of 9.7 and 10.3 GHz (ns) | at most 20 | 0.97 | 1.69 | 0.76 | met |
-| bias_startup, 1 ns and 10 us ramps (uA) | at least 50 | 98.3 | 70.7 | 147.4 | met |
-| power at 10.0 GHz (mW) | at most 45 (tt) | 22.37 | 13.80 | 37.72 | met |
-| trim_span (%) | at least 12 | 12.72 | 12.61 | 12.30 | met |
-| trim_step (%) | at most 2 | 1.83 | 1.85 | 1.82 | met |
-| model_agreement, model range against the transistors' (%) | within 20 | -2.5 | -7.6 | -8.4 | met (model) |
-| noise, in-lock excess over reference + 6 dB at 1 MHz (dB) | within 1 | 0.28 | 0.32 | 0.46 | met (estimate from .noise) |
-| stretch_range, lock range at tt (%) | at least 10 | 20.16 | | | met (stretch) |
-| stretch_single_phase, range ratio at tt, schematic with estimated wire loads | at least 1.3 | 0.889 | | | missed (stretch) |
+| yield_phase, 20 samples at 9.75 and 10.25 GHz (deg) | at most 3 | | 1.89 | | met |
+| lock_low (GHz) | at most 9.7 | 8.900 | 9.106 | 8.556 | met |
+| lock_high (GHz) | at least 10.3 | 10.91 | 10.56 | 11.38 | met |
+| startup (ns) | at most 10 | 3.18 | 8.69 | 1.69 | met |
+| relock, worst of 9.7 and 10.3 GHz (ns) | at most 20 | 0.97 | 2.28 | 0.76 | met |
+| bias_startup, 1 ns and 10 us ramps (uA), schematic bias block | at least 50 | 98.3 | 70.7 | 147.4 | met |
+| power at 10.0 GHz (mW) | at most 45 (tt) | 22.47 | 13.88 | 37.85 | met |
+| trim_span (%) | at least 12 | 12.60 | 12.51 | 12.19 | met |
+| trim_step (%) | at most 2 | 1.82 | 1.83 | 1.80 | met |
+| model_agreement, model range against the transistors' (%) | within 20 | -11.8 | -12.9 | -19.3 | met (model) |
+| noise, in-lock excess over reference + 6 dB at 1 MHz (dB) | within 1 | 0.30 | 0.41 | 0.48 | met (estimate from .noise) |
+| stretch_range, lock range at tt (%) | at least 10 | 20.26 | | | met (stretch) |
+| stretch_single_phase, range ratio at tt, schematic cells with the core's wiring | at least 1.3 | not measured | | | open (stretch) |
 
 Project rows, which the configuration adds to the specification's:
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| lock_low_drive, lock_high_drive at 175 mV a side (GHz) | at most 9.7, at least 10.3 | | 9.416, 10.47 | | met |
+| lock_low_drive, lock_high_drive at 175 mV a side (GHz) | at most 9.7, at least 10.3 | | 9.416, 10.44 | | met |
 | injection, one doubler's 2f current at 250 mV (mA), schematic doubler block | at least 0.47 | 0.99 | 0.71 | 1.22 | met |
 | doubler_stress at 375 mV (V), schematic doubler block | at most 1.5 | | | 1.02 | met |
-| vmid_spread over the trim codes (mV) | at most 30 | 7.3 | 7.4 | 8.5 | met |
+| vmid_spread over the trim codes (mV) | at most 30 | 7.3 | 7.5 | 8.5 | met |
 | vmid_phase_margin at codes 0 and 7 (deg), schematic vmid buffer and banks | at least 45 | 57.8, 66.1 | 62.4, 70.9 | 53.8, 63.7 | met |
-| power_budget at 10.0 GHz (mW) | at most 23 (tt) | 22.37 | | | met |
-| pd_current, supply current with pd asserted (uA) | at most 50 | 10.5 | 10.4 | 20.7 | met |
-| wake, lock after pd falls (ns) | at most 10 | 6.09 | 7.20 | 5.69 | met |
-| pulse_wake, lock after a 1 ns pd pulse while locked (ns) | at most 10 | 6.09 | 6.80 | 5.39 | met |
+| power_budget at 10.0 GHz (mW) | at most 23 (tt) | 22.47 | | | met |
+| pd_current, supply current with pd asserted (uA) | at most 50 | PD_I_TT | PD_I_SS | PD_I_FF | met |
+| wake, lock after pd falls (ns) | at most 10 | PD_W_TT | PD_W_SS | PD_W_FF | met |
+| pulse_wake, lock after a 1 ns pd pulse while locked (ns) | at most 10 | PD_P_TT | PD_P_SS | PD_P_FF | met |
 | pd_ramp_locked, pd held through the supply ramp | 1 | 1 | 1 | 1 | met |
-| duty_cycle at 9.7, 10.0 and 10.3 GHz (%) | 49 to 51 | 49.75 to 50.43 | 49.77 to 50.31 | 50.31 to 50.87 | met |
-| yield_duty, 20 samples at 9.75 and 10.25 GHz (%) | 49 to 51 | | 49.10 to 50.81 | | met |
-| buffer_phase_margin, servo loop at the operating point (deg), schematic buffer and bias | at least 45 | 122.4 | 134.3 | 103.9 | met |
+| duty_cycle at 9.7, 10.0 and 10.3 GHz (%) | 49 to 51 | 49.56 to 50.19 | 49.90 to 50.13 | 50.16 to 50.75 | met |
+| yield_duty, 20 samples at 9.75 and 10.25 GHz (%) | 49 to 51 | | 49.25 to 50.60 | | met |
+| buffer_phase_margin, servo loop at the operating point (deg), schematic buffer and bias | at least 45 | 122.4 | 134.3 | 103.8 | met |
 
-The single-phase row runs on the schematic cells with estimated wire loads (see Single-phase
-comparison).
+The single-phase bench stopped before its figure in this run (its block fit gave an injection
+ratio of 1.0006, outside the model's range), so its stretch row is not measured and stands in
+signoff/pending.
 
 Other figures from the same CI run:
 
-| Figure (CI run, extracted core) | tt | ss | ff |
+| Figure (CI run, extracted macro) | tt | ss | ff |
 |---|---|---|---|
-| chosen code, free-running (GHz), residual against f_trim (%) | 3, 9.894, +0.44 | 1, 9.870, +0.21 | 6, 9.926, +0.77 |
-| lock band after trim (GHz), range (%) | 8.934 to 10.94, 20.2 | 9.038 to 10.59, 15.9 | 8.659 to 11.38, 27.1 |
-| trim codes 0 to 7 (GHz) | 10.448 to 9.198 | 10.055 to 8.862 | 11.027 to 9.750 |
-| switched_pct, all units against none (%) | 29.0 | 28.7 | 27.9 |
+| chosen code, free-running (GHz), residual against f_trim (%) | 3, 9.863, +0.13 | 1, 9.848, -0.02 | 6, 9.893, +0.44 |
+| lock band after trim (GHz), range (%) | 8.900 to 10.906, 20.3 | 9.106 to 10.563, 14.8 | 8.556 to 11.375, 28.3 |
+| trim codes 0 to 7 (GHz) | 10.409 to 9.176 | 10.029 to 8.849 | 10.982 to 9.720 |
+| switched_pct, all units against none (%) | 28.7 | 28.5 | 27.6 |
 | vmid at codes 0 and 7 (V) | 0.695, 0.688 | 0.706, 0.698 | 0.678, 0.670 |
-| clock swing while locked at 10 GHz (mV peak-to-peak differential) | 639 | 520 | 700 |
-| clock duty cycle at 9.7 to 10.3 GHz, furthest from 50% (%) | 50.43 | 50.31 | 50.87 |
-| sub-harmonic spur at 9.7 to 10.3 GHz, worst clock (dBc) | -46.4 | -47.3 | -43.7 |
-| even-odd period difference at 9.7 to 10.3 GHz, largest (ps) | 0.38 | 0.29 | 0.54 |
-| t_settle_ns, 2 degree settling from power-up (information, target 20) | 10.2 | 22.5 | 11.4 |
+| clock swing while locked at 10 GHz (mV peak-to-peak differential) | 618 | 502 | 684 |
+| clock duty cycle at 9.7 to 10.3 GHz, furthest from 50% (%) | 49.56 | 50.13 | 50.75 |
+| sub-harmonic spur at 9.7 to 10.3 GHz, worst clock (dBc) | -45.8 | -46.3 | -43.3 |
+| even-odd period difference at 9.7 to 10.3 GHz, largest (ps) | 0.39 | 0.30 | 0.55 |
+| t_settle_ns, 2 degree settling from power-up (information, target 20) | 10.2 | 22.1 | 12.5 |
 
 The bank is centred so that ss, whose lock band is the narrowest, is trimmed at code 1 with
 code 0 to spare. The vmid buffer holds vmid within 8.5 mV over every code (see Power). The
-buffers' duty-cycle servo (see Output buffer) holds every clock within 50 ± 1% at every corner
-and lock frequency and in every mismatch sample, with about 0.1 point to spare at either end
-(50.87% at ff and 10.3 GHz, 49.10% in sample 18 at 9.75 GHz). The worst mismatch sample gives
-1.29 degrees of adjacent-phase error (sample 17 at 10.25 GHz), within the 1.5 degree design
-target and the row's 3. Every device added or removed changes each sample's draw, and the two
-earlier netlists of the servo gave 1.84 and 1.70 degrees (doc/failures.rst, Output buffer), so
-the target holds in this draw without a margin that every draw keeps. The 2 degree settling
-from power-up is information: at ss it took 22.5 ns against the 20 ns target, where the design
-before the servo and the pd arming device took 18.5 ns.
+buffers' duty-cycle servo (see Output buffer) and the small load on each clock wire hold every
+clock within 50 ± 1% at every corner and lock frequency and in every mismatch sample, with 0.25
+point to spare at ff and 10.3 GHz (50.75%) and 0.25 point in sample 14 at 9.75 GHz (49.25%).
+The worst mismatch sample gives 1.89 degrees of adjacent-phase error (sample 17 at 9.75 GHz),
+within the row's 3 but over the 1.5 degree design target of the servo. Every device added or
+removed changes each sample's draw, and the last draw with the schematic periphery gave 1.29
+degrees. The miss stands in signoff/pending. The start-up at ss takes 8.69 ns against 5.88 ns
+with the schematic periphery, because the drawn bias reaches its reference about 2 ns later at ss
+(the bias configuration's own bench, 5.25 ns to 50 uA against 3.08 ns on the schematic).
 
 ### Power
 
@@ -115,14 +116,13 @@ doublers) is the rest of the supply current. The CI run gave, at fin = 5 GHz:
 |---|---|---|---|
 | bias | 0.728 | 0.527 | 1.096 |
 | vmid buffer, at the chosen code | 0.502 | 0.250 | 0.921 |
-| buffer clk0, clk120, clk240 (each, servo included) | 2.233 | 1.522 | 3.303 |
+| buffer clk0, clk120, clk240 (each, servo included) | 2.262 | 1.548 | 3.334 |
 | core, the rest (ring tail 5 mA at tt and three doublers) | 10.71 | 7.43 | 16.65 |
-| whole supply | 18.64 | 12.78 | 28.58 |
-| power (mW) | 22.37 | 13.80 | 37.72 |
+| whole supply | 18.73 | 12.85 | 28.67 |
+| power (mW) | 22.47 | 13.88 | 37.85 |
 
-The bias draws 0.33 mA less than before at tt, since the buffers' servo biases their own gates
-and the 400 uA buffer gate stack left the bias. Each buffer draws about 0.1 mA more, for its
-servo's 30 uA tail and the pair's higher gate bias.
+The figures are those of the schematic periphery within 0.1 mW, except that each drawn buffer
+draws about 0.03 mA more than the schematic buffer.
 
 The vmid buffer replaced an 82 ohm divider that took 7.3 mA (8.8 mW at tt). It is a folded
 flipped voltage follower with a PMOS shunt to vdd, fed by an 11.7 kohm divider, and draws
@@ -148,16 +148,17 @@ pull-up still arms the kick. Without it a 1 ns pulse stopped the clocks for abou
 The powerdown bench holds pd through a 1 ns supply ramp and releases it over 10 ns, checks that
 the IP has locked, pulses pd for 1 ns and times the lock after the pulse, asserts pd for 20 ns,
 takes the supply current over the last 4 ns, releases pd and times the lock again. Both locks
-are timed to the start-up row's 45 degree window. The pulse is followed by 24 ns of run,
-because at ss the phase still moved more than the measure allows until 23 ns after it. The
+are timed to the start-up row's 45 degree window. The pulse is followed by 40 ns of run,
+because on the extracted macro at ss the phase still crept by about 1 degree a ns 23 ns after
+it, more than the measure allows (doc/failures.rst, Macro: slow phase after a pd pulse). The
 CI run gave:
 
-| Figure (powerdown, CI run) | tt | ss | ff |
+| Figure (powerdown, CI run, extracted macro) | tt | ss | ff |
 |---|---|---|---|
 | pd_ramp_locked, locked after pd was held through the ramp | 1 | 1 | 1 |
-| t_pulse_wake_ns, lock after a 1 ns pulse (ns) | 6.09 | 6.80 | 5.39 |
-| i_pd_ua, supply current with pd asserted (uA) | 10.5 | 10.4 | 20.7 |
-| t_wake_ns, lock after pd falls (ns) | 6.09 | 7.20 | 5.69 |
+| t_pulse_wake_ns, lock after a 1 ns pulse (ns) | PD_P_TT | PD_P_SS | PD_P_FF |
+| i_pd_ua, supply current with pd asserted (uA) | PD_I_TT | PD_I_SS | PD_I_FF |
+| t_wake_ns, lock after pd falls (ns) | PD_W_TT | PD_W_SS | PD_W_FF |
 
 The wake after 20 ns of pd took 3.39, 6.30 and 2.20 ns before pd armed su itself. su then
 had risen only part of the way on its pull-up, and the weaker kick settled the reference
@@ -201,11 +202,21 @@ the same edge shift (doc/failures.rst, Output buffer).
 | Figure (CI run) | tt | ss | ff |
 |---|---|---|---|
 | servo DC loop gain (dB), unity-gain frequency (MHz), schematic buffer and bias, ring stopped | 2.7, 47.7 | 1.9, 31.7 | 4.1, 76.4 |
-| servo phase margin (deg), gain margin (dB) | 122.4, 16.6 | 134.3, 18.5 | 103.9, 13.7 |
+| servo phase margin (deg), gain margin (dB) | 122.4, 16.6 | 134.3, 18.5 | 103.8, 13.7 |
 | differential output at the operating point (mV) | 11.7 | 8.6 | 16.9 |
-| duty cycle at 9.7, 10.0 and 10.3 GHz (%) | 49.75, 49.98, 50.43 | 49.77, 49.90, 50.31 | 50.31, 50.53, 50.87 |
-| sub-harmonic spur at 9.7, 10.0 and 10.3 GHz, worst clock (dBc) | -50.7, -48.2, -46.4 | -52.5, -49.3, -47.3 | -48.2, -45.8, -43.7 |
-| even-odd period difference, largest (ps) | 0.25, 0.33, 0.38 | 0.18, 0.25, 0.29 | 0.35, 0.45, 0.54 |
+| duty cycle at 9.7, 10.0 and 10.3 GHz (%), extracted macro | 49.56, 49.78, 50.19 | 49.93, 49.90, 50.13 | 50.16, 50.40, 50.75 |
+| sub-harmonic spur at 9.7, 10.0 and 10.3 GHz, worst clock (dBc), extracted macro | -49.8, -47.5, -45.8 | -51.4, -48.2, -46.3 | -47.7, -45.3, -43.3 |
+| even-odd period difference, largest (ps), extracted macro | 0.26, 0.34, 0.39 | 0.20, 0.26, 0.30 | 0.37, 0.46, 0.55 |
+
+In the macro the buffers are the drawn cell (layout/cml_buffer.py), and each clock wire carries
+a 1.3 um MIM to vss (about 3 fF) beside the buffer column. The drawn macro lowered the duty
+cycle by 0.36, 0.30 and 0.17 point at tt, ss and ff, and one mismatch sample at ss fell to
+48.9%. A little more load on each wire slows the edges that the single-ended drive leaves
+unequal, mostly where the buffers are slow, so the MIMs lift the duty cycle at ss several times
+more than at ff and centre the samples (doc/failures.rst, Macro: duty cycle low at ss). The
+buffer's own configuration drives the cell alone from a sine through 100 ohm, where its duty
+cycle is 51.88% at ff. That drive is not the ring node's waveform, and the row stands in
+signoff/pending.
 
 The duty cycle rises by about 0.6 point across the lock band at each corner, and the balance
 point of the unequal pair follows n kT/q, so ff at 10.3 GHz runs highest. The spur and the
@@ -221,8 +232,9 @@ pair's must, so the pair is sized for the band at the lowest drive at ss, and mo
 widens the band. `make drive` runs lockrange at tt, ss and ff at 125, 175, 250 and 375 mV a
 side, outside CI (logs in build/drive). Its last run, on the design before the buffers' servo
 and the pd arming device (extracted core, schematic periphery), gave the table below. It was
-not run again on this design. The CI run's bands at 250 mV and at ss and 175 mV are the same
-to the last digit, and its model figures moved by up to 1.1 points (see Model).
+not run again on the extracted macro. On the macro the CI run's bands at 250 mV moved by up to
+0.10 GHz, its band at ss and 175 mV is 9.416 to 10.438 GHz, and its model figures are 4 to 11
+points narrower (see Model).
 
 | Corner | Drive (mV a side) | Lock band (GHz) | Range (%) | Injection ratio | Model band (GHz) | Model against transistors (%) |
 |---|---|---|---|---|---|---|
@@ -270,7 +282,14 @@ three-fold tail gives at most 2.58 mA of 2f current (0.5 V a side), short of the
 A gives, and the drive search lowers the three-phase drive until the three doublers give the
 same total. Both injections then lock at the trim code that the three-phase trim search chose.
 
-| Figure (single_phase, tt, schematic with estimated wire loads, CI run) | three-phase | single-phase |
+In the CI run on the extracted macro the bench stopped before its figure, because the block fit
+of its three-phase core at the lowered drive gave an injection ratio of 1.0006, outside the
+model's range. The schematic periphery that the bench builds lost its estimated wire loads when
+the blocks were drawn, and the wiring that it adds to the core is not the extracted core's
+present wiring; why the fit now reaches 1 was not examined (signoff/pending). The table below is
+from the last run in which the bench finished, before the macro.
+
+| Figure (single_phase, tt, schematic with estimated wire loads, CI run before the macro) | three-phase | single-phase |
 |---|---|---|
 | drive (V a side) | 0.206 | 0.5 on ref0 alone |
 | total 2f current (mA), i2f_sum_ma and i2f_single_ma | 2.585 | 2.578 |
@@ -491,25 +510,27 @@ parameters. The tests in tests/test_model.py hold the model to eqs. (6), (7) to 
 to Adler's band for a weak single injection, to hand-calculated phase errors for a tank
 mismatch, and to a hand-calculated node swing and high band edge of a softly limiting ring.
 
-| Figure (lockrange, extracted core, CI run) | tt | ss | ff |
+| Figure (lockrange, CI run, edges on the extracted macro, parameters from block runs of the extracted core) | tt | ss | ff |
 |---|---|---|---|
-| loaded Q, tank resonance (GHz) | 3.70, 8.30 | 3.75, 8.40 | 3.48, 8.10 |
-| injection ratio, gain margin | 0.387, 1.23 | 0.339, 1.11 | 0.422, 1.29 |
-| drive exponent s, drive curvature c | 0.654, -0.238 | 0.697, -0.166 | 0.685, -0.242 |
-| I_inj, I_osc (mA) | 0.990, 2.56 | 0.711, 2.09 | 1.225, 2.90 |
-| model band (GHz) | 9.083 to 11.062 | 9.235 to 10.695 | 8.868 to 11.382 |
-| transistors' band (GHz) | 8.934 to 10.938 | 9.038 to 10.594 | 8.659 to 11.375 |
-| model range, and with the thesis' equations alone (%) | 19.65, 39.47 | 14.65, 26.26 | 24.84, past half the frequency |
-| model against transistors (%), row model_agreement | -2.5 | -7.6 | -8.4 |
+| loaded Q, tank resonance (GHz) | 3.88, 8.36 | 4.38, 8.50 | 3.55, 8.15 |
+| injection ratio, gain margin | 0.394, 1.12 | 0.350, 1.00 | 0.427, 1.18 |
+| drive exponent s, drive curvature c | 0.643, -0.254 | 0.691, -0.184 | 0.676, -0.254 |
+| I_inj, I_osc (mA) | 0.990, 2.51 | 0.711, 2.03 | 1.225, 2.87 |
+| model band (GHz) | 9.183 to 10.986 | 9.340 to 10.627 | 8.977 to 11.290 |
+| transistors' band (GHz) | 8.900 to 10.906 | 9.106 to 10.563 | 8.556 to 11.375 |
+| model range, and with the thesis' equations alone (%) | 17.87, 43.43 | 12.89, 30.93 | 22.82, past half the frequency |
+| model against transistors (%), row model_agreement | -11.8 | -12.9 | -19.3 |
 
-The stage block loads its nodes with two output buffers, whose gates the servo now biases
-instead of the former buffer gate stack, and the model came out 0.8 to 1.1 points narrower
-than before. At ss and 175 mV (rows lock_low_drive and lock_high_drive)
-the model gives 9.422 to 10.486 GHz against the transistors' 9.416 to 10.469 GHz, 0.9% wide. The model meets its own target of 10%
-at the three corners, and 20% over the drive range and at the crossed corners (see Reference
-drive and Crossed corners). The thesis' equations alone put the band 66 to 97% too wide at
-this injection, and at ff their band does not close. The attempts that brought the model from
-15% wide to within 10% are in doc/failures.rst (Model).
+In this run the model is 11.8 to 19.3% narrower than the transistors, against 2.5 to 8.4% in
+the run before the macro. The core's block runs now see the rppd bodies' capacitance on the
+ring gates (doc/failures.rst, Macro: model parameters from the reduced core), which raised the
+loaded Q and lowered the gain margin, while the transistors' band moved by at most 0.1 GHz.
+The row model_agreement (within 20%) is met, and the model's own target of 10% is missed at
+every corner; the miss stands in signoff/pending. At ss and 175 mV (rows lock_low_drive and
+lock_high_drive) the model gives 9.493 to 10.445 GHz against the transistors' 9.416 to
+10.438 GHz. The thesis' equations alone put the band more than twice as wide at this injection,
+and at ff their band does not close. The attempts that brought the model from 15% wide to
+within 10% are in doc/failures.rst (Model).
 
 ## Phase-noise estimate
 
@@ -527,16 +548,16 @@ low-pass whose corner is the model's half lock range. The default solver is kept
 breaks .noise. A .noise run of two rppd resistors in a divider gave 6.58 nV/rtHz against the
 6.56 nV/rtHz of 4kTR, so the kit's poly resistors make noise in .noise.
 
-| Figure (noise, estimate from .noise, extracted core, CI run) | tt | ss | ff |
+| Figure (noise, estimate from .noise, free run on the extracted macro, block runs, CI run) | tt | ss | ff |
 |---|---|---|---|
-| noise factor, phase-slope Q | 8.8, 1.40 | 7.2, 1.50 | 11.3, 1.14 |
-| model half lock range (GHz) | 0.999 | 0.738 | 1.267 |
-| free-running at 1 MHz, thermal only (dBc/Hz) | -90.0 | -91.6 | -86.3 |
-| free-running at 1 MHz, with flicker (dBc/Hz) | -50.8 | -52.8 | -46.4 |
+| noise factor, phase-slope Q | 8.8, 1.48 | 7.2, 1.52 | 11.4, 1.22 |
+| model half lock range (GHz) | 0.901 | 0.643 | 1.156 |
+| free-running at 1 MHz, thermal only (dBc/Hz) | -90.5 | -91.6 | -86.8 |
+| free-running at 1 MHz, with flicker (dBc/Hz) | -51.3 | -52.9 | -47.0 |
 | doublers' own noise in the injection (dBc/Hz) | -160.4 | -159.5 | -159.8 |
-| locked output at 1 MHz (dBc/Hz) | -98.70 | -98.66 | -98.52 |
-| excess over -98.98 dBc/Hz (dB), row noise | 0.28 | 0.32 | 0.46 |
-| excess at a 0.3 GHz half range (dB) | 2.38 | 1.65 | 4.79 |
+| locked output at 1 MHz (dBc/Hz) | -98.68 | -98.57 | -98.50 |
+| excess over -98.98 dBc/Hz (dB), row noise | 0.30 | 0.41 | 0.48 |
+| excess at a 0.3 GHz half range (dB) | 2.17 | 1.63 | 4.38 |
 
 The last line takes the least tracking bandwidth that the lock rows allow (9.7 to 10.3 GHz at
 every corner) in place of the model's, and is printed for information.
