@@ -11,10 +11,14 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
 # the drawn blocks, then the macro that places them
+# The kit's PCell library writes and removes one file in /tmp as it loads, so two drawings at
+# once (the faults check builds its patched copies side by side) take turns on a lock.
+PCELL_LOCK = flock /tmp/sg13g2_pycell.lock
+
 layout:
 	mkdir -p build/gds
-	for block in $(BLOCKS); do $(KLAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
-	$(KLAYOUT_PYTHON) layout/ilitra.py build/gds/ilitra.gds
+	for block in $(BLOCKS); do $(PCELL_LOCK) $(KLAYOUT_PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
+	$(PCELL_LOCK) $(KLAYOUT_PYTHON) layout/ilitra.py build/gds/ilitra.gds
 
 # the macro's abstract, written by Magic from its GDS
 lef: layout

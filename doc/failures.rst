@@ -580,6 +580,12 @@ Macro: model parameters from the reduced core
    them before. Splitting each body's capacitance between its resistor's two terminals would be
    closer to the drawn resistor, and was not done. The row stands in signoff/pending.
 
+Macro: fault copies drawn side by side
+   In the second clean-clone run on the macro the faults check built its patched copies at
+   once, and the decoder fault's copy stopped in `make layout`: the kit's PCell library writes
+   and removes /tmp/via_stack_code_pre.py as it loads, and the other copy's drawing removed it
+   first. `make layout` now runs each drawing under flock on one lock file in /tmp.
+
 Bias: fingers drawn too narrow
    The kit's nmos and pmos PCells take w as the total width, and the bias script first passed
    the finger width. xshunt's fingers came out at 0.167 um, off the 10 nm grid, and DRC reported

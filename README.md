@@ -746,45 +746,37 @@ sign-off run, `make crossings` runs the crossed corners, and `bash .ci/run` runs
 
 ## CPU
 
-The whole of `bash .ci/run` on a clean clone (commit f7c3596) took 3754 s of wall time and
-280.6 CPU minutes on this machine (8 cores), as the script prints at its end, with nothing else
-running. That is over the 150-minute budget of .ci/run, and on 2 cores the same work would take
-about 140 minutes, past the 120 minutes after which a CI run does not land. The overrun stands in
-signoff/pending. Every bench took about twice the time a run that the last table recorded for
-the same bench, those whose circuits did not change as well (trim, noise, lockrange). Copies of
-the lock bench run side by side at ss, two processes on the machine, took 70.5 CPU s for the
-design before the servo and 65.4 s for this one, so the servo costs no more than the buffer
-gate stack that it replaced. The powerdown bench runs 25 ns longer for its 1 ns pd pulse. Each
-bench run's time below is from the same CI run, taken from the times of the files in its
-folder, with eight runs sharing the machine.
+The budget for the whole of `bash .ci/run` is 150 CPU minutes, and it is not met. The first
+clean-clone run on the extracted macro (commit df03866, nothing else running on this machine's
+8 cores) took 3568 s for the spec check of signoff/ilitra.toml. Its total CPU time was not
+printed, because the run was stopped in its faults check once its powerdown post had failed
+at ss (doc/failures.rst, Macro: slow phase after a pd pulse). The run of commit adbb5c6 after
+the fix shared the machine with other simulations in its last half hour, so its CPU figures
+read high and are not used here. On 2 cores the work below would take about 150 minutes of wall
+time, past the 120 minutes after which a CI run does not land. The overrun stands in
+signoff/pending. Each bench run's time below is the span of the file times in its folder in the
+first run, with eight runs sharing the machine.
 
 | Bench | Runs in a whole sign-off | Transient a run | Time a run | In all |
 |---|---|---|---|---|
-| lock | 9 at the corners, 40 mismatch samples | two or three 3.5 ns trim runs, 13 ns | 76 to 127 s | 80.8 min |
-| lockrange | 4 (3 corners, ss at 175 mV) | trim runs, thirteen 16 ns edge runs, a 4 ns free run, 17 stage block runs, doubler block | 1159 to 1187 s | 78.2 min |
-| single_phase | 1 | eighteen doubler block runs, trim runs, two edge searches, stage block runs | 1995 s | 33.3 min |
-| powerdown | 3 | trim runs, 91 ns | 429 to 456 s | 22.2 min |
-| noise | 3 | trim runs, a 4 ns free run, .noise, block runs | 286 to 313 s | 15.2 min |
-| relock | 6 | trim runs, 20 ns | 115 to 154 s | 13.4 min |
-| startup | 3 | trim runs, 41 ns | 201 to 239 s | 11.2 min |
-| trim | 3 | eight 4 ns runs | 155 to 164 s | 8.0 min |
-| doubler_block | 4 | two 5 ns runs and an ac point | 22 to 24 s | 1.6 min |
-| bias | 6 | up to 32 us, bias block alone | 3 to 5 s | 0.4 min |
+| lockrange | 4 (3 corners, ss at 175 mV) | trim runs, thirteen 16 ns edge runs, a 4 ns free run, 17 stage block runs, doubler block | 1034 to 1540 s | 80.4 min |
+| lock | 9 at the corners, 40 mismatch samples | two or three 3.5 ns trim runs, 13 ns | 58 to 148 s | 79.0 min |
+| single_phase | 1 | eighteen doubler block runs, trim runs, two edge searches, stage block runs | 2271 s | 37.8 min |
+| powerdown | 3 | trim runs, 91 ns (107 ns since the fix) | 593 to 600 s | 29.9 min |
+| relock | 6 | trim runs, 20 ns | 163 to 188 s | 17.3 min |
+| noise | 3 | trim runs, a 4 ns free run, .noise, block runs | 325 to 332 s | 16.5 min |
+| startup | 3 | trim runs, 41 ns | 268 to 281 s | 13.6 min |
+| trim | 3 | eight 4 ns runs | 184 to 207 s | 9.7 min |
+| doubler_block | 4 | two 5 ns runs and an ac point | 22 to 25 s | 1.6 min |
+| bias | 6 | up to 32 us, bias block alone | 4 to 5 s | 0.4 min |
 | buffer_loop | 3 | an operating point and an ac sweep | 2 s | 0.1 min |
 | vmid_loop | 6 | two ac sweeps | 1 to 2 s | 0.1 min |
 
-The faults check took 322 s of wall time for its three patched copies, and
-signoff/ilitra_core.toml (DRC, LVS, the extraction, the core bench and the layout fault) about
-2.5 minutes. The faults check takes each row's clean result from the spec check of the same run,
-so a fault costs only its patched copy's runs.
-
-A clean-clone run with this design and the run lengths before the cuts below took 167.9 CPU
-minutes. The resized doublers, the vmid buffer, the power-down devices and the wider edge
-search had made every run slower, and the powerdown bench and the ss lockrange at 175 mV were
-new. The trim search then started at code 2, so every run at ss trims in two runs, its runs
-went from 4 to 3.5 ns with a 1.5 ns window, the lock bench's window moved from 10 to 7 ns of
-settling, and relock from 16 to 8 ns after its step (see Testbenches for the runs that chose
-each). The edge runs kept their 16 ns, because a shorter settling moved the band edges.
-Earlier cuts took the trim-search runs from 10 to 5 and then 4 ns, the lock runs from 25 to
-16 ns, and the stage block's largest step from 1 to 2 ps. single_phase keeps `minutes = 60`,
-and lockrange, whose runs took 19.8 minutes of the default 30, has `minutes = 45`.
+The configurations of the drawn cells took about 10 minutes of wall time together (DRC, LVS,
+extraction and their benches, the macro's LEF and its fault). The extracted macro first took
+219 CPU s for a lock run at tt against 100 s with the schematic periphery. Most of that came
+from Magic's rppd bodies, each a net of its own tied off through 1e15 ohm, and with their
+capacitance moved to vss the run took 123 to 149 s (doc/failures.rst, Macro: extracted macro
+twice as slow). The lock bench as a whole took 79.0 minutes against 80.8 minutes with the
+schematic periphery in the run before. `.options klu` in the IP's decks gave the same figures
+and 5% less time on one pair of runs and is not used.
