@@ -568,6 +568,16 @@ Macro: slow phase after a pd pulse
    stopped (first clean-clone CI run on the macro). At tt the same lock took 1.2 ns. The bench
    now runs 40 ns after the pulse. The drawn bias reaches its reference about 2 ns later than
    the schematic at ss (its own bench), which also moved the start-up at ss from 5.9 to 8.7 ns.
+   With 40 ns the second clean-clone run measured 10.02 ns at ss against the row's 10 (1.62 and
+   5.59 ns at tt and ff), where the schematic periphery gave 6.80 ns. Probes of that run at ss
+   (scratch copy, build/speed/pd_diag) show the pulse leaving the beta multiplier at about a
+   quarter of its current: nd falls from 0.394 to 0.340 V and vtail_ring from 0.552 to 0.476 V,
+   the kick disarms once xnsense outruns the 5 uA pull-up, and the reference crawls back over
+   some 20 ns, dragging the tails and the ring's phase with it. Two attempts on the kick's
+   disarm level, each a powerdown and a startup run at ss on a copy of the macro's netlist:
+   xnsense at 8 um (half) gave 10.02 ns again and a wake of 9.20 ns, and at 4 um gave 9.42 ns
+   but a start-up of 10.88 ns against the startup row's 10. Neither is taken, and the row is
+   missed by 0.02 ns at ss in the last run.
 
 Macro: model parameters from the reduced core
    The grounding of the rppd bodies' capacitance (Macro: extracted macro twice as slow) applies

@@ -28,7 +28,10 @@ Doubling reverses the phase order. The ring node n2 lags n1 by 240 degrees and n
 Every figure in the first table comes from one `bash .ci/run` on a clean clone (commit
 adbb5c6), whose `signoff run signoff/ilitra.toml` simulated the extracted macro (core, bias,
 vmid buffer, decoder, buffers and the wiring between them, see Layout) with the three tank
-inductors as lumped models on its tank pins. signoff labels a row "on the schematic" where its
+inductors as lumped models on its tank pins. The run's last line is SIGNOFF FAIL: pulse_wake
+is missed at ss by 0.02 ns (see Power-down), and the decoder fault's patched copy stopped in
+`make layout` on a race between two drawings for the kit's PCell temp file, which `make layout`
+now prevents (doc/failures.rst). signoff labels a row "on the schematic" where its
 bench also runs schematic blocks: the block benches, and lockrange and noise, whose model
 parameters come from block runs. Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, res and cap
 wcs) and ff (1.32 V, 85 C, res and cap bcs). The run leaves its table in
@@ -64,9 +67,9 @@ Project rows, which the configuration adds to the specification's:
 | vmid_spread over the trim codes (mV) | at most 30 | 7.3 | 7.5 | 8.5 | met |
 | vmid_phase_margin at codes 0 and 7 (deg), schematic vmid buffer and banks | at least 45 | 57.8, 66.1 | 62.4, 70.9 | 53.8, 63.7 | met |
 | power_budget at 10.0 GHz (mW) | at most 23 (tt) | 22.47 | | | met |
-| pd_current, supply current with pd asserted (uA) | at most 50 | PD_I_TT | PD_I_SS | PD_I_FF | met |
-| wake, lock after pd falls (ns) | at most 10 | PD_W_TT | PD_W_SS | PD_W_FF | met |
-| pulse_wake, lock after a 1 ns pd pulse while locked (ns) | at most 10 | PD_P_TT | PD_P_SS | PD_P_FF | met |
+| pd_current, supply current with pd asserted (uA) | at most 50 | 14.5 | 14.9 | 24.6 | met |
+| wake, lock after pd falls (ns) | at most 10 | 7.70 | 8.80 | 7.09 | met |
+| pulse_wake, lock after a 1 ns pd pulse while locked (ns) | at most 10 | 1.62 | **10.02** | 5.59 | missed at ss |
 | pd_ramp_locked, pd held through the supply ramp | 1 | 1 | 1 | 1 | met |
 | duty_cycle at 9.7, 10.0 and 10.3 GHz (%) | 49 to 51 | 49.56 to 50.19 | 49.90 to 50.13 | 50.16 to 50.75 | met |
 | yield_duty, 20 samples at 9.75 and 10.25 GHz (%) | 49 to 51 | | 49.25 to 50.60 | | met |
@@ -150,15 +153,17 @@ the IP has locked, pulses pd for 1 ns and times the lock after the pulse, assert
 takes the supply current over the last 4 ns, releases pd and times the lock again. Both locks
 are timed to the start-up row's 45 degree window. The pulse is followed by 40 ns of run,
 because on the extracted macro at ss the phase still crept by about 1 degree a ns 23 ns after
-it, more than the measure allows (doc/failures.rst, Macro: slow phase after a pd pulse). The
-CI run gave:
+it, more than the measure allows. The pulse leaves the drawn bias at about a quarter of its
+reference, which then crawls back over some 20 ns at ss, so the lock after the pulse takes
+10.02 ns there and the row pulse_wake is missed by 0.02 ns (doc/failures.rst, Macro: slow phase
+after a pd pulse, with two attempts on the kick's disarm level). The CI run gave:
 
 | Figure (powerdown, CI run, extracted macro) | tt | ss | ff |
 |---|---|---|---|
 | pd_ramp_locked, locked after pd was held through the ramp | 1 | 1 | 1 |
-| t_pulse_wake_ns, lock after a 1 ns pulse (ns) | PD_P_TT | PD_P_SS | PD_P_FF |
-| i_pd_ua, supply current with pd asserted (uA) | PD_I_TT | PD_I_SS | PD_I_FF |
-| t_wake_ns, lock after pd falls (ns) | PD_W_TT | PD_W_SS | PD_W_FF |
+| t_pulse_wake_ns, lock after a 1 ns pulse (ns) | 1.62 | **10.02** | 5.59 |
+| i_pd_ua, supply current with pd asserted (uA) | 14.5 | 14.9 | 24.6 |
+| t_wake_ns, lock after pd falls (ns) | 7.70 | 8.80 | 7.09 |
 
 The wake after 20 ns of pd took 3.39, 6.30 and 2.20 ns before pd armed su itself. su then
 had risen only part of the way on its pull-up, and the weaker kick settled the reference
