@@ -4,10 +4,11 @@ Magic writes every finger as a device of its own, which the kit's model gives a 
 fringe capacitance each and which costs CPU. Fingers with the same terminals, model and length
 become one device with ng set and the widths and junctions summed, and parallel wiring
 capacitors become one. Magic leaves each rppd body as a net of its own, tied to ground through
-1e15 Ohm; those nets' capacitance goes to ground (vss) and the ties go, because the near-open
-nodes slowed the extracted macro's lock run by half again with no change in its figures. Given the schematic, each merged device that matches exactly one
-schematic transistor by its nets, model and length takes that transistor's flat name
-(xbias.xp1 becomes Xxbias_xp1), so that benches can probe its current.
+1e15 Ohm; those nets' couplings go to ground (vss), their capacitance to vss is dropped with
+them, and the ties go, because the near-open nodes slowed the extracted macro's lock run by
+half again with no change in its figures. Given the schematic, each merged device that matches
+exactly one schematic transistor by its nets, model and length takes that transistor's flat
+name (xbias.xp1 becomes Xxbias_xp1), so that benches can probe its current.
 """
 
 import re
