@@ -546,6 +546,30 @@ Macro: extracted macro twice as slow
    to vss as well would give 139 s but moved the phase error by 0.04 degree and the duty by 0.05
    point, so it is not done.
 
+Macro: CPU over budget, attempts on the simulator
+   On the extracted macro the benches take about 286 CPU minutes against the whole CI's 150
+   (README, CPU). The final 13 ns transient of one lock run at tt (code 3, copies of the run
+   folder in build/speed) took 71.9 CPU s for 6546 time points and 20209 iterations, and 55 s
+   of its 70 s analysis time went to loading the devices, against 1.3 s to solving the matrix.
+   Three attempts on the simulator, each compared on the same transient:
+
+   1. The KLU solver in place of Sparse gave 123 s against 130 s for the whole lock run with
+      every figure unchanged, since the solve is a small share.
+   2. reltol = 1e-3 in place of 1e-4 at the 2 ps largest step gave 66.8 s, with the duty cycle
+      0.012 point and the phase error 0.003 degree away, because the step stays at its 2 ps
+      bound.
+   3. reltol = 1e-3 with a 4 ps largest step halved the time points (38.8 s), but moved the
+      duty cycle from 49.78 to 50.12% and the swing from 618 to 598 mV. trtol = 20 with 4 ps
+      gave 47.0 s and 50.10%. Against a 1 ps step (127.5 s, 49.71%, 622 mV) the 2 ps step is
+      within 0.07 point, and the duty cycle's smallest margin is 0.25 point (50.75% at ff in the
+      last clean-clone run), so the 2 ps step stays. Without a largest step ngspice takes the
+      1 ps print step as its bound.
+
+   None of these reaches the budget, because a simulated nanosecond of the macro costs about
+   5.5 CPU s at the step that the ring's edges need. Only fewer or shorter transients can close
+   it, and each cut needs a run that shows its figures move by less than a tenth of their
+   margin. The overrun stands in signoff/pending.
+
 Macro: duty cycle low at ss
    On the extracted macro the clocks' duty cycle fell by 0.36, 0.30 and 0.17 point at tt, ss
    and ff against the schematic periphery (49.62% at tt, 49.57% at ss and 9.75 GHz), and one

@@ -275,12 +275,26 @@ def model_ratios(folder, core, code, f_free, drive):
     node at equal current (3 r) and at equal power (sqrt(3) r), from stage runs of the wired core."""
     swing = parameters.node_amplitude(folder / "free_run.txt", f_free)
     stage = parameters.run_stage_figures(folder, code, f_free, swing, core=core, drive=drive)
-    three = parameters.ring_stages(stage)
-    figures = {"model_injection_ratio": stage["ratio"], "model_range_multi_pct": model.range_pct(model.lock_band(three))}
+    return {"model_injection_ratio": stage["ratio"], **equal_ratios(parameters.ring_stages(stage))}
+
+
+def equal_ratios(three):
+    """Model ranges of the three-phase ring and of one node taking the whole injection.
+
+    At equal current the lone node's ratio is 3 r, which passes the model's reach of 1 once r
+    reaches a third; the log then says so in place of the two figures.
+    """
+    figures = {"model_range_multi_pct": model.range_pct(model.lock_band(three))}
     for name, share in (("current", 3.0), ("power", math.sqrt(3))):
-        single = [replace(three[0], ratio=share * stage["ratio"]), replace(three[1], ratio=0.0), replace(three[2], ratio=0.0)]
-        figures[f"model_range_single_{name}_pct"] = model.range_pct(model.lock_band(single))
-        figures[f"model_ratio_equal_{name}"] = figures["model_range_multi_pct"] / figures[f"model_range_single_{name}_pct"]
+        try:
+            single = [replace(three[0], ratio=share * three[0].ratio), replace(three[1], ratio=0.0),
+                      replace(three[2], ratio=0.0)]
+            range_single = model.range_pct(model.lock_band(single))
+        except ValueError as error:
+            print(f"model_range_single_{name}_pct and model_ratio_equal_{name} not given: {error}")
+            continue
+        figures[f"model_range_single_{name}_pct"] = range_single
+        figures[f"model_ratio_equal_{name}"] = figures["model_range_multi_pct"] / range_single
     return figures
 
 

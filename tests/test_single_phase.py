@@ -3,7 +3,7 @@ import math
 import pytest
 
 from conftest import CASES
-from ilitra import command, parameters, single_phase
+from ilitra import command, model, parameters, single_phase
 
 CELLS = """\
 .subckt ring n1 n2 n3 vb vtail vss
@@ -169,3 +169,20 @@ def test_equal_drives_lowers_the_three_phase_drive_when_doubler_a_saturates():
     assert figures["i2f_sum_ma"] == pytest.approx(1.8, rel=single_phase.TOLERANCE)
     assert figures["drive_multi_v"] == pytest.approx(0.3 * math.atanh(0.6 / 1.3), rel=0.02)
     assert figures["drive_multi_v"] < command.drive()
+
+
+def test_equal_ratios_give_both_shares_below_a_third():
+    three = [model.Stage(9.0e9, 5.0, 0.2)] * 3
+    figures = single_phase.equal_ratios(three)
+    lone = model.range_pct(model.single_phase_band(9.0e9, 5.0, 0.6))
+    assert figures["model_range_single_current_pct"] == pytest.approx(lone, rel=0.01)
+    assert figures["model_ratio_equal_current"] < figures["model_ratio_equal_power"]
+
+
+def test_equal_ratios_past_a_third_drop_only_the_equal_current_figures(capsys):
+    three = [model.Stage(9.0e9, 5.0, 0.34)] * 3
+    figures = single_phase.equal_ratios(three)
+    assert "model_ratio_equal_current" not in figures
+    assert "model_range_single_current_pct" not in figures
+    assert figures["model_ratio_equal_power"] > 0
+    assert "model_ratio_equal_current not given" in capsys.readouterr().out
