@@ -8,7 +8,7 @@ LANE = 0.2
 LANE_GAP = 0.25
 ISLAND_GAP = 0.3
 TAP_GAP = {"ptap1": 0.5, "ntap1": 1.0}
-WIDE = {"vmid": 2.0, "vdd": 0.6, "vss": 0.6}
+WIDE = {"vmid": 2.0, "vdd": 0.6, "vss": 0.6, "vdd_mirror": 0.6, "vss_core": 0.6}
 
 layout = new_layout()
 top = layout.create_cell("bias")
@@ -92,13 +92,13 @@ BETA = dict(w=16, l=1, ng=2)
 xn2 = [mos("nmos", d="xn2", g="nd", s="sr", **BETA) for _ in range(4)]
 row_n = [
     tap("ptap1", "vss"),
-    dummy("nmos", 8, 1, "vss"), xn2[0], xn2[1], mos("nmos", d="xn1", g="nd", s="vss", **BETA), xn2[2], xn2[3],
+    dummy("nmos", 8, 1, "vss"), xn2[0], xn2[1], mos("nmos", d="xn1", g="nd", s="vss_core", **BETA), xn2[2], xn2[3],
     dummy("nmos", 8, 1, "vss"),
     mos("nmos", 16, 0.5, "nd", "vcasn", "xn1", ng=2), mos("nmos", 16, 0.5, "pgate", "vcasn", "xn2", ng=2),
-    mos("nmos", 1, 2, "vcasn", "vcasn", "vss"),
-    mos("nmos", 1, 0.13, "nd", "pdi", "vss"),
-    mos("nmos", 16, 1, "su", "nd", "vss", ng=2),
-    mos("nmos", 4, 1, "vcasp", "nd", "vss"),
+    mos("nmos", 1, 2, "vcasn", "vcasn", "vss_core"),
+    mos("nmos", 16, 1, "su", "nd", "vss_core", ng=2),
+    mos("nmos", 4, 1, "vcasp", "nd", "vss_core"),
+    mos("nmos", 16, 0.13, "vss_core", "pdb", "vss", ng=2),
     tap("ptap1", "vss"),
     mos("nmos", 4, 0.13, "pgate", "su", "kick1"), mos("nmos", 8, 0.13, "kick1", "pdb", "vss"),
     mos("nmos", 4, 0.13, "kick2", "su", "nd"),
@@ -118,12 +118,13 @@ row_n = [
 ]
 
 # pmos mirrors, interdigitated about xp1 and xp2; xpt2 keeps its 7.2 um fingers
-MIRROR = dict(l=0.25, ng=2, g="pgate", s="vdd")
+MIRROR = dict(l=0.25, ng=2, g="pgate", s="vdd_mirror")
 units = {"R": ("vb_dbl", 16), "T1": ("xpt1", 16), "T2": ("xpt2", 14.4), "T3": ("xpt3", 16), "A": ("xp1", 16), "B": ("xp2", 16)}
 MIRROR_ORDER = "R T1 R T2 R T3 R A B R T3 R T2 R T1 R".split()
 row_m = ([tap("ntap1", "vdd"), dummy("pmos", 8, 0.25, "vdd")]
          + [mos("pmos", units[u][1], d=units[u][0], **MIRROR) for u in MIRROR_ORDER]
-         + [dummy("pmos", 8, 0.25, "vdd"), tap("ntap1", "vdd"), mos("pmos", 4, 0.25, "vcasn", "pgate", "vdd"), tap("ntap1", "vdd")])
+         + [dummy("pmos", 8, 0.25, "vdd"), tap("ntap1", "vdd"), mos("pmos", 4, 0.25, "vcasn", "pgate", "vdd_mirror"),
+            mos("pmos", 64, 0.13, "vdd_mirror", "pdi", "vdd", ng=16), tap("ntap1", "vdd")])
 
 # pmos cascodes over the same sources, then start-up, pd inverters and the buffer's pmos
 cascodes = {"U1": ("vtail_ring", "xpt1", 16), "U2": ("vtail_dbl", "xpt2", 14.4), "U3": ("vb_tail", "xpt3", 16),
@@ -132,9 +133,9 @@ CASCODE_ORDER = "U1 U2 U3 C1 C2 U3 U2 U1".split()
 row_c = ([tap("ntap1", "vdd"), dummy("pmos", 8, 0.25, "vdd")]
          + [mos("pmos", cascodes[u][2], 0.25, cascodes[u][0], "vcasp", cascodes[u][1], ng=2) for u in CASCODE_ORDER]
          + [dummy("pmos", 8, 0.25, "vdd"),
-            mos("pmos", 2, 0.13, "pgate", "pdb", "vdd"), mos("pmos", 1, 1, "vcasp", "vcasp", "vdd"),
+            mos("pmos", 1, 1, "vcasp", "vcasp", "vdd_mirror"),
             tap("ntap1", "vdd"),
-            mos("pmos", 0.5, 4, "su", "vss", "vdd"), mos("pmos", 1, 0.13, "su", "pdb", "vdd"),
+            mos("pmos", 0.5, 4, "su", "vss", "vdd"), mos("pmos", 0.5, 1, "su", "pdb", "vdd"),
             # xkick2 in two 8 um fingers, so that the row keeps the mirrors' height
             mos("pmos", 16, 0.13, "kick2", "pdi", "vdd", ng=2),
             mos("pmos", 8, 0.13, "pdb", "pd", "vdd"), mos("pmos", 1, 0.13, "pdi", "pdb", "vdd"),
@@ -146,7 +147,7 @@ follower = [mos("pmos", 20, 0.25, "fold", "vin", "vmid", ng=4), tap("ntap1", "vm
 
 RES_PITCH = 1.3
 RESISTORS = [  # name, w, l, bottom net, top net
-    ("dummy", 1, 6.5, "vss", "vss"), ("xr", 1, 6.5, "vss", "sr"), ("dummy", 1, 6.5, "vss", "vss"),
+    ("dummy", 1, 6.5, "vss", "vss"), ("xr", 1, 6.5, "vss_core", "sr"), ("dummy", 1, 6.5, "vss", "vss"),
     ("xrbot", 1, 5, "div", "vin"), ("xrzero", 0.5, 10, "vmid", "zero"), ("xrstep", 0.5, 24, "nb", "vc"),
     ("xrcas", 0.5, 54, "vc", "refon"), ("xrtop", 1, 40, "vin", "vdd"), ("xrpull", 0.5, 60, "gate", "vdd"),
 ]
@@ -460,7 +461,7 @@ reach("pd", 0.8)
 # capacitors sit over the rows next to the spines; plates reach the spines inside row bands
 CAPS = [  # name, side, top net, bottom net, band centre
     ("xc5", 13, "vb_dbl", "vss", (Y_M + top_m) / 2),
-    ("xcsu", 5, "vdd", "su", (Y_C + top_c) / 2),
+    ("xcsu", 6.5, "vdd", "su", (Y_C + top_c) / 2),
     ("xcmiller", 7.5, "gate", "zero", (Y_N + top_n) / 2),
 ]
 for name, side, top_net, bottom_net, centre in CAPS:
