@@ -23,7 +23,7 @@ xpgp vcasp vcasp vdd_mirror vdd sg13_lv_pmos w=1u l=1u         $ mirror vsd near
 * off with the loop and xpsupd lifts su over some 10 ns, so the kick fires as pd falls after a
 * long power-down, which leaves the tail references to recharge, or after one held through the
 * supply ramp, which leaves the loop at zero. A 1 ns pulse leaves su below the kick threshold,
-* because the held loop needs no kick.
+* and the held loop needs no kick.
 xpsu su vss vdd vdd sg13_lv_pmos w=0.5u l=4u            $ about 5 ua pull-up
 xpsupd su pdb vdd vdd sg13_lv_pmos w=0.5u l=1u          $ su at 0.27 V after a 1 ns pulse at ff, 0.78 V after 10 ns at ss
 xcsu vdd su cap_cmim w=6.5u l=6.5u                      $ su at 0.67 V after a 1 ns ramp at ss, against the wiring on su

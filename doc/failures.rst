@@ -579,6 +579,69 @@ Macro: slow phase after a pd pulse
    but a start-up of 10.88 ns against the startup row's 10. Neither is taken, and the row is
    missed by 0.02 ns at ss in the last run.
 
+   The cause lay in the power-down rather than in the kick. xpgoff and xndoff pulled pgate to
+   vdd and nd to vss, so every pd, however short, discarded the loop's state, and the loop
+   settles slowly from either side because pgate carries 257 um of PMOS gate against the core's
+   35 uA a side at ss. On the bias alone at ss (scratch transients with the bias bench's
+   loads), an overshoot to three times the reference after the kick of a 10 um MIM decayed with
+   a time constant near 4 ns, on the drawn bias and on the schematic alike, and as slowly on the
+   schematic with either cascode gate held by an ideal source, so the cascode bias is not the
+   slow part. The
+   disarm level only chose the side of the approach. A disarm at a tenth of the reference left
+   the slow climb after the pulse, and a later disarm left an overshoot after the supply ramp
+   that decayed just as slowly, which is why the 4 um sense device traded the pulse row against
+   the start-up row.
+
+   The loop is now held through a power-down instead of being reset. Every PMOS mirror draws
+   from vdd_mirror behind a 64 um header (xhead), and the beta multiplier's NMOS side, its
+   cascode bias and the sense device return to vss_core through a 16 um footer (xfoot). Both
+   open in power-down, so pgate, nd and the cascode gates float. pgate follows vdd_mirror down
+   and nd follows vss_core up, and both return as the switches close. The tail references are
+   still pulled to vss. The header drops 30 mV at ff and the footer under 10 mV, the same for
+   every mirror and for both sides of the core. The kick is still needed after a power-down
+   held through the supply ramp, where the held loop is at zero, and after a long power-down,
+   where the tail references must be recharged. With the sense device cut off by the footer,
+   xpsupd (now 0.5 by 1 um) lifts su to 0.78 V in 10 ns at ss, and a 1 ns pulse leaves su at
+   0.12 V at ss and 0.27 V at ff, under the kick threshold. After the pulse the ring tail
+   reference dips by 5% at ss and 28% at ff, where the clamps are strongest, and is back within
+   10% after 1.9 ns at ff (scratch transients of the drawn bias alone).
+
+   The drawn bias started late because of su. The drawing puts about 60 fF of wiring on su,
+   more than the 5 um MIM's own capacitance, so a 1 ns supply ramp lifted su only to 0.58 V at
+   ss and the kick stayed weak until the 5 uA pull-up had raised su further. The reference
+   reached 50 uA 5.25 ns into the ramp (bias bench, ss), against 3.07 ns on the schematic
+   (scratch transient). xcsu is now 6.5 um, which lifts su to 0.67 V, and the reference reaches
+   50 uA after 3.60, 1.95 and 1.38 ns at ss, tt and ff (bias bench). A 7.5 um MIM gave 2.94 ns
+   at ss but an overshoot to 2.1 times the reference against 1.7 times at 6.5 um (scratch
+   transients of the drawn bias alone), and was not tried on the macro. The larger MIM also
+   arms the kick more slowly in power-down: with the 5 um MIM the wake at ss took 7.00 ns and
+   the start-up 8.98 ns (build/speed/pd1_ss, su1_ss), and with 6.5 um 8.00 and 7.48 ns.
+
+   Pulses of 0.5 and 0.7 ns at ss (Short pd pulse) now lower the ring tail reference by 1% at
+   most. Pulses between about 2 and 10 ns are not covered by the powerdown bench. At ss they
+   stop the tail references while su is still under the kick threshold, so the tails recharge
+   on their own current. After a 4 ns pulse at ss the loop is back at once and the ring tail
+   reference within 10% after 7.6 ns, where the previous bias overshot to four times the
+   reference. At ff the kick fires after 4 ns, the reference overshoots by 26% and is within
+   10% after 2.3 ns (scratch transients of the drawn bias alone).
+
+   Figures with the held loop, on the extracted macro (powerdown, startup and lock benches, one
+   corner a run, build/speed/f_powerdown_CORNER, f_startup_CORNER and f_lock_tt) and of the
+   bias bench (signoff run signoff/bias.toml, which also passes DRC, LVS and extraction):
+
+   ======  ===============  =========  =======  ==========  =======  ========
+   corner  t_pulse_wake_ns  t_wake_ns  i_pd_ua  t_start_ns  iref_ua  power_mw
+   ======  ===============  =========  =======  ==========  =======  ========
+   tt      0.006            7.49       15.9     3.18        98.2     22.44
+   ss      0.010            8.00       16.7     7.48        70.5
+   ff      0.001            7.19       24.5     1.18        146.9
+   ======  ===============  =========  =======  ==========  =======  ========
+
+   pd_ramp_locked is 1 at every corner. t_pulse_wake_ns is a few ps because the clocks never
+   leave the 45 degree window after the pulse. In the last clean-clone run the same rows gave
+   1.62, 10.02 and 5.59 ns (pulse), 7.70, 8.80 and 7.09 ns (wake), 14.5, 14.9 and 24.6 uA,
+   3.18, 8.69 and 1.69 ns (start-up) at tt, ss and ff, and 22.47 mW.
+
 Macro: model parameters from the reduced core
    The grounding of the rppd bodies' capacitance (Macro: extracted macro twice as slow) applies
    to the extracted core too, whose block runs give the model its parameters. In the first
