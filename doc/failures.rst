@@ -610,11 +610,10 @@ Macro: slow phase after a pd pulse
    loads), an overshoot to three times the reference after the kick of a 10 um MIM decayed with
    a time constant near 4 ns, on the drawn bias and on the schematic alike, and as slowly on the
    schematic with either cascode gate held by an ideal source, so the cascode bias is not the
-   slow part. The
-   disarm level only chose the side of the approach. A disarm at a tenth of the reference left
-   the slow climb after the pulse, and a later disarm left an overshoot after the supply ramp
-   that decayed just as slowly, which is why the 4 um sense device traded the pulse row against
-   the start-up row.
+   slow part. The disarm level only chose the side of the approach. A disarm at a tenth of the
+   reference left the slow climb after the pulse, and a later disarm left an overshoot after the
+   supply ramp that decayed just as slowly, which is why the 4 um sense device traded the pulse
+   row against the start-up row.
 
    The loop is now held through a power-down instead of being reset. Every PMOS mirror draws
    from vdd_mirror behind a 64 um header (xhead), and the beta multiplier's NMOS side, its
