@@ -222,8 +222,8 @@ below.
        every wake recharge six 0.6 pF coupling capacitors, and a kick coupled from the pd edge
        fails for a slow edge.
      - medium
-     - vb_dbl is left on its diode in power-down, the start-up kick is armed by the level of
-       pd, and the 2 degree wake settling is printed with a target set from the measured run.
+     - vb_dbl is left on its diode in power-down, the start-up kick is armed while pd is held,
+       and the 2 degree wake settling is printed with a target set from the measured run.
      - ``powerdown`` at every corner (rows pd_current and wake) and its run with pd asserted
        through the supply ramp.
    * - 22
@@ -303,8 +303,12 @@ The others of that review (28 to 32) concern the outer stage, which is not built
        su rises on the 5 uA pull-up at about 65 mV a ns, so the kick fires some 9 ns after pd
        falls and the phase is still moving 23 ns after the pulse.
      - medium
-     - pd lifts su through a PMOS of its own while it is high, so a pulse that stops the
-       reference also arms the kick. The PMOS is 1 um wide, because a 4 um one overdrove the
-       kick and the wake took 8.3 ns at tt and 10.2 ns at ss.
+     - The bias opens its loop at both rails in power-down, with a header switch on the PMOS
+       mirrors and a footer under the beta multiplier's NMOS side, so pgate and nd keep their
+       charge and the reference is back as the switches close. A small PMOS lifts su while pd
+       is high, so a power-down of about 10 ns or more arms the kick and a 1 ns pulse does
+       not. The first fix, which lifted su within the pulse and reset the loop, left the drawn
+       bias at a quarter of its reference after the pulse (10.02 ns at ss on the extracted
+       macro, doc/failures.rst, Macro: slow phase after a pd pulse).
      - ``powerdown`` adds a 1 ns pd pulse while locked and times its wake to the 45 degree
        window at every corner (row pulse_wake).
