@@ -290,8 +290,8 @@ The others of that review (28 to 32) concern the outer stage, which is not built
        held, so the sense pair is unequal and balances there. The servo halves the offset on
        the rising edges and no more. The worst sample met its 1.5 degree design target in the
        last draw with the schematic periphery (1.29 degrees), while two earlier netlists' draws
-       gave 1.84 and 1.70 degrees, and the draw of the extracted macro gives 1.89 degrees
-       (doc/failures.rst, Output buffer; signoff/pending, phase_target). The drawn macro needs
+       gave 1.84 and 1.70 degrees, the first draw of the extracted macro 1.89 degrees, and the
+       draw with the held bias loop 1.20 degrees (doc/failures.rst, Output buffer). The drawn macro needs
        a 3 fF load on each clock wire to keep the duty cycle centred (doc/failures.rst, Macro:
        duty cycle low at ss).
      - ``lock`` prints duty_pct in every run (rows duty_cycle at every corner and lock

@@ -682,6 +682,13 @@ Macro: fault copies drawn side by side
    and removes /tmp/via_stack_code_pre.py as it loads, and the other copy's drawing removed it
    first. `make layout` now runs each drawing under flock on one lock file in /tmp.
 
+Macro: fault patch behind the bias
+   The first clean-clone run with the held bias loop met all 29 rows, but its faults check
+   could not plant tests/faults/doubler_tail_third.patch, whose context still held the mirror
+   xpt2 on vdd. The patch now carries the bias as it is, and tests/test_fault_patches.py
+   applies every fault patch to the tree in a dry run, so `make test` stops on a stale patch in
+   seconds.
+
 Bias: fingers drawn too narrow
    The kit's nmos and pmos PCells take w as the total width, and the bias script first passed
    the finger width. xshunt's fingers came out at 0.167 um, off the 10 nm grid, and DRC reported

@@ -26,12 +26,11 @@ Doubling reverses the phase order. The ring node n2 lags n1 by 240 degrees and n
 ## Results
 
 Every figure in the first table comes from one `bash .ci/run` on a clean clone (commit
-adbb5c6), whose `signoff run signoff/ilitra.toml` simulated the extracted macro (core, bias,
+3d5d456), whose `signoff run signoff/ilitra.toml` simulated the extracted macro (core, bias,
 vmid buffer, decoder, buffers and the wiring between them, see Layout) with the three tank
-inductors as lumped models on its tank pins. The run's last line is SIGNOFF FAIL: pulse_wake
-is missed at ss by 0.02 ns (see Power-down), and the decoder fault's patched copy stopped in
-`make layout` on a race between two drawings for the kit's PCell temp file, which `make layout`
-now prevents (doc/failures.rst). signoff labels a row "on the schematic" where its
+inductors as lumped models on its tank pins. Its last line is SIGNOFF PASS, and every
+configuration of a drawn cell passes except the buffer's, which ends SIGNOFF OPEN on its block
+duty-cycle row (signoff/pending, see Output buffer). signoff labels a row "on the schematic" where its
 bench also runs schematic blocks: the block benches, and lockrange and noise, whose model
 parameters come from block runs. Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, res and cap
 wcs) and ff (1.32 V, 85 C, res and cap bcs). The run leaves its table in
@@ -43,19 +42,19 @@ of the extracted core, and noise is an estimate from .noise.
 | function_tt, function: locked at 10.0 GHz | 1 | 1 | 1 | 1 | met |
 | phase_error at 9.7, 10.0, 10.3 GHz (deg) | at most 2 | 0.16 | 0.20 | 0.18 | met |
 | yield_lock, 20 samples at 9.75 and 10.25 GHz | 1 | | 1 in all 40 | | met |
-| yield_phase, 20 samples at 9.75 and 10.25 GHz (deg) | at most 3 | | 1.89 | | met |
-| lock_low (GHz) | at most 9.7 | 8.900 | 9.106 | 8.556 | met |
+| yield_phase, 20 samples at 9.75 and 10.25 GHz (deg) | at most 3 | | 1.20 | | met |
+| lock_low (GHz) | at most 9.7 | 8.900 | 9.106 | 8.659 | met |
 | lock_high (GHz) | at least 10.3 | 10.91 | 10.56 | 11.38 | met |
-| startup (ns) | at most 10 | 3.18 | 8.69 | 1.69 | met |
+| startup (ns) | at most 10 | 3.18 | 7.48 | 1.18 | met |
 | relock, worst of 9.7 and 10.3 GHz (ns) | at most 20 | 0.97 | 2.28 | 0.76 | met |
-| bias_startup, 1 ns and 10 us ramps (uA), schematic bias block | at least 50 | 98.3 | 70.7 | 147.4 | met |
-| power at 10.0 GHz (mW) | at most 45 (tt) | 22.47 | 13.88 | 37.85 | met |
-| trim_span (%) | at least 12 | 12.60 | 12.51 | 12.19 | met |
+| bias_startup, 1 ns and 10 us ramps (uA), schematic bias block | at least 50 | 98.2 | 70.5 | 146.9 | met |
+| power at 10.0 GHz (mW) | at most 45 (tt) | 22.44 | 13.85 | 37.75 | met |
+| trim_span (%) | at least 12 | 12.59 | 12.50 | 12.18 | met |
 | trim_step (%) | at most 2 | 1.82 | 1.83 | 1.80 | met |
-| model_agreement, model range against the transistors' (%) | within 20 | -11.8 | -12.9 | -19.3 | met (model) |
-| noise, in-lock excess over reference + 6 dB at 1 MHz (dB) | within 1 | 0.30 | 0.41 | 0.48 | met (estimate from .noise) |
+| model_agreement, model range against the transistors' (%) | within 20 | -11.8 | -12.8 | -15.7 | met (model) |
+| noise, in-lock excess over reference + 6 dB at 1 MHz (dB) | within 1 | 0.30 | 0.41 | 0.47 | met (estimate from .noise) |
 | stretch_range, lock range at tt (%) | at least 10 | 20.26 | | | met (stretch) |
-| stretch_single_phase, range ratio at tt, schematic cells with the core's wiring | at least 1.3 | not measured | | | open (stretch) |
+| stretch_single_phase, range ratio at tt, schematic cells with the core's wiring | at least 1.3 | 0.906 | | | missed (stretch) |
 
 Project rows, which the configuration adds to the specification's:
 
@@ -66,45 +65,40 @@ Project rows, which the configuration adds to the specification's:
 | doubler_stress at 375 mV (V), schematic doubler block | at most 1.5 | | | 1.02 | met |
 | vmid_spread over the trim codes (mV) | at most 30 | 7.3 | 7.5 | 8.5 | met |
 | vmid_phase_margin at codes 0 and 7 (deg), schematic vmid buffer and banks | at least 45 | 57.8, 66.1 | 62.4, 70.9 | 53.8, 63.7 | met |
-| power_budget at 10.0 GHz (mW) | at most 23 (tt) | 22.47 | | | met |
-| pd_current, supply current with pd asserted (uA) | at most 50 | 14.5 | 14.9 | 24.6 | met |
-| wake, lock after pd falls (ns) | at most 10 | 7.70 | 8.80 | 7.09 | met |
-| pulse_wake, lock after a 1 ns pd pulse while locked (ns) | at most 10 | 1.62 | **10.02** | 5.59 | missed at ss |
+| power_budget at 10.0 GHz (mW) | at most 23 (tt) | 22.44 | | | met |
+| pd_current, supply current with pd asserted (uA) | at most 50 | 15.9 | 16.7 | 24.5 | met |
+| wake, lock after pd falls (ns) | at most 10 | 7.49 | 8.00 | 7.19 | met |
+| pulse_wake, lock after a 1 ns pd pulse while locked (ns) | at most 10 | 0.006 | 0.010 | 0.001 | met |
 | pd_ramp_locked, pd held through the supply ramp | 1 | 1 | 1 | 1 | met |
-| duty_cycle at 9.7, 10.0 and 10.3 GHz (%) | 49 to 51 | 49.56 to 50.19 | 49.90 to 50.13 | 50.16 to 50.75 | met |
-| yield_duty, 20 samples at 9.75 and 10.25 GHz (%) | 49 to 51 | | 49.25 to 50.60 | | met |
-| buffer_phase_margin, servo loop at the operating point (deg), schematic buffer and bias | at least 45 | 122.4 | 134.3 | 103.8 | met |
-
-The single-phase bench stopped before its figure in this run (its block fit gave an injection
-ratio of 1.0006, outside the model's range), so its stretch row is not measured and stands in
-signoff/pending.
+| duty_cycle at 9.7, 10.0 and 10.3 GHz (%) | 49 to 51 | 49.56 to 50.20 | 49.91 to 50.14 | 50.17 to 50.76 | met |
+| yield_duty, 20 samples at 9.75 and 10.25 GHz (%) | 49 to 51 | | 49.54 to 50.83 | | met |
+| buffer_phase_margin, servo loop at the operating point (deg), schematic buffer and bias | at least 45 | 122.6 | 134.6 | 104.2 | met |
 
 Other figures from the same CI run:
 
 | Figure (CI run, extracted macro) | tt | ss | ff |
 |---|---|---|---|
-| chosen code, free-running (GHz), residual against f_trim (%) | 3, 9.863, +0.13 | 1, 9.848, -0.02 | 6, 9.893, +0.44 |
-| lock band after trim (GHz), range (%) | 8.900 to 10.906, 20.3 | 9.106 to 10.563, 14.8 | 8.556 to 11.375, 28.3 |
-| trim codes 0 to 7 (GHz) | 10.409 to 9.176 | 10.029 to 8.849 | 10.982 to 9.720 |
+| chosen code, free-running (GHz), residual against f_trim (%) | 3, 9.862, +0.12 | 1, 9.847, -0.03 | 6, 9.891, +0.42 |
+| lock band after trim (GHz), range (%) | 8.900 to 10.906, 20.3 | 9.106 to 10.563, 14.8 | 8.659 to 11.375, 27.1 |
+| trim codes 0 to 7 (GHz) | 10.409 to 9.175 | 10.029 to 8.849 | 10.978 to 9.718 |
 | switched_pct, all units against none (%) | 28.7 | 28.5 | 27.6 |
 | vmid at codes 0 and 7 (V) | 0.695, 0.688 | 0.706, 0.698 | 0.678, 0.670 |
-| clock swing while locked at 10 GHz (mV peak-to-peak differential) | 618 | 502 | 684 |
-| clock duty cycle at 9.7 to 10.3 GHz, furthest from 50% (%) | 49.56 | 50.13 | 50.75 |
+| clock swing while locked at 10 GHz (mV peak-to-peak differential) | 618 | 501 | 683 |
+| clock duty cycle at 9.7 to 10.3 GHz, furthest from 50% (%) | 49.56 | 50.14 | 50.76 |
 | sub-harmonic spur at 9.7 to 10.3 GHz, worst clock (dBc) | -45.8 | -46.3 | -43.3 |
 | even-odd period difference at 9.7 to 10.3 GHz, largest (ps) | 0.39 | 0.30 | 0.55 |
-| t_settle_ns, 2 degree settling from power-up (information, target 20) | 10.2 | 22.1 | 12.5 |
+| t_settle_ns, 2 degree settling from power-up (information, target 20) | 15.8 | 16.3 | 15.6 |
 
 The bank is centred so that ss, whose lock band is the narrowest, is trimmed at code 1 with
 code 0 to spare. The vmid buffer holds vmid within 8.5 mV over every code (see Power). The
 buffers' duty-cycle servo (see Output buffer) and the small load on each clock wire hold every
-clock within 50 ± 1% at every corner and lock frequency and in every mismatch sample, with 0.25
-point to spare at ff and 10.3 GHz (50.75%) and 0.25 point in sample 14 at 9.75 GHz (49.25%).
-The worst mismatch sample gives 1.89 degrees of adjacent-phase error (sample 17 at 9.75 GHz),
-within the row's 3 but over the 1.5 degree design target of the servo. Every device added or
-removed changes each sample's draw, and the last draw with the schematic periphery gave 1.29
-degrees. The miss stands in signoff/pending. The start-up at ss takes 8.69 ns against 5.88 ns
-with the schematic periphery, because the drawn bias reaches its reference about 2 ns later at ss
-(the bias configuration's own bench, 5.25 ns to 50 uA against 3.08 ns on the schematic).
+clock within 50 ± 1% at every corner and lock frequency and in every mismatch sample, with 0.24
+point to spare at ff and 10.3 GHz (50.76%) and 0.17 point in sample 10 at 10.25 GHz (50.83%).
+The worst mismatch sample gives 1.20 degrees of adjacent-phase error (sample 12 at 10.25 GHz),
+within the servo's 1.5 degree design target. Every device added or removed changes each
+sample's draw, and the draws of earlier netlists gave 1.29 to 1.89 degrees. The
+start-up at ss takes 7.48 ns, against 8.69 ns before the bias's start-up capacitor was enlarged
+for the wiring on its arming node (doc/failures.rst, Macro: slow phase after a pd pulse).
 
 ### Power
 
@@ -117,12 +111,12 @@ doublers) is the rest of the supply current. The CI run gave, at fin = 5 GHz:
 
 | Branch (mA) | tt | ss | ff |
 |---|---|---|---|
-| bias | 0.728 | 0.527 | 1.096 |
+| bias | 0.725 | 0.524 | 1.091 |
 | vmid buffer, at the chosen code | 0.502 | 0.250 | 0.921 |
-| buffer clk0, clk120, clk240 (each, servo included) | 2.262 | 1.548 | 3.334 |
-| core, the rest (ring tail 5 mA at tt and three doublers) | 10.71 | 7.43 | 16.65 |
-| whole supply | 18.73 | 12.85 | 28.67 |
-| power (mW) | 22.47 | 13.88 | 37.85 |
+| buffer clk0, clk120, clk240 (each, servo included) | 2.259 | 1.545 | 3.329 |
+| core, the rest (ring tail 5 mA at tt and three doublers) | 10.69 | 7.42 | 16.60 |
+| whole supply | 18.70 | 12.83 | 28.60 |
+| power (mW) | 22.44 | 13.85 | 37.75 |
 
 The figures are those of the schematic periphery within 0.1 mW, except that each drawn buffer
 draws about 0.03 mA more than the schematic buffer.
@@ -163,9 +157,9 @@ covered by the bench (signoff/pending). The CI run gave:
 | Figure (powerdown, CI run, extracted macro) | tt | ss | ff |
 |---|---|---|---|
 | pd_ramp_locked, locked after pd was held through the ramp | 1 | 1 | 1 |
-| t_pulse_wake_ns, lock after a 1 ns pulse (ns) | 1.62 | **10.02** | 5.59 |
-| i_pd_ua, supply current with pd asserted (uA) | 14.5 | 14.9 | 24.6 |
-| t_wake_ns, lock after pd falls (ns) | 7.70 | 8.80 | 7.09 |
+| t_pulse_wake_ns, lock after a 1 ns pulse (ns) | 0.006 | 0.010 | 0.001 |
+| i_pd_ua, supply current with pd asserted (uA) | 15.9 | 16.7 | 24.5 |
+| t_wake_ns, lock after pd falls (ns) | 7.49 | 8.00 | 7.19 |
 
 The bench runs 24 ns after pd falls, which is too short for the 2 degree settling. Runs of
 45 ns (`signoff sim ... powerdown --at wake_run=45e-9`, made before the doubler was resized)
@@ -202,11 +196,11 @@ the same edge shift (doc/failures.rst, Output buffer).
 
 | Figure (CI run) | tt | ss | ff |
 |---|---|---|---|
-| servo DC loop gain (dB), unity-gain frequency (MHz), schematic buffer and bias, ring stopped | 2.7, 47.7 | 1.9, 31.7 | 4.1, 76.4 |
-| servo phase margin (deg), gain margin (dB) | 122.4, 16.6 | 134.3, 18.5 | 103.8, 13.7 |
+| servo DC loop gain (dB), unity-gain frequency (MHz), schematic buffer and bias, ring stopped | 2.7, 47.8 | 1.8, 31.6 | 4.1, 76.2 |
+| servo phase margin (deg), gain margin (dB) | 122.6, 16.5 | 134.6, 18.5 | 104.2, 13.7 |
 | differential output at the operating point (mV) | 11.7 | 8.6 | 16.9 |
-| duty cycle at 9.7, 10.0 and 10.3 GHz (%), extracted macro | 49.56, 49.78, 50.19 | 49.93, 49.90, 50.13 | 50.16, 50.40, 50.75 |
-| sub-harmonic spur at 9.7, 10.0 and 10.3 GHz, worst clock (dBc), extracted macro | -49.8, -47.5, -45.8 | -51.4, -48.2, -46.3 | -47.7, -45.3, -43.3 |
+| duty cycle at 9.7, 10.0 and 10.3 GHz (%), extracted macro | 49.56, 49.79, 50.20 | 49.95, 49.91, 50.14 | 50.17, 50.41, 50.76 |
+| sub-harmonic spur at 9.7, 10.0 and 10.3 GHz, worst clock (dBc), extracted macro | -49.8, -47.5, -45.8 | -51.4, -48.2, -46.3 | -47.7, -45.4, -43.3 |
 | even-odd period difference, largest (ps), extracted macro | 0.26, 0.34, 0.39 | 0.20, 0.26, 0.30 | 0.37, 0.46, 0.55 |
 
 In the macro the buffers are the drawn cell (layout/cml_buffer.py), and each clock wire carries
@@ -283,32 +277,30 @@ three-fold tail gives at most 2.58 mA of 2f current (0.5 V a side), short of the
 A gives, and the drive search lowers the three-phase drive until the three doublers give the
 same total. Both injections then lock at the trim code that the three-phase trim search chose.
 
-In the CI run on the extracted macro the bench stopped before its figure, because the block fit
-of its three-phase core at the lowered drive gave an injection ratio of 1.0006, outside the
-model's range. The schematic periphery that the bench builds lost its estimated wire loads when
-the blocks were drawn, and the wiring that it adds to the core is not the extracted core's
-present wiring; why the fit now reaches 1 was not examined (signoff/pending). The table below is
-from the last run in which the bench finished, before the macro.
+The stage block runs of the wired three-phase core at the lowered drive give the model an
+injection ratio of 0.335, so the lone node's ratio at equal current, three times that, passes
+the model's reach of 1, and the bench prints the model's figures at equal power alone. The
+schematic periphery that the bench builds lost its estimated wire loads when the blocks were
+drawn, and the wiring that it adds to the core is not the extracted core's present wiring. The
+CI run gave:
 
-| Figure (single_phase, tt, schematic with estimated wire loads, CI run before the macro) | three-phase | single-phase |
+| Figure (single_phase, tt, schematic cells with the core's earlier wiring, CI run) | three-phase | single-phase |
 |---|---|---|
 | drive (V a side) | 0.206 | 0.5 on ref0 alone |
-| total 2f current (mA), i2f_sum_ma and i2f_single_ma | 2.585 | 2.578 |
-| DC current of each driven doubler (mA) | 1.89 | 5.68 |
-| free-running frequency at code 3 (GHz) | 9.916 | 9.916 |
-| lock band (GHz) | 9.106 to 10.844 | 9.141 to 11.125 |
-| range (%) | 17.42 | 19.58 |
-| model range (%) | 16.78 | 13.16 at equal current, 8.72 at equal power |
+| total 2f current (mA), i2f_sum_ma and i2f_single_ma | 2.593 | 2.585 |
+| DC current of each driven doubler (mA) | 1.89 | 5.67 |
+| free-running frequency at code 4 (GHz) | 9.791 | 9.791 |
+| lock band (GHz) | 8.934 to 10.656 | 9.003 to 10.938 |
+| range (%) | 17.58 | 19.40 |
+| model range (%) | 16.99 | 8.77 at equal power |
 
-range_ratio is 0.889: at equal current, single-phase injection locks over a wider band than
-three-phase injection on this circuit, and the stretch row is missed. The bench also runs the
-model (see Model) on stage block runs of the wired three-phase core at the lowered drive
-(injection ratio 0.329), and with the whole injection on n1 at three times that ratio (equal
-current) or at the square root of three times it (equal power). Its ratios are 1.28 and 1.92.
-The model is within 4% of the transistors' three-phase range, but it puts the single-phase
-range 33% below the transistors' instead of above it. In the model the two stages without
-injection must hold 1/g of their free-running swing on their own; how the transistors'
-single-phase ring holds its amplitude was not examined.
+range_ratio is 0.906: at equal current, single-phase injection locks over a wider band than
+three-phase injection on this circuit, and the stretch row is missed. The model (see Model),
+with the whole injection on n1 at the square root of three times the three-phase ratio (equal
+power), gives a ratio of 1.94. It is within 4% of the transistors' three-phase range, but it
+puts the single-phase range below the transistors' instead of above it. In the model the two
+stages without injection must hold 1/g of their free-running swing on their own, and how the
+transistors' single-phase ring holds its amplitude was not examined.
 
 With `--at baseline=1` the same bench also searches the three-phase band at the nominal drive,
 which holds the wired schematic against the extracted core. Its last run (`signoff sim` run
@@ -513,19 +505,21 @@ mismatch, and to a hand-calculated node swing and high band edge of a softly lim
 
 | Figure (lockrange, CI run, edges on the extracted macro, parameters from block runs of the extracted core) | tt | ss | ff |
 |---|---|---|---|
-| loaded Q, tank resonance (GHz) | 3.88, 8.36 | 4.38, 8.50 | 3.55, 8.15 |
-| injection ratio, gain margin | 0.394, 1.12 | 0.350, 1.00 | 0.427, 1.18 |
-| drive exponent s, drive curvature c | 0.643, -0.254 | 0.691, -0.184 | 0.676, -0.254 |
-| I_inj, I_osc (mA) | 0.990, 2.51 | 0.711, 2.03 | 1.225, 2.87 |
-| model band (GHz) | 9.183 to 10.986 | 9.340 to 10.627 | 8.977 to 11.290 |
-| transistors' band (GHz) | 8.900 to 10.906 | 9.106 to 10.563 | 8.556 to 11.375 |
-| model range, and with the thesis' equations alone (%) | 17.87, 43.43 | 12.89, 30.93 | 22.82, past half the frequency |
-| model against transistors (%), row model_agreement | -11.8 | -12.9 | -19.3 |
+| loaded Q, tank resonance (GHz) | 3.88, 8.36 | 4.38, 8.49 | 3.55, 8.15 |
+| injection ratio, gain margin | 0.395, 1.11 | 0.351, 1.00 | 0.428, 1.18 |
+| drive exponent s, drive curvature c | 0.643, -0.254 | 0.692, -0.183 | 0.676, -0.254 |
+| I_inj, I_osc (mA) | 0.989, 2.51 | 0.711, 2.02 | 1.223, 2.86 |
+| model band (GHz) | 9.182 to 10.984 | 9.338 to 10.627 | 8.973 to 11.288 |
+| transistors' band (GHz) | 8.900 to 10.906 | 9.106 to 10.563 | 8.659 to 11.375 |
+| model range, and with the thesis' equations alone (%) | 17.87, 43.50 | 12.92, 31.04 | 22.85, past half the frequency |
+| model against transistors (%), row model_agreement | -11.8 | -12.8 | -15.7 |
 
-In this run the model is 11.8 to 19.3% narrower than the transistors, against 2.5 to 8.4% in
+In this run the model is 11.8 to 15.7% narrower than the transistors, against 2.5 to 8.4% in
 the run before the macro. The core's block runs now see the rppd bodies' capacitance on the
 ring gates (doc/failures.rst, Macro: model parameters from the reduced core), which raised the
-loaded Q and lowered the gain margin, while the transistors' band moved by at most 0.1 GHz.
+loaded Q and lowered the gain margin, while the transistors' band moved by at most 0.1 GHz. The held bias loop (see Power-down)
+raised the ff low edge from 8.556 to 8.659 GHz, which brought the ff figure from -19.3 to
+-15.7%.
 The row model_agreement (within 20%) is met, and the model's own target of 10% is missed at
 every corner; the miss stands in signoff/pending. At ss and 175 mV (rows lock_low_drive and
 lock_high_drive) the model gives 9.493 to 10.445 GHz against the transistors' 9.416 to
@@ -747,37 +741,36 @@ sign-off run, `make crossings` runs the crossed corners, and `bash .ci/run` runs
 
 ## CPU
 
-The budget for the whole of `bash .ci/run` is 150 CPU minutes, and it is not met. The first
-clean-clone run on the extracted macro (commit df03866, nothing else running on this machine's
-8 cores) took 3568 s for the spec check of signoff/ilitra.toml. Its total CPU time was not
-printed, because the run was stopped in its faults check once its powerdown post had failed
-at ss (doc/failures.rst, Macro: slow phase after a pd pulse). The run of commit adbb5c6 after
-the fix shared the machine with other simulations in its last half hour, so its CPU figures
-read high and are not used here. On 2 cores the work below would take about 150 minutes of wall
-time, past the 120 minutes after which a CI run does not land. The overrun stands in
-signoff/pending. Each bench run's time below is the span of the file times in its folder in the
-first run, with eight runs sharing the machine.
+The budget for the whole of `bash .ci/run` is 150 CPU minutes, and it is not met. The
+clean-clone run of commit 3d5d456, with nothing else running on this machine's 8 cores, took
+253.1 CPU minutes and 3468 s of wall time, of which 2847 s went to the spec check of
+signoff/ilitra.toml. On 2 cores it would take over two hours, past the 120 minutes after which
+a CI run does not land. A simulated nanosecond of the extracted macro costs about 5.5 CPU s at
+the 2 ps step that the ring's edges need, and the solver options tried do not change that
+(doc/failures.rst, Macro: CPU over budget). The overrun stands in signoff/pending. Each bench
+run's time below is the span of the file times in its folder in that run, with up to eight runs
+sharing the machine.
 
 | Bench | Runs in a whole sign-off | Transient a run | Time a run | In all |
 |---|---|---|---|---|
-| lockrange | 4 (3 corners, ss at 175 mV) | trim runs, thirteen 16 ns edge runs, a 4 ns free run, 17 stage block runs, doubler block | 1034 to 1540 s | 80.4 min |
-| lock | 9 at the corners, 40 mismatch samples | two or three 3.5 ns trim runs, 13 ns | 58 to 148 s | 79.0 min |
-| single_phase | 1 | eighteen doubler block runs, trim runs, two edge searches, stage block runs | 2271 s | 37.8 min |
-| powerdown | 3 | trim runs, 91 ns (107 ns since the fix) | 593 to 600 s | 29.9 min |
-| relock | 6 | trim runs, 20 ns | 163 to 188 s | 17.3 min |
-| noise | 3 | trim runs, a 4 ns free run, .noise, block runs | 325 to 332 s | 16.5 min |
-| startup | 3 | trim runs, 41 ns | 268 to 281 s | 13.6 min |
-| trim | 3 | eight 4 ns runs | 184 to 207 s | 9.7 min |
-| doubler_block | 4 | two 5 ns runs and an ac point | 22 to 25 s | 1.6 min |
-| bias | 6 | up to 32 us, bias block alone | 4 to 5 s | 0.4 min |
-| buffer_loop | 3 | an operating point and an ac sweep | 2 s | 0.1 min |
+| lock | 9 at the corners, 40 mismatch samples | two or three 3.5 ns trim runs, 13 ns | 69 to 103 s | 72.7 min |
+| lockrange | 4 (3 corners, ss at 175 mV) | trim runs, thirteen 16 ns edge runs, a 4 ns free run, 17 stage block runs, doubler block | 886 to 1064 s | 65.0 min |
+| single_phase | 1 | eighteen doubler block runs, trim runs, two edge searches, stage block runs | 1723 s | 28.7 min |
+| powerdown | 3 | trim runs, 107 ns | 384 to 410 s | 20.0 min |
+| relock | 6 | trim runs, 20 ns | 116 to 130 s | 12.4 min |
+| noise | 3 | trim runs, a 4 ns free run, .noise, block runs | 192 to 207 s | 9.9 min |
+| startup | 3 | trim runs, 41 ns | 189 to 210 s | 9.9 min |
+| trim | 3 | eight 4 ns runs | 121 to 130 s | 6.2 min |
+| doubler_block | 4 | two 5 ns runs and an ac point | 14 to 17 s | 1.1 min |
+| bias | 6 | up to 32 us, bias block alone | 3 s | 0.3 min |
+| buffer_loop | 3 | an operating point and an ac sweep | 1 s | 0.1 min |
 | vmid_loop | 6 | two ac sweeps | 1 to 2 s | 0.1 min |
 
-The configurations of the drawn cells took about 10 minutes of wall time together (DRC, LVS,
-extraction and their benches, the macro's LEF and its fault). The extracted macro first took
+The tests, the drawings, the extractions and the configurations of the drawn cells (DRC,
+LVS, extraction and their benches, the macro's LEF and its fault) took about 5 minutes of wall
+time together, and the faults check of signoff/ilitra.toml 319 s. The extracted macro first took
 219 CPU s for a lock run at tt against 100 s with the schematic periphery. Most of that came
 from Magic's rppd bodies, each a net of its own tied off through 1e15 ohm, and with their
 capacitance moved to vss the run took 123 to 149 s (doc/failures.rst, Macro: extracted macro
-twice as slow). The lock bench as a whole took 79.0 minutes against 80.8 minutes with the
-schematic periphery in the run before. `.options klu` in the IP's decks gave the same figures
+twice as slow). `.options klu` in the IP's decks gave the same figures
 and 5% less time on one pair of runs and is not used.
