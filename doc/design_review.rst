@@ -291,9 +291,9 @@ The others of that review (28 to 32) concern the outer stage, which is not built
        the rising edges and no more. The worst sample met its 1.5 degree design target in the
        last draw with the schematic periphery (1.29 degrees), while two earlier netlists' draws
        gave 1.84 and 1.70 degrees, the first draw of the extracted macro 1.89 degrees, and the
-       draw with the held bias loop 1.20 degrees (doc/failures.rst, Output buffer). The drawn macro needs
-       a 3 fF load on each clock wire to keep the duty cycle centred (doc/failures.rst, Macro:
-       duty cycle low at ss).
+       draw with the held bias loop 1.20 degrees (doc/failures.rst, Output buffer). The drawn
+       macro needs a 3 fF load on each clock wire to keep the duty cycle centred
+       (doc/failures.rst, Macro: duty cycle low at ss).
      - ``lock`` prints duty_pct in every run (rows duty_cycle at every corner and lock
        frequency, yield_duty in every sample, yield_phase); ``buffer_loop`` at every corner
        (row buffer_phase_margin).

@@ -547,9 +547,9 @@ Macro: extracted macro twice as slow
    point, so it is not done.
 
 Macro: CPU over budget, attempts on the simulator
-   On the extracted macro the benches take about 286 CPU minutes against the whole CI's 150
-   (README, CPU). The final 13 ns transient of one lock run at tt (code 3, copies of the run
-   folder in build/speed) took 71.9 CPU s for 6546 time points and 20209 iterations, and 55 s
+   On the extracted macro the whole CI takes 253.1 CPU minutes against its 150 (clean-clone
+   run of 3d5d456, README, CPU). The final 13 ns transient of one lock run at tt (code 3, copies
+   of the run folder in build/speed, commit 4984efb) took 71.9 CPU s for 6546 time points and 20209 iterations, and 55 s
    of its 70 s analysis time went to loading the devices, against 1.3 s to solving the matrix.
    Three attempts on the simulator, each compared on the same transient:
 
@@ -661,7 +661,7 @@ Macro: slow phase after a pd pulse
    ======  ===============  =========  =======  ==========  =======  ========
 
    pd_ramp_locked is 1 at every corner. t_pulse_wake_ns is a few ps because the clocks never
-   leave the 45 degree window after the pulse. In the last clean-clone run the same rows gave
+   leave the 45 degree window after the pulse. The clean-clone run of adbb5c6 gave for the same rows
    1.62, 10.02 and 5.59 ns (pulse), 7.70, 8.80 and 7.09 ns (wake), 14.5, 14.9 and 24.6 uA,
    3.18, 8.69 and 1.69 ns (start-up) at tt, ss and ff, and 22.47 mW.
 

@@ -25,17 +25,17 @@ Doubling reverses the phase order. The ring node n2 lags n1 by 240 degrees and n
 
 ## Results
 
-Every figure in the first table comes from one `bash .ci/run` on a clean clone (commit
-3d5d456), whose `signoff run signoff/ilitra.toml` simulated the extracted macro (core, bias,
-vmid buffer, decoder, buffers and the wiring between them, see Layout) with the three tank
-inductors as lumped models on its tank pins. Its last line is SIGNOFF PASS, and every
-configuration of a drawn cell passes except the buffer's, which ends SIGNOFF OPEN on its block
-duty-cycle row (signoff/pending, see Output buffer). signoff labels a row "on the schematic" where its
-bench also runs schematic blocks: the block benches, and lockrange and noise, whose model
-parameters come from block runs. Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, res and cap
-wcs) and ff (1.32 V, 85 C, res and cap bcs). The run leaves its table in
-build/signoff/ilitra/spec/table.md. The model and noise rows are model figures from block runs
-of the extracted core, and noise is an estimate from .noise.
+Every figure in the first table comes from one `bash .ci/run` on a clean clone (commit 3d5d456),
+whose `signoff run signoff/ilitra.toml` simulated the extracted macro (core, bias, vmid buffer,
+decoder, buffers and the wiring between them, see Layout) with the three tank inductors as
+lumped models on its tank pins. Its last line is SIGNOFF PASS, and every configuration of a
+drawn cell passes except the buffer's, which ends SIGNOFF OPEN on its block duty-cycle row
+(signoff/pending, see Output buffer). signoff labels a row "on the schematic" where its bench
+also runs schematic blocks: the block benches, and lockrange and noise, whose model parameters
+come from block runs. Corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C, res and cap wcs) and ff
+(1.32 V, 85 C, res and cap bcs). The run leaves its table in build/signoff/ilitra/spec/table.md.
+The model and noise rows are model figures from block runs of the extracted core, and noise is
+an estimate from .noise.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -517,9 +517,9 @@ mismatch, and to a hand-calculated node swing and high band edge of a softly lim
 In this run the model is 11.8 to 15.7% narrower than the transistors, against 2.5 to 8.4% in
 the run before the macro. The core's block runs now see the rppd bodies' capacitance on the
 ring gates (doc/failures.rst, Macro: model parameters from the reduced core), which raised the
-loaded Q and lowered the gain margin, while the transistors' band moved by at most 0.1 GHz. The held bias loop (see Power-down)
-raised the ff low edge from 8.556 to 8.659 GHz, which brought the ff figure from -19.3 to
--15.7%.
+loaded Q and lowered the gain margin, while the transistors' band moved by at most 0.1 GHz.
+The held bias loop (see Power-down) raised the ff low edge from 8.556 to 8.659 GHz, which
+brought the ff figure from -19.3 to -15.7%.
 The row model_agreement (within 20%) is met, and the model's own target of 10% is missed at
 every corner; the miss stands in signoff/pending. At ss and 175 mV (rows lock_low_drive and
 lock_high_drive) the model gives 9.493 to 10.445 GHz against the transistors' 9.416 to
@@ -742,7 +742,7 @@ sign-off run, `make crossings` runs the crossed corners, and `bash .ci/run` runs
 ## CPU
 
 The budget for the whole of `bash .ci/run` is 150 CPU minutes, and it is not met. The
-clean-clone run of commit 3d5d456, with nothing else running on this machine's 8 cores, took
+clean-clone run of commit 3d5d456, with no other simulation on this machine's 8 cores, took
 253.1 CPU minutes and 3468 s of wall time, of which 2847 s went to the spec check of
 signoff/ilitra.toml. On 2 cores it would take over two hours, past the 120 minutes after which
 a CI run does not land. A simulated nanosecond of the extracted macro costs about 5.5 CPU s at
