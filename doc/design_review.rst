@@ -312,3 +312,23 @@ The others of that review (28 to 32) concern the outer stage, which is not built
        macro, doc/failures.rst, Macro: slow phase after a pd pulse).
      - ``powerdown`` adds a 1 ns pd pulse while locked and times its wake to the 45 degree
        window at every corner (row pulse_wake).
+
+Later runs of the lock edges and of Magic's netlist of the macro showed two statements of the
+documents to be false.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 34
+     - Lock edges come from 16 ns runs, read before the lock near each edge settles, so bands
+       are narrow and model_agreement optimistic. Magic's one-finger macro runs several percent
+       slow.
+     - low
+     - The documents state both.
+     - README (Results, Layout), datasheet.

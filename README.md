@@ -56,6 +56,14 @@ an estimate from .noise.
 | stretch_range, lock range at tt (%) | at least 10 | 20.26 | | | met (stretch) |
 | stretch_single_phase, range ratio at tt, schematic cells with the core's wiring | at least 1.3 | 0.906 | | | missed (stretch) |
 
+The lockrange bench decides each edge point on a 16 ns run that it reads after 10 ns, and keeps
+the inner point of a 40 MHz bisection. Near an edge the lock has not settled within that run, so
+points that do lock are counted as unlocked. Every band found by these edge runs (lockrange,
+`make drive`, `make crossings` and single_phase) therefore comes out narrower than the settled
+band, which errs on the safe side for lock_low and lock_high. The model_agreement figures
+compare the model with these narrow bands, so they are optimistic and overstate the row's
+margin.
+
 Project rows, which the configuration adds to the specification's:
 
 | Row | Limit | tt | ss | ff | Status |
@@ -247,13 +255,14 @@ points narrower (see Model).
 | ff | 375 | 7.903 to 11.62 | 38.1 | 0.659 | 8.652 to 12.19 | -10.9 |
 
 Both lock rows hold at every corner and drive, 125 mV included, where the ss band ends 44 MHz
-above 10.3 GHz. CI holds the ss band at 175 mV (rows lock_low_drive and lock_high_drive). The
-model stays within 20% of the transistors over the whole range and within 10% at 125 to 250 mV.
-At 375 mV it is 11 to 17% narrow, and its low edge lies 0.24 to 0.75 GHz above the
-transistors', where the injection ratio reaches 0.38 to 0.66 and the ring's swing near the low
-edge was not examined. The doubler block (rows injection, doubler_stress) shows the pair's
-drain-source room at the current peak at ss and 375 mV (pair_ds_min 52 mV) and its largest
-terminal voltage at ff and 375 mV (1.02 V against 1.5 V).
+above 10.3 GHz. CI holds the ss band at 175 mV (rows lock_low_drive and lock_high_drive).
+`make drive` decides its edges on the same 16 ns runs as the CI run (see Results), so the
+model figures in the table are optimistic in the same way. At 375 mV the model is 11 to 17%
+narrower than these bands, and its low edge lies 0.24 to 0.75 GHz above the transistors', where
+the injection ratio reaches 0.38 to 0.66 and the ring's swing near the low edge was not examined.
+The doubler block (rows injection, doubler_stress) shows the pair's drain-source room at the
+current peak at ss and 375 mV (pair_ds_min 52 mV) and its largest terminal voltage at ff and
+375 mV (1.02 V against 1.5 V).
 
 ### Single-phase comparison
 
@@ -514,12 +523,13 @@ mismatch, and to a hand-calculated node swing and high band edge of a softly lim
 | model range, and with the thesis' equations alone (%) | 17.87, 43.50 | 12.92, 31.04 | 22.85, past half the frequency |
 | model against transistors (%), row model_agreement | -11.8 | -12.8 | -15.7 |
 
-In this run the model is 11.8 to 15.7% narrower than the transistors, against 2.5 to 8.4% in
-the run before the macro. The core's block runs now see the rppd bodies' capacitance on the
-ring gates (doc/failures.rst, Macro: model parameters from the reduced core), which raised the
-loaded Q and lowered the gain margin, while the transistors' band moved by at most 0.1 GHz.
-The held bias loop (see Power-down) raised the ff low edge from 8.556 to 8.659 GHz, which
-brought the ff figure from -19.3 to -15.7%.
+In this run the model is 11.8 to 15.7% narrower than the transistors' band, against 2.5 to 8.4%
+in the run before the macro. That band is read before the lock near each edge has settled (see
+Results), so these figures are optimistic. The core's block runs now see the rppd bodies'
+capacitance on the ring gates (doc/failures.rst, Macro: model parameters from the reduced core),
+which raised the loaded Q and lowered the gain margin, while the transistors' band moved by at
+most 0.1 GHz. The held bias loop (see Power-down) raised the ff low edge from 8.556 to
+8.659 GHz, which brought the ff figure from -19.3 to -15.7%.
 The row model_agreement (within 20%) is met, and the model's own target of 10% is missed at
 every corner; the miss stands in signoff/pending. At ss and 175 mV (rows lock_low_drive and
 lock_high_drive) the model gives 9.493 to 10.445 GHz against the transistors' 9.416 to
@@ -580,13 +590,14 @@ the top cell: the references on the coupling capacitors' top plates, the thermom
 biases on Metal3, vss on Metal1 and the nodes on TopMetal2.
 
 signoff/ilitra_core.toml checks the core alone: DRC with the kit's KLayout deck, LVS, the
-extraction, a bench and a planted layout fault. Magic writes each finger as a device of its
-own, so `make extract` merges the fingers of each device into one multi-finger device, as the
+extraction, a bench and a planted layout fault. Magic writes each finger as a device of its own,
+so `make extract` merges the fingers of each device into one multi-finger device, as the
 schematic has them (ilitra/fingers.py), which cuts the extracted lock run from about 260 to
 about 100 CPU s. The kit's model gives every device an outer fringe capacitance of cfrw/ng, so
 Magic's one-finger devices carry more of it than the multi-finger device (4.4 fF more at each
-ring drain, 2.6% in frequency). The merged netlist is the one both configurations simulate
-(`extracted` in their [[cell]] entries).
+ring drain). On the whole macro the netlist as Magic writes it runs several percent slower than
+the merged one, and its ring no longer runs free at the highest trim codes. The merged netlist
+is the one both configurations simulate (`extracted` in their [[cell]] entries).
 
 | Check (`signoff run signoff/ilitra_core.toml`, extracted core) | Result |
 |---|---|
@@ -693,17 +704,18 @@ logs in build/crossings). It is not part of CI. The last run gave:
 | ss, 1.08 V, -20 C, res and cap bcs | 90.9 | 0.77 | 446 | **10.93**, 1.58 | 9.2 | 6.19 | 1, 0.31, 17.9, 50.4 | 9.141 to 10.72, -3.7 |
 
 Every block works at every crossing, the IP locks at 10 GHz with its start-up within 10 ns, and
-its lock band covers 9.7 to 10.3 GHz with at least 0.4 GHz to spare at each edge. The model
-stays within 11% of the transistors' range. The trim bank misses trim_step with fast transistors
-and slow passives, and trim_span with slow transistors and fast passives and, since the doubler
-was resized, by 0.04 points with fast transistors at low supply. Seven steps of at most 2% and a
-span of at least 12% hold the switched fraction within a ratio of 1.17, while these crossings
-spread it from 24.4% to 33.5%, a ratio of 1.37. The MIM corner enters because each off unit's switch and drain wiring
+its lock band covers 9.7 to 10.3 GHz with at least 0.4 GHz to spare at each edge. Against these
+bands, whose edges come from the same 16 ns runs (see Results), the model is within 11% of the
+transistors' range. The trim bank misses trim_step with fast transistors and slow passives, and
+trim_span with slow transistors and fast passives and, since the doubler was resized, by 0.04
+points with fast transistors at low supply. Seven steps of at most 2% and a span of at least 12%
+hold the switched fraction within a ratio of 1.17, while these crossings spread it from 24.4% to
+33.5%, a ratio of 1.37. The MIM corner enters because each off unit's switch and drain wiring
 (22 fF) do not follow the MIM, and the transistor corner because the ring runs above tank
 resonance by a share set by the node's loss. At the locked corners the two cancel, at these
-crossings they add. Three attempts (a larger fixed MIM with smaller tanks, narrower switches, and
-a moderate fixed MIM with a flatter unit profile) are recorded in doc/failures.rst. None closes
-either crossing, and the best (ratio 1.32) stopped the ring at ss. The cases stand in
+crossings they add. Three attempts (a larger fixed MIM with smaller tanks, narrower switches,
+and a moderate fixed MIM with a flatter unit profile) are recorded in doc/failures.rst. None
+closes either crossing, and the best (ratio 1.32) stopped the ring at ss. The cases stand in
 signoff/pending. The figures above are from the `make crossings` run on the design before the
 buffers' servo and the pd arming device (build/crossings, extracted core, schematic periphery),
 which was not run again on this design.
