@@ -753,36 +753,38 @@ sign-off run, `make crossings` runs the crossed corners, and `bash .ci/run` runs
 
 ## CPU
 
-The budget for the whole of `bash .ci/run` is 150 CPU minutes, and it is not met. The
-clean-clone run of commit 3d5d456, with no other simulation on this machine's 8 cores, took
-253.1 CPU minutes and 3468 s of wall time, of which 2847 s went to the spec check of
-signoff/ilitra.toml. On 2 cores it would take over two hours, past the 120 minutes after which
-a CI run does not land. A simulated nanosecond of the extracted macro costs about 5.5 CPU s at
-the 2 ps step that the ring's edges need, and the solver options tried do not change that
-(doc/failures.rst, Macro: CPU over budget). The overrun stands in signoff/pending. Each bench
-run's time below is the span of the file times in its folder in that run, with up to eight runs
-sharing the machine.
+The budget for the whole of `bash .ci/run` is 150 CPU minutes. The clean-clone run of commit
+b1a0df2, with nothing else running on this machine's 8 cores, took 118.1 CPU minutes and 1508 s
+of wall time, of which 1255 s went to the spec check of signoff/ilitra.toml. The clean-clone run
+of commit 3d5d456, on the same design, took 253.1 CPU minutes and 3468 s, with each bench 1.8 to
+2.4 times as long. CPU figures swing by 1.5 times between machines of one kind, so 118.1 minutes
+leaves no room, and the budget is counted as unmet in signoff/pending. At the slower figure a
+run on 2 cores would pass the 120 minutes after which a CI run does not land. A simulated
+nanosecond of the extracted macro cost about 5.5 CPU s at the 2 ps step that the ring's edges
+need in the 3d5d456 run, and the solver options tried do not change that (doc/failures.rst,
+Macro: CPU over budget). Each bench run's time below is the span of the file times in its folder
+in the b1a0df2 run, with up to eight runs sharing the machine.
 
 | Bench | Runs in a whole sign-off | Transient a run | Time a run | In all |
 |---|---|---|---|---|
-| lock | 9 at the corners, 40 mismatch samples | two or three 3.5 ns trim runs, 13 ns | 69 to 103 s | 72.7 min |
-| lockrange | 4 (3 corners, ss at 175 mV) | trim runs, thirteen 16 ns edge runs, a 4 ns free run, 17 stage block runs, doubler block | 886 to 1064 s | 65.0 min |
-| single_phase | 1 | eighteen doubler block runs, trim runs, two edge searches, stage block runs | 1723 s | 28.7 min |
-| powerdown | 3 | trim runs, 107 ns | 384 to 410 s | 20.0 min |
-| relock | 6 | trim runs, 20 ns | 116 to 130 s | 12.4 min |
-| noise | 3 | trim runs, a 4 ns free run, .noise, block runs | 192 to 207 s | 9.9 min |
-| startup | 3 | trim runs, 41 ns | 189 to 210 s | 9.9 min |
-| trim | 3 | eight 4 ns runs | 121 to 130 s | 6.2 min |
-| doubler_block | 4 | two 5 ns runs and an ac point | 14 to 17 s | 1.1 min |
-| bias | 6 | up to 32 us, bias block alone | 3 s | 0.3 min |
-| buffer_loop | 3 | an operating point and an ac sweep | 1 s | 0.1 min |
-| vmid_loop | 6 | two ac sweeps | 1 to 2 s | 0.1 min |
+| lock | 9 at the corners, 40 mismatch samples | two or three 3.5 ns trim runs, 13 ns | 36 to 47 s | 34.9 min |
+| lockrange | 4 (3 corners, ss at 175 mV) | trim runs, thirteen 16 ns edge runs, a 4 ns free run, 17 stage block runs, doubler block | 429 to 470 s | 30.4 min |
+| single_phase | 1 | eighteen doubler block runs, trim runs, two edge searches, stage block runs | 720 s | 12.0 min |
+| powerdown | 3 | trim runs, 107 ns | 185 to 191 s | 9.4 min |
+| relock | 6 | trim runs, 20 ns | 57 to 61 s | 5.9 min |
+| noise | 3 | trim runs, a 4 ns free run, .noise, block runs | 111 s | 5.6 min |
+| startup | 3 | trim runs, 41 ns | 93 to 95 s | 4.7 min |
+| trim | 3 | eight 4 ns runs | 63 to 67 s | 3.2 min |
+| doubler_block | 4 | two 5 ns runs and an ac point | 9 to 10 s | 0.6 min |
+| bias | 6 | up to 32 us, bias block alone | 2 s | 0.2 min |
+| buffer_loop | 3 | an operating point and an ac sweep | 1 s | 0.0 min |
+| vmid_loop | 6 | two ac sweeps | 0 to 1 s | 0.1 min |
 
-The tests, the drawings, the extractions and the configurations of the drawn cells (DRC,
-LVS, extraction and their benches, the macro's LEF and its fault) took about 5 minutes of wall
-time together, and the faults check of signoff/ilitra.toml 319 s. The extracted macro first took
-219 CPU s for a lock run at tt against 100 s with the schematic periphery. Most of that came
-from Magic's rppd bodies, each a net of its own tied off through 1e15 ohm, and with their
-capacitance moved to vss the run took 123 to 149 s (doc/failures.rst, Macro: extracted macro
-twice as slow). `.options klu` in the IP's decks gave the same figures
-and 5% less time on one pair of runs and is not used.
+In the b1a0df2 run the tests, the drawings, the extractions and the configurations of the drawn
+cells (DRC, LVS, extraction and their benches, the macro's LEF and its fault) took about 2
+minutes of wall time together, and the faults check of signoff/ilitra.toml 130 s. The extracted
+macro first took 219 CPU s for a lock run at tt against 100 s with the schematic periphery. Most
+of that came from Magic's rppd bodies, each a net of its own tied off through 1e15 ohm, and with
+their capacitance moved to vss the run took 123 to 149 s (doc/failures.rst, Macro: extracted
+macro twice as slow). `.options klu` in the IP's decks gave the same figures and 5% less time on
+one pair of runs and is not used.
